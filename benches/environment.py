@@ -129,8 +129,8 @@ class Environment:
 
     def mim(self, name, top, bottom, capacitor, wire=True):
         row = self.table[capacitor]
-        self.add("x%s_%s %s %s sky130_fd_pr__cap_mim_m3_1 w=%.2f l=%.2f" % (
-            self.tag, name, self.node(top), self.node(bottom), row["w_um"], row["l_um"]))
+        self.add("x%s_%s %s %s sky130_fd_pr__cap_mim_m3_1 w=%.2f l=%.2f m=%d mf=%d" % (
+            self.tag, name, self.node(top), self.node(bottom), row["w_um"], row["l_um"], row["units"], row["units"]))
         if wire:
             # bottom plate to substrate, 2% plus routing, as in the cells
             self.wire(bottom, 0.02 * row["ff"] * 1e-15 + 5e-15)

@@ -6,19 +6,19 @@ xota VDD VSS vgp vgn x1p x1n vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b cmfb cmfb bl_o
 
 * INTEGRATING CAPACITORS
 * 89 units of 24.5 fF, top plate on the virtual ground
-xcintp vgn x1p sky130_fd_pr__cap_mim_m3_1 w=311.35 l=3.35
-xcintn vgp x1n sky130_fd_pr__cap_mim_m3_1 w=311.35 l=3.35
+xcintp vgn x1p sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=89 mf=89
+xcintn vgp x1n sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=89 mf=89
 
 * Y INTO X1, DIRECT IN P1
 * 20 units; y settles in p1 ahead of this transfer, a chain and not a loop
 xsyp yp byp p1 p1b VDD VSS bl_tg
 xsypr vcmo byp p2 p2b VDD VSS bl_tg
-xcyp typ byp sky130_fd_pr__cap_mim_m3_1 w=69.85 l=3.35
+xcyp typ byp sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=20 mf=20
 xtyp typ vgp p1e VSS bl_swn
 xtypr typ vcmi p2e VSS bl_swn
 xsyn yn byn p1 p1b VDD VSS bl_tg
 xsynr vcmo byn p2 p2b VDD VSS bl_tg
-xcyn tyn byn sky130_fd_pr__cap_mim_m3_1 w=69.85 l=3.35
+xcyn tyn byn sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=20 mf=20
 xtyn tyn vgn p1e VSS bl_swn
 xtynr tyn vcmi p2e VSS bl_swn
 
@@ -26,30 +26,18 @@ xtynr tyn vcmi p2e VSS bl_swn
 * 13 units; x2 holds in p1
 xsxp x2p bxp p1 p1b VDD VSS bl_tg
 xsxpr vcmo bxp p2 p2b VDD VSS bl_tg
-xcxp txp bxp sky130_fd_pr__cap_mim_m3_1 w=45.35 l=3.35
+xcxp txp bxp sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=13 mf=13
 xtxp txp vgp p1e VSS bl_swn
 xtxpr txp vcmi p2e VSS bl_swn
 xsxn x2n bxn p1 p1b VDD VSS bl_tg
 xsxnr vcmo bxn p2 p2b VDD VSS bl_tg
-xcxn txn bxn sky130_fd_pr__cap_mim_m3_1 w=45.35 l=3.35
+xcxn txn bxn sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=13 mf=13
 xtxn txn vgn p1e VSS bl_swn
 xtxnr txn vcmi p2e VSS bl_swn
 
 * OUTPUT LOAD
 * 40 units per side; in the integrating phase the amplifier sees under 0.6 pF, too light for its phase margin
-xclp VSS x1p sky130_fd_pr__cap_mim_m3_1 w=139.85 l=3.35
-xcln VSS x1n sky130_fd_pr__cap_mim_m3_1 w=139.85 l=3.35
+xclp VSS x1p sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=40 mf=40
+xcln VSS x1n sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=40 mf=40
 
-* WIRE LOADS
-* bottom plates carry 2% of their capacitor to substrate plus routing
-Cw_vgp vgp VSS 5f
-Cw_vgn vgn VSS 5f
-Cw_byp byp VSS 15f
-Cw_byn byn VSS 15f
-Cw_bxp bxp VSS 11f
-Cw_bxn bxn VSS 11f
-Cw_typ typ VSS 2f
-Cw_tyn tyn VSS 2f
-Cw_txp txp VSS 2f
-Cw_txn txn VSS 2f
 .ends bl_sec1

@@ -6,26 +6,26 @@ xota VDD VSS vgp vgn x2p x2n vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b cmfb cmfb bl_o
 
 * INTEGRATING CAPACITORS
 * 50 units of 24.5 fF, top plate on the virtual ground
-xcintp vgn x2p sky130_fd_pr__cap_mim_m3_1 w=174.85 l=3.35
-xcintn vgp x2n sky130_fd_pr__cap_mim_m3_1 w=174.85 l=3.35
+xcintp vgn x2p sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=50 mf=50
+xcintn vgp x2n sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=50 mf=50
 
 * X3 INTO X2, DIRECT IN P2
 * 6 units; x3 holds in p2
 xsxp x3p bxp p2 p2b VDD VSS bl_tg
 xsxpr vcmo bxp p1 p1b VDD VSS bl_tg
-xcxp txp bxp sky130_fd_pr__cap_mim_m3_1 w=20.85 l=3.35
+xcxp txp bxp sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=6 mf=6
 xtxp txp vgp p2e VSS bl_swn
 xtxpr txp vcmi p1e VSS bl_swn
 xsxn x3n bxn p2 p2b VDD VSS bl_tg
 xsxnr vcmo bxn p1 p1b VDD VSS bl_tg
-xcxn txn bxn sky130_fd_pr__cap_mim_m3_1 w=20.85 l=3.35
+xcxn txn bxn sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=6 mf=6
 xtxn txn vgn p2e VSS bl_swn
 xtxnr txn vcmi p1e VSS bl_swn
 
 * OUTPUT LOAD
 * 40 units per side; in the integrating phase the amplifier sees under 0.6 pF, too light for its phase margin
-xclp VSS x2p sky130_fd_pr__cap_mim_m3_1 w=139.85 l=3.35
-xcln VSS x2n sky130_fd_pr__cap_mim_m3_1 w=139.85 l=3.35
+xclp VSS x2p sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=40 mf=40
+xcln VSS x2n sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=40 mf=40
 
 * WIRE LOADS
 Cw_vgp vgp VSS 5f

@@ -9,12 +9,12 @@ xota VDD VSS vgp vgn yp yn vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b cmfb cmfb bl_ota
 * The virtual-ground end uses p1, not p1e, to keep the loop closed until the next stage has sampled y.
 xsfap yp bfap p1 p1b VDD VSS bl_tg
 xsfapr vcmo bfap p2 p2b VDD VSS bl_tg
-xcfap tfap bfap sky130_fd_pr__cap_mim_m3_1 w=311.35 l=3.35
+xcfap tfap bfap sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=89 mf=89
 xtfap tfap vgn p1 VSS bl_swn
 xtfapr tfap vcmi p2 VSS bl_swn
 xsfan yn bfan p1 p1b VDD VSS bl_tg
 xsfanr vcmo bfan p2 p2b VDD VSS bl_tg
-xcfan tfan bfan sky130_fd_pr__cap_mim_m3_1 w=311.35 l=3.35
+xcfan tfan bfan sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=89 mf=89
 xtfan tfan vgp p1 VSS bl_swn
 xtfanr tfan vcmi p2 VSS bl_swn
 
@@ -22,10 +22,10 @@ xtfanr tfan vcmi p2 VSS bl_swn
 * 4 units, charged to y in p1 and placed across the amplifier in p2, so y holds its last value and the
 * next p1 starts near its final value. Kept small, so that the amplifier's own input capacitance holds the
 * p2 feedback factor, and with it the p2 crossover, low.
-xcfbp tfbp yp sky130_fd_pr__cap_mim_m3_1 w=13.85 l=3.35
+xcfbp tfbp yp sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=4 mf=4
 xtfbp tfbp vgn p2 VSS bl_swn
 xtfbpr tfbp vcmi p1 VSS bl_swn
-xcfbn tfbn yn sky130_fd_pr__cap_mim_m3_1 w=13.85 l=3.35
+xcfbn tfbn yn sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=4 mf=4
 xtfbn tfbn vgp p2 VSS bl_swn
 xtfbnr tfbn vcmi p1 VSS bl_swn
 
@@ -35,8 +35,8 @@ xtfbnr tfbn vcmi p1 VSS bl_swn
 xsip inp bip p1 p1b VDD VSS bl_tg
 xsin inn bin p1 p1b VDD VSS bl_tg
 xsishort bip bin p2 p2b VDD VSS bl_tg
-xcip tip bip sky130_fd_pr__cap_mim_m3_1 w=272.85 l=3.35
-xcin tin bin sky130_fd_pr__cap_mim_m3_1 w=272.85 l=3.35
+xcip tip bip sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=78 mf=78
+xcin tin bin sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=78 mf=78
 xtip tip vgp p1e VSS bl_swn
 xtipr tip vcmi p2e VSS bl_swn
 xtin tin vgn p1e VSS bl_swn
@@ -46,12 +46,12 @@ xtinr tin vcmi p2e VSS bl_swn
 * 40 units; x1 moves in p1, so it must not reach y within that phase
 xs1p x1p b1p p2 p2b VDD VSS bl_tg
 xs1pr vcmo b1p p1 p1b VDD VSS bl_tg
-xc1p t1p b1p sky130_fd_pr__cap_mim_m3_1 w=139.85 l=3.35
+xc1p t1p b1p sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=40 mf=40
 xt1p t1p vgp p1e VSS bl_swn
 xt1pr t1p vcmi p2e VSS bl_swn
 xs1n x1n b1n p2 p2b VDD VSS bl_tg
 xs1nr vcmo b1n p1 p1b VDD VSS bl_tg
-xc1n t1n b1n sky130_fd_pr__cap_mim_m3_1 w=139.85 l=3.35
+xc1n t1n b1n sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=40 mf=40
 xt1n t1n vgn p1e VSS bl_swn
 xt1nr t1n vcmi p2e VSS bl_swn
 
@@ -59,12 +59,12 @@ xt1nr t1n vcmi p2e VSS bl_swn
 * 39 units
 xs3p x3p b3p p2 p2b VDD VSS bl_tg
 xs3pr vcmo b3p p1 p1b VDD VSS bl_tg
-xc3p t3p b3p sky130_fd_pr__cap_mim_m3_1 w=136.35 l=3.35
+xc3p t3p b3p sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=39 mf=39
 xt3p t3p vgp p1e VSS bl_swn
 xt3pr t3p vcmi p2e VSS bl_swn
 xs3n x3n b3n p2 p2b VDD VSS bl_tg
 xs3nr vcmo b3n p1 p1b VDD VSS bl_tg
-xc3n t3n b3n sky130_fd_pr__cap_mim_m3_1 w=136.35 l=3.35
+xc3n t3n b3n sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=39 mf=39
 xt3n t3n vgn p1e VSS bl_swn
 xt3nr t3n vcmi p2e VSS bl_swn
 
@@ -72,12 +72,12 @@ xt3nr t3n vcmi p2e VSS bl_swn
 * 61 units, crossed for the minus sign; x2 holds in p1
 xs2p x2p b2p p1 p1b VDD VSS bl_tg
 xs2pr vcmo b2p p2 p2b VDD VSS bl_tg
-xc2p t2p b2p sky130_fd_pr__cap_mim_m3_1 w=213.35 l=3.35
+xc2p t2p b2p sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=61 mf=61
 xt2p t2p vgn p1e VSS bl_swn
 xt2pr t2p vcmi p2e VSS bl_swn
 xs2n x2n b2n p1 p1b VDD VSS bl_tg
 xs2nr vcmo b2n p2 p2b VDD VSS bl_tg
-xc2n t2n b2n sky130_fd_pr__cap_mim_m3_1 w=213.35 l=3.35
+xc2n t2n b2n sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=61 mf=61
 xt2n t2n vgp p1e VSS bl_swn
 xt2nr t2n vcmi p2e VSS bl_swn
 

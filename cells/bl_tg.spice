@@ -3,5 +3,4 @@
 X1 a g b VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * pfet_01v8_lvt has a 0.35 um minimum length
 X2 a gb b VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Cw_a a VSS 1f
 .ends bl_tg

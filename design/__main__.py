@@ -97,7 +97,7 @@ def design(args):
         error = realised / ideal - 1 if ideal else 0.0
         effect = float(np.max(np.abs(slopes[branch.name] * error))) if branch.name in slopes else 0.0
         table.append({
-            "name": branch.name, "units": n, "w_um": unit.instance_w(n) if n else 0.0, "l_um": unit.l if n else 0.0,
+            "name": branch.name, "units": n, "w_um": unit.w if n else 0.0, "l_um": unit.l if n else 0.0,
             "ff": n * unit.ff, "sign": branch.sign if branch.role == "input" else 0, "role": branch.role,
             "source": branch.source, "amplifier": branch.amplifier, "phase": branch.phase,
             "sampled": branch.sampled, "ratio": ideal, "ratio_rounded": realised,
@@ -108,7 +108,7 @@ def design(args):
     # Output loads of the sections: the integrating phase leaves them under 0.6 pF, too light for 55 degrees.
     for amplifier in ("sec1", "sec2", "sec3"):
         table.append({
-            "name": amplifier + "_load", "units": LOAD_UNITS, "w_um": unit.instance_w(LOAD_UNITS), "l_um": unit.l,
+            "name": amplifier + "_load", "units": LOAD_UNITS, "w_um": unit.w, "l_um": unit.l,
             "ff": LOAD_UNITS * unit.ff, "sign": 0, "role": "load", "source": None, "amplifier": amplifier,
             "phase": 0, "sampled": False, "ratio": 0.0, "ratio_rounded": 0.0, "ratio_error_pct": 0.0,
             "effect_db": 0.0, "noise_uv2": 0.0,

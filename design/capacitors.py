@@ -25,9 +25,6 @@ class Unit:
     def ff(self):
         return mim_capacitance(self.w, self.l)
 
-    def instance_w(self, count):
-        return count * (self.w + MIM_EDGE) - MIM_EDGE
-
 
 def group_noise_weights(ratios, reference, scaling, temperature, sides=2):
     """Per group: output variance times the group's own capacitor (V^2 F) and area per unit of own capacitor."""

@@ -73,6 +73,9 @@ def test_every_capacitor_has_the_design_size(design):
             item = capacitor(cell, stem + side)
             assert float(item["params"]["w"]) == pytest.approx(design[name]["w_um"], abs=1e-6), (cell, stem, side)
             assert float(item["params"]["l"]) == pytest.approx(design[name]["l_um"], abs=1e-6), (cell, stem, side)
+            # mf scales the kit's mismatch to the whole capacitor, since m copies share one draw
+            assert int(item["params"]["m"]) == design[name]["units"], (cell, stem, side)
+            assert int(item["params"]["mf"]) == design[name]["units"], (cell, stem, side)
 
 
 def test_no_capacitor_beyond_the_design(design):
