@@ -1,8 +1,10 @@
-.subckt bl_sec3 VDD VSS yp yn x3p x3n vcmi vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e
+.subckt bl_sec3 VDD VSS yp yn x3p x3n oap oan cms cmc vcmi vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e
 
 * AMPLIFIER
+* The amplifier's outputs (oap, oan) and its CMFB sense and control nodes (cms, cmc) are ports apart from
+* the network's own nets, so that a bench can break either loop; the level above joins each pair.
 * integrates in p1 and holds in p2; k=1 is the section size
-xota VDD VSS vgp vgn x3p x3n vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b cmfb cmfb bl_ota k=1
+xota VDD VSS vgp vgn oap oan vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b cms cmc bl_ota k=1
 
 * INTEGRATING CAPACITORS
 * 58 units of 24.5 fF, top plate on the virtual ground

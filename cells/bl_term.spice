@@ -1,8 +1,10 @@
-.subckt bl_term VDD VSS inp inn x1p x1n x2p x2n x3p x3n yp yn vcmi vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e
+.subckt bl_term VDD VSS inp inn x1p x1n x2p x2n x3p x3n yp yn oap oan cms cmc vcmi vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e
 
 * AMPLIFIER
+* The amplifier's outputs (oap, oan) and its CMFB sense and control nodes (cms, cmc) are ports apart from
+* the network's own nets, so that a bench can break either loop; the level above joins each pair.
 * forms y = Vin - x1 - x2 - x3 afresh in p1 with no delay; k=2 for its larger load
-xota VDD VSS vgp vgn yp yn vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b cmfb cmfb bl_ota k=2
+xota VDD VSS vgp vgn oap oan vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b cms cmc bl_ota k=2
 
 * FEEDBACK IN P1
 * 89 units, across the amplifier in p1 and emptied in p2, so y holds no memory of the last period.

@@ -7,10 +7,10 @@ xclk VDD VSS clk p1 p1b p2 p2b p1e p1eb p2e p2eb bl_clkgen
 
 * LADDER
 * outp and outn are y, the termination amplifier's output, valid at the fall of p1
-xterm VDD VSS inp inn x1p x1n x2p x2n x3p x3n outp outn vcmi vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e bl_term
-xsec1 VDD VSS outp outn x2p x2n x1p x1n vcmi vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e bl_sec1
-xsec2 VDD VSS x3p x3n x2p x2n vcmi vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e bl_sec2
-xsec3 VDD VSS outp outn x3p x3n vcmi vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e bl_sec3
+xterm VDD VSS inp inn x1p x1n x2p x2n x3p x3n outp outn outp outn cmt cmt vcmi vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e bl_term
+xsec1 VDD VSS outp outn x2p x2n x1p x1n x1p x1n cm1 cm1 vcmi vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e bl_sec1
+xsec2 VDD VSS x3p x3n x2p x2n x2p x2n cm2 cm2 vcmi vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e bl_sec2
+xsec3 VDD VSS outp outn x3p x3n x3p x3n cm3 cm3 vcmi vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e bl_sec3
 
 * WIRE LOADS
 * state and output nets run between the blocks
