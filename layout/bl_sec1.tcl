@@ -1,0 +1,659 @@
+set out_dir build/layout
+
+# CAPACITOR ARRAY
+# name, p-side top and bottom plate, n-side top and bottom plate, units per side
+set unit_size 3.35
+set capacitors {
+    {cint vgn x1p vgp x1n 89}
+    {cy   typ byp tyn byn 20}
+    {cx   txp bxp txn bxn 13}
+    {cl   VSS x1p VSS x1n 40}
+}
+set array_aspect 1.0         ;# core width over height
+
+# AMPLIFIER CAPACITORS
+# name, top plate, bottom plate, side; the first three form the upper row
+set amplifier_capacitors {
+    {ccp oap cms 11} {sap sap sag 11} {sbp sbp sbg 11}
+    {ccn oan cms 11} {san san sag 11} {sbn sbn sbg 11}
+}
+
+# DEVICES
+# name, model, total width, length, drain, gate, source
+set devices {
+    {tail   pfet_01v8_lvt 300   1    tails vbp  VDD}
+    {tailc  pfet_01v8_lvt 240   1    tail  vbpc tails}
+    {inp    pfet_01v8_lvt 100   0.5  foldn vgp  tail}
+    {inn    pfet_01v8_lvt 100   0.5  foldp vgn  tail}
+    {psp    pfet_01v8_lvt 112.5 1    srcp  vbp  VDD}
+    {psn    pfet_01v8_lvt 112.5 1    srcn  vbp  VDD}
+    {pcp    pfet_01v8_lvt 180   2    oap   vbpc srcp}
+    {pcn    pfet_01v8_lvt 180   2    oan   vbpc srcn}
+    {ncp    nfet_01v8_lvt 60    2    oap   vbnc foldp}
+    {ncn    nfet_01v8_lvt 60    2    oan   vbnc foldn}
+    {sinkp  nfet_01v8     70    2    foldp vbn  VSS}
+    {sinkn  nfet_01v8     70    2    foldn vbn  VSS}
+    {cmp    nfet_01v8     70    2    foldp cmc  VSS}
+    {cmn    nfet_01v8     70    2    foldn cmc  VSS}
+
+    {cap    nfet_01v8_lvt 1     0.15 oap   p1   sap}
+    {can    nfet_01v8_lvt 1     0.15 oan   p1   san}
+    {cag    nfet_01v8_lvt 1     0.15 cms   p1   sag}
+    {rap    nfet_01v8_lvt 1     0.15 vcmo  p2   sap}
+    {ran    nfet_01v8_lvt 1     0.15 vcmo  p2   san}
+    {rag    nfet_01v8_lvt 1     0.15 vbn   p2   sag}
+    {cbp    nfet_01v8_lvt 1     0.15 oap   p2   sbp}
+    {cbn    nfet_01v8_lvt 1     0.15 oan   p2   sbn}
+    {cbg    nfet_01v8_lvt 1     0.15 cms   p2   sbg}
+    {rbp    nfet_01v8_lvt 1     0.15 vcmo  p1   sbp}
+    {rbn    nfet_01v8_lvt 1     0.15 vcmo  p1   sbn}
+    {rbg    nfet_01v8_lvt 1     0.15 vbn   p1   sbg}
+    {capp   pfet_01v8_lvt 2     0.35 oap   p1b  sap}
+    {canp   pfet_01v8_lvt 2     0.35 oan   p1b  san}
+    {rapp   pfet_01v8_lvt 2     0.35 vcmo  p2b  sap}
+    {ranp   pfet_01v8_lvt 2     0.35 vcmo  p2b  san}
+    {cbpp   pfet_01v8_lvt 2     0.35 oap   p2b  sbp}
+    {cbnp   pfet_01v8_lvt 2     0.35 oan   p2b  sbn}
+    {rbpp   pfet_01v8_lvt 2     0.35 vcmo  p1b  sbp}
+    {rbnp   pfet_01v8_lvt 2     0.35 vcmo  p1b  sbn}
+
+    {syp    nfet_01v8_lvt 3     0.15 yp    p1   byp}
+    {sypr   nfet_01v8_lvt 3     0.15 vcmo  p2   byp}
+    {syn    nfet_01v8_lvt 3     0.15 yn    p1   byn}
+    {synr   nfet_01v8_lvt 3     0.15 vcmo  p2   byn}
+    {sxp    nfet_01v8_lvt 3     0.15 x2p   p1   bxp}
+    {sxpr   nfet_01v8_lvt 3     0.15 vcmo  p2   bxp}
+    {sxn    nfet_01v8_lvt 3     0.15 x2n   p1   bxn}
+    {sxnr   nfet_01v8_lvt 3     0.15 vcmo  p2   bxn}
+    {sypp   pfet_01v8_lvt 6     0.35 yp    p1b  byp}
+    {syprp  pfet_01v8_lvt 6     0.35 vcmo  p2b  byp}
+    {synp   pfet_01v8_lvt 6     0.35 yn    p1b  byn}
+    {synrp  pfet_01v8_lvt 6     0.35 vcmo  p2b  byn}
+    {sxpp   pfet_01v8_lvt 6     0.35 x2p   p1b  bxp}
+    {sxprp  pfet_01v8_lvt 6     0.35 vcmo  p2b  bxp}
+    {sxnp   pfet_01v8_lvt 6     0.35 x2n   p1b  bxn}
+    {sxnrp  pfet_01v8_lvt 6     0.35 vcmo  p2b  bxn}
+    {typ    nfet_01v8_lvt 1.5   0.15 typ   p1e  vgp}
+    {typr   nfet_01v8_lvt 1.5   0.15 typ   p2e  vcmi}
+    {tyn    nfet_01v8_lvt 1.5   0.15 tyn   p1e  vgn}
+    {tynr   nfet_01v8_lvt 1.5   0.15 tyn   p2e  vcmi}
+    {txp    nfet_01v8_lvt 1.5   0.15 txp   p1e  vgp}
+    {txpr   nfet_01v8_lvt 1.5   0.15 txp   p2e  vcmi}
+    {txn    nfet_01v8_lvt 1.5   0.15 txn   p1e  vgn}
+    {txnr   nfet_01v8_lvt 1.5   0.15 txn   p2e  vcmi}
+}
+
+# ROWS, TOP TO BOTTOM
+# well net, finger width (0 for the whole device), fingers per unit, end dummies, then the groups;
+# the devices of a group are interdigitated in a common-centroid order
+set rows {
+    {VDD  10    2 1 {tail} {tailc}}
+    {tail 6.25  2 1 {inp inn}}
+    {VDD  5.625 2 1 {psp psn}}
+    {VDD  11.25 2 1 {pcp pcn}}
+    {VSS  7.5   2 1 {ncp ncn}}
+    {VSS  8.75  2 1 {sinkp sinkn cmp cmn}}
+    {VSS  0     1 0 {cap} {can} {cag} {rap} {ran} {rag} {cbp} {cbn} {cbg} {rbp} {rbn} {rbg}}
+    {VSS  0     1 0 {syp} {sypr} {syn} {synr} {sxp} {sxpr} {sxn} {sxnr}
+                    {typ} {typr} {tyn} {tynr} {txp} {txpr} {txn} {txnr}}
+    {VDD  0     1 0 {capp} {canp} {rapp} {ranp} {cbpp} {cbnp} {rbpp} {rbnp}
+                    {sypp} {syprp} {synp} {synrp} {sxpp} {sxprp} {sxnp} {sxnrp}}
+}
+
+# PORTS
+set ports {VDD VSS yp yn x2p x2n x1p x1n oap oan cms cmc vcmi vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b p1e p2e}
+set wide_nets {VDD VSS}
+
+# ROUTING PITCHES
+set bus_pitch 0.6
+set bus_width 0.3
+set spine_pitch 0.7
+set spine_width 0.3
+set wide_width 1.0
+
+
+# HELPERS
+proc snapped {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    set xa [snapped [expr {min($x0, $x1)}]]
+    set xb [snapped [expr {max($x0, $x1)}]]
+    set ya [snapped [expr {min($y0, $y1)}]]
+    set yb [snapped [expr {max($y0, $y1)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Contacts carry their own metal pads, wide enough on every side for the enclosure rules.
+proc via1 {x y} {
+    square m1 $x $y 0.32
+    square m2 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    square m2 $x $y 0.37
+    square m3 $x $y 0.34
+    square via2 $x $y 0.28
+}
+
+proc via3 {x y} {
+    square m3 $x $y 0.5
+    square m4 $x $y 0.34
+    square via3 $x $y 0.32
+}
+
+proc generated_cell {gencell params} {
+    set p [dict merge [sky130::${gencell}_defaults] $params]
+    set p [sky130::${gencell}_check $p]
+    set name ${gencell}_[magic::get_gencell_hash $p]
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        cellname create $name
+        pushstack $name
+        sky130::${gencell}_draw $p
+        property library sky130
+        property gencell $gencell
+        property parameters $p
+        popstack
+    }
+    return $name
+}
+
+proc place {cell instance x y {orientation 0}} {
+    set xs [snapped $x]
+    set ys [snapped $y]
+    box values 0 0 0 0
+    getcell $cell $orientation child 0 0 parent ${xs}um ${ys}um
+    identify $instance
+}
+
+proc tap_ring {polarity cx cy gw gh} {
+    if {$polarity eq "p"} {
+        set kind {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+    } else {
+        set kind {plus_diff_type psd plus_contact_type psc sub_type psub}
+    }
+    set params [dict merge $sky130::ruleset $kind {full_metal 1 viagl 100 viagr 100}]
+    set xs [snapped $cx]
+    set ys [snapped $cy]
+    box values ${xs}um ${ys}um ${xs}um ${ys}um
+    sky130::guard_ring $gw $gh $params
+}
+
+# Buses are collected first and drawn last; each entry holds the net, its channel track and x extent.
+set bus_segments {}
+proc bus_point {net y x} {
+    global bus_touch
+    set key "$net $y"
+    if {[info exists bus_touch($key)]} {
+        lassign $bus_touch($key) x0 x1
+        set bus_touch($key) [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
+    } else {
+        set bus_touch($key) [list $x $x]
+    }
+}
+
+proc track_positions {top nets pitch} {
+    set positions {}
+    set y $top
+    foreach net $nets {
+        dict set positions $net $y
+        set y [expr {$y - $pitch}]
+    }
+    return $positions
+}
+
+
+# SETUP
+file mkdir $out_dir
+drc off
+snap internal
+cellname create bl_sec1
+load bl_sec1
+box values 0 0 0 0
+set well_nets {}
+foreach row $rows {lappend well_nets [lindex $row 0]}
+
+# Everything left of this x is the spine field, filled once every net's buses are known.
+set x_left 0.0
+set y_cursor 0.0
+
+
+# CAPACITOR ARRAY: UNIT ASSIGNMENT
+set total 0
+foreach c $capacitors {incr total [expr {2 * [lindex $c 5]}]}
+set unit_cell [generated_cell sky130_fd_pr__cap_mim_m3_1 [list w $unit_size l $unit_size nx 1 ny 1]]
+set plate_w [expr {$unit_size + 1.86}]
+set plate_h [expr {$unit_size + 0.4}]
+set column_pitch [expr {$plate_w + 1.2}]
+
+# core rows and columns even, so that every position has three mirror images
+set core_rows [expr {2 * int(ceil(sqrt($total * $column_pitch / ($array_aspect * 9.0)) / 2.0))}]
+set core_columns [expr {2 * int(ceil($total / double($core_rows) / 2.0))}]
+while {$core_rows * $core_columns < $total} {incr core_columns 2}
+
+# Orbits of four positions about the centre, innermost first; p takes (x,y) and (-x,-y), n the other two.
+set orbits {}
+for {set i [expr {$core_columns / 2}]} {$i < $core_columns} {incr i} {
+    for {set j [expr {$core_rows / 2}]} {$j < $core_rows} {incr j} {
+        set x [expr {$i - ($core_columns - 1) / 2.0}]
+        set y [expr {$j - ($core_rows - 1) / 2.0}]
+        set r [expr {hypot($x * $column_pitch, $y * 9.0)}]
+        lappend orbits [list $r $i $j]
+    }
+}
+set orbits [lsort -real -index 0 $orbits]
+
+proc orbit_members {i j} {
+    global core_rows core_columns
+    set mi [expr {$core_columns - 1 - $i}]
+    set mj [expr {$core_rows - 1 - $j}]
+    return [list [list $i $j] [list $mi $mj] [list $mi $j] [list $i $mj]]
+}
+
+# Odd counts take half an orbit each, nearest the centre, so that their centroid error stays within one unit.
+array unset owner
+set halves {}
+foreach c $capacitors {
+    set name [lindex $c 0]
+    set need($name) [expr {[lindex $c 5] / 2}]
+    set full($name) $need($name)
+    set side($name) [lrange $c 1 4]
+    if {[lindex $c 5] % 2} {lappend halves $name}
+}
+set orbit_index 0
+while {[llength $halves] > 0} {
+    lassign [lindex $orbits $orbit_index] r i j
+    lassign [orbit_members $i $j] a b c d
+    set first [lindex $halves 0]
+    set owner($a) [list $first p]
+    set owner($b) [list $first n]
+    set halves [lrange $halves 1 end]
+    if {[llength $halves] > 0} {
+        set second [lindex $halves 0]
+        set owner($c) [list $second p]
+        set owner($d) [list $second n]
+        set halves [lrange $halves 1 end]
+    }
+    incr orbit_index
+}
+
+# Whole orbits go to the capacitor furthest behind its share, so that every capacitor spans every radius.
+for {} {$orbit_index < [llength $orbits]} {incr orbit_index} {
+    set best ""
+    set best_share 2.0
+    foreach c $capacitors {
+        set name [lindex $c 0]
+        if {$need($name) == 0} continue
+        set share [expr {1.0 - $need($name) / double($full($name))}]
+        if {$share < $best_share} {
+            set best $name
+            set best_share $share
+        }
+    }
+    if {$best eq ""} break
+    lassign [lindex $orbits $orbit_index] r i j
+    lassign [orbit_members $i $j] a b c d
+    set owner($a) [list $best p]
+    set owner($b) [list $best p]
+    set owner($c) [list $best n]
+    set owner($d) [list $best n]
+    incr need($best) -1
+}
+
+# plates of one array position, dummies included; the dummy ring is column 0 and row 0 of the drawn array
+proc unit_plates {column row} {
+    global owner side core_rows core_columns
+    set i [expr {$column - 1}]
+    set j [expr {$row - 1}]
+    if {$i < 0 || $j < 0 || $i >= $core_columns || $j >= $core_rows} {return {VSS VSS}}
+    if {![info exists owner([list $i $j])]} {return {VSS VSS}}
+    lassign $owner([list $i $j]) name half
+    lassign $side($name) ptop pbottom ntop nbottom
+    if {$half eq "p"} {return [list $ptop $pbottom]}
+    return [list $ntop $nbottom]
+}
+
+
+# CAPACITOR ROWS
+# Two rows face one channel of m2 tracks: bottom plates, VSS, then top plates. Plates reach their
+# tracks on m4 and drop through a via stack; the lower row is mirrored so that no two m4 stubs share an x.
+set keepout 1.59
+proc capacitor_pair {cell w l upper lower x_start prefix} {
+    global y_cursor bus_pitch keepout
+    set plate_w [expr {$w + 1.86}]
+    set plate_h [expr {$l + 0.4}]
+    set pitch [expr {$plate_w + 1.2}]
+
+    set bottoms {}
+    set tops {}
+    foreach plates [concat $upper $lower] {
+        lassign $plates top bottom
+        if {$bottom ne "VSS"} {lappend bottoms $bottom}
+        if {$top ne "VSS"} {lappend tops $top}
+    }
+    set vss_used 0
+    foreach plates [concat $upper $lower] {
+        if {[lsearch $plates VSS] >= 0} {set vss_used 1}
+    }
+    set nets [lsort -unique $bottoms]
+    if {$vss_used} {lappend nets VSS}
+    set nets [concat $nets [lsort -unique $tops]]
+
+    set y_upper [expr {$y_cursor - $plate_h / 2.0}]
+    set channel_top [expr {$y_cursor - $plate_h - $keepout}]
+    set tracks [track_positions $channel_top $nets $bus_pitch]
+    set channel_bottom [expr {$channel_top - ([llength $nets] - 1) * $bus_pitch - $keepout}]
+    set y_lower [expr {$channel_bottom - $plate_h / 2.0}]
+
+    set top_offset [expr {-0.73}]
+    set bottom_offset [expr {$w / 2.0 + 0.67}]
+    set top_edge [expr {$l / 2.0 - 0.195}]
+    set bottom_edge [expr {$l / 2.0 + 0.14}]
+
+    set column 0
+    foreach plates $upper {
+        set xc [expr {$x_start + $plate_w / 2.0 + $column * $pitch}]
+        place $cell ${prefix}u$column $xc $y_upper
+        lassign $plates top bottom
+        foreach {net offset edge half} [list $top $top_offset $top_edge 0.25 $bottom $bottom_offset $bottom_edge 0.24] {
+            set x [expr {$xc + $offset}]
+            set yt [dict get $tracks $net]
+            rect m4 [expr {$x - $half}] [expr {$y_upper - $edge + 0.01}] [expr {$x + $half}] [expr {$yt - 0.2}]
+            via3 $x $yt
+            via2 $x $yt
+            bus_point $net $yt $x
+        }
+        incr column
+    }
+    set column 0
+    foreach plates $lower {
+        set xc [expr {$x_start + $plate_w / 2.0 + $column * $pitch}]
+        place $cell ${prefix}l$column $xc $y_lower h
+        lassign $plates top bottom
+        foreach {net offset edge half} [list $top $top_offset $top_edge 0.25 $bottom $bottom_offset $bottom_edge 0.24] {
+            set x [expr {$xc - $offset}]
+            set yt [dict get $tracks $net]
+            rect m4 [expr {$x - $half}] [expr {$y_lower + $edge - 0.01}] [expr {$x + $half}] [expr {$yt + 0.2}]
+            via3 $x $yt
+            via2 $x $yt
+            bus_point $net $yt $x
+        }
+        incr column
+    }
+    set x_end [expr {$x_start + [llength $upper] * $pitch}]
+    foreach net $nets {bus_point $net [dict get $tracks $net] $x_end}
+    set y_cursor [expr {$y_lower - $plate_h / 2.0 - 1.2}]
+}
+
+set array_rows [expr {$core_rows + 2}]
+set array_columns [expr {$core_columns + 2}]
+set x_array 0.0
+for {set pair [expr {$array_rows / 2 - 1}]} {$pair >= 0} {incr pair -1} {
+    set upper {}
+    set lower {}
+    for {set column 0} {$column < $array_columns} {incr column} {
+        lappend upper [unit_plates $column [expr {2 * $pair + 1}]]
+        lappend lower [unit_plates $column [expr {2 * $pair}]]
+    }
+    capacitor_pair $unit_cell $unit_size $unit_size $upper $lower $x_array c${pair}
+}
+set array_right [expr {$x_array + $array_columns * $column_pitch}]
+
+
+# AMPLIFIER CAPACITORS
+set upper {}
+set lower {}
+set index 0
+foreach c $amplifier_capacitors {
+    lassign $c name top bottom size
+    if {$index < 3} {lappend upper [list $top $bottom]} else {lappend lower [list $top $bottom]}
+    incr index
+}
+set big_cell [generated_cell sky130_fd_pr__cap_mim_m3_1 [list w $size l $size nx 1 ny 1]]
+capacitor_pair $big_cell $size $size $upper $lower $x_array cm
+
+
+# DEVICE ROWS
+array unset device
+foreach d $devices {
+    lassign $d name model width length drain gate source
+    set device($name) [list sky130_fd_pr__$model $width $length $drain $gate $source]
+}
+
+proc strip_pitch {length} {return [expr {$length + 0.29}]}
+
+# Units of a row in drawing order: model, finger width, length, fingers, drain, gate, source.
+proc row_units {row} {
+    global device
+    set rail [lindex $row 0]
+    lassign [lrange $row 1 3] finger fingers dummies
+    set units {}
+    foreach group [lrange $row 4 end] {
+        set count ""
+        foreach name $group {
+            lassign $device($name) model width length
+            set wf [expr {$finger > 0 ? $finger : $width}]
+            set n [expr {$width / ($wf * $fingers)}]
+            if {abs($n - round($n)) > 1e-6} {error "$name: $width um is not a whole number of units"}
+            set n [expr {int(round($n))}]
+            if {$count ne "" && $count != $n} {error "group $group: unequal unit counts"}
+            if {[polarity $model] ne [polarity [lindex $device([lindex $row 4 0]) 0]]} {error "$name: mixed polarity in one row"}
+            set count $n
+        }
+        lassign $device([lindex $group 0]) model width length
+        set wf [expr {$finger > 0 ? $finger : $width}]
+        if {$dummies} {lappend units [list $model $wf $length $fingers $rail $rail $rail]}
+        for {set i 0} {$i < $count} {incr i} {
+            set order [expr {$i % 2 ? [lreverse $group] : $group}]
+            foreach name $order {
+                lassign $device($name) model width length drain gate source
+                lappend units [list $model $wf $length $fingers $drain $gate $source]
+            }
+        }
+        if {$dummies} {lappend units [list $model $wf $length $fingers $rail $rail $rail]}
+    }
+    return $units
+}
+
+proc polarity {model} {
+    return [expr {[string match *pfet* $model] ? "p" : "n"}]
+}
+
+# strip and gate geometry of the kit's transistor with top gate contacts, about its origin
+proc unit_shape {model w l nf} {
+    set shift [expr {[polarity $model] eq "p" ? 0.18 : 0.155}]
+    set pad [expr {[polarity $model] eq "p" ? 0.205 : 0.16}]
+    set strip_top [expr {$w / 2.0 - $shift}]
+    set strip_bottom [expr {-$w / 2.0 - $shift}]
+    set pad_bottom [expr {$strip_top + $pad}]
+    set pad_top [expr {$pad_bottom + 0.23}]
+    set half_width [expr {$nf * [strip_pitch $l] / 2.0 + 0.145}]
+    return [list $strip_bottom $strip_top $pad_bottom $pad_top $half_width]
+}
+
+# Plan every row first: channel contents decide the heights.
+set row_plans {}
+foreach row $rows {
+    set units [row_units $row]
+    set gates {}
+    set sds {}
+    foreach u $units {
+        lassign $u model wf l nf drain gate source
+        lappend gates $gate
+        lappend sds $drain $source
+    }
+    lappend sds [lindex $row 0]
+    lappend row_plans [list $row $units [lsort -unique $gates] [lsort -unique $sds]]
+}
+
+set unit_gap 0.4
+set ring_margin 0.6
+set channel_margin 0.9
+set group_gap 0.9
+set y_cursor [expr {$y_cursor - 1.0}]
+set previous_sds {}
+set previous_bottom $y_cursor
+set x_rows [expr {$x_array + 1.0}]
+set row_index 0
+foreach plan $row_plans {
+    lassign $plan row units gates sds
+    set rail [lindex $row 0]
+    set model0 [lindex $units 0 0]
+
+    # channel above: S/D buses of the row above, then this row's gate buses
+    set upper_tracks [track_positions [expr {$previous_bottom - $channel_margin}] $previous_sds $bus_pitch]
+    set lower_top [expr {$previous_bottom - $channel_margin - [llength $previous_sds] * $bus_pitch}]
+    if {[llength $previous_sds] > 0} {set lower_top [expr {$lower_top - $group_gap + $bus_pitch}]}
+    set gate_tracks [track_positions $lower_top $gates $bus_pitch]
+    set channel_bottom [expr {$lower_top - ([llength $gates] - 1) * $bus_pitch - $channel_margin}]
+    if {$previous_bottom - $channel_bottom < 2.0} {set channel_bottom [expr {$previous_bottom - 2.0}]}
+    if {[info exists pending_sd]} {
+        foreach {net x y} $pending_sd {
+            set yt [dict get $upper_tracks $net]
+            rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$yt - 0.16}]
+            via1 $x $yt
+            bus_point $net $yt $x
+        }
+        foreach net $previous_sds {bus_point $net [dict get $upper_tracks $net] $x_rows}
+    }
+
+    # row body: the highest gate pad sets the ring's top, the lowest strip its bottom
+    set top_extent -1e9
+    set bottom_extent 1e9
+    foreach u $units {
+        lassign $u model wf l nf
+        lassign [unit_shape $model $wf $l $nf] sb st pb pt
+        set top_extent [expr {max($top_extent, $pt + 0.05)}]
+        set bottom_extent [expr {min($bottom_extent, $sb - 0.13)}]
+    }
+    set ring_top [expr {$channel_bottom - 0.45}]
+    set y0 [expr {$ring_top - $ring_margin - $top_extent}]
+    set ring_bottom [expr {$y0 + $bottom_extent - $ring_margin}]
+
+    set x [expr {$x_rows + 1.2}]
+    set first_x $x
+    set pending_sd {}
+    set index 0
+    foreach u $units {
+        lassign $u model wf l nf drain gate source
+        lassign [unit_shape $model $wf $l $nf] sb st pb pt hw
+        set xc [expr {$x + $hw}]
+        set cell [generated_cell $model [list w $wf l $l nf $nf guard 0 topc 1 botc 0]]
+        place $cell r${row_index}_$index $xc $y0
+
+        # gate pads joined, then one stub up to the gate bus
+        set p [strip_pitch $l]
+        set gh [expr {max($l / 2.0 - 0.02, 0.145)}]
+        set gx0 [expr {$xc - ($nf - 1) * $p / 2.0 - $gh}]
+        set gx1 [expr {$xc + ($nf - 1) * $p / 2.0 + $gh}]
+        rect m1 $gx0 [expr {$y0 + $pb}] $gx1 [expr {$y0 + $pt}]
+        set yt [dict get $gate_tracks $gate]
+        rect m1 [expr {$xc - 0.115}] [expr {$y0 + $pt - 0.05}] [expr {$xc + 0.115}] [expr {$yt + 0.16}]
+        via1 $xc $yt
+        bus_point $gate $yt $xc
+
+        # even strips are sources, odd strips drains
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xs [expr {$xc + ($k - $nf / 2.0) * $p}]
+            set net [expr {$k % 2 ? $drain : $source}]
+            lappend pending_sd $net $xs [expr {$y0 + $sb + 0.05}]
+        }
+        set x [expr {$xc + $hw + $unit_gap}]
+        incr index
+    }
+    set last_x [expr {$x - $unit_gap}]
+    foreach net $gates {bus_point $net [dict get $gate_tracks $net] $x_rows}
+
+    # tap ring, tied to the rail from its left side
+    set ring_left [expr {$first_x - $ring_margin - 0.3}]
+    set ring_right [expr {$last_x + $ring_margin + 0.3}]
+    tap_ring [polarity $model0] [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_top + $ring_bottom) / 2.0}] \
+        [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}]
+    lappend pending_sd $rail $ring_left [expr {($ring_top + $ring_bottom) / 2.0}]
+
+    set previous_sds $sds
+    set previous_bottom [expr {$ring_bottom - 0.45}]
+    incr row_index
+}
+
+# channel under the last row
+set upper_tracks [track_positions [expr {$previous_bottom - $channel_margin}] $previous_sds $bus_pitch]
+foreach {net x y} $pending_sd {
+    set yt [dict get $upper_tracks $net]
+    rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$yt - 0.16}]
+    via1 $x $yt
+    bus_point $net $yt $x
+}
+foreach net $previous_sds {bus_point $net [dict get $upper_tracks $net] $x_rows}
+set y_bottom [expr {$previous_bottom - $channel_margin - [llength $previous_sds] * $bus_pitch - $channel_margin}]
+
+
+# SPINES
+# A net with buses in more than one channel gets a vertical m3 spine left of everything.
+array unset spans
+foreach key [array names bus_touch] {
+    lassign $key net y
+    lappend spans($net) $y
+}
+set spine_nets {}
+foreach net [lsort [array names spans]] {
+    if {[llength $spans($net)] > 1} {lappend spine_nets $net}
+}
+set x_spine [expr {$x_left - 1.6}]
+array unset spine_x
+foreach net [lreverse $spine_nets] {
+    set width [expr {[lsearch $wide_nets $net] >= 0 ? $wide_width : $spine_width}]
+    set spine_x($net) [expr {$x_spine - $width / 2.0}]
+    set ys [lsort -real $spans($net)]
+    rect m3 [expr {$spine_x($net) - $width / 2.0}] [expr {[lindex $ys 0] - 0.2}] \
+        [expr {$spine_x($net) + $width / 2.0}] [expr {[lindex $ys end] + 0.2}]
+    foreach y $ys {
+        via2 $spine_x($net) $y
+        bus_point $net $y $spine_x($net)
+    }
+    set x_spine [expr {$x_spine - $width - ($spine_pitch - $spine_width)}]
+}
+
+# BUSES
+foreach key [array names bus_touch] {
+    lassign $key net y
+    lassign $bus_touch($key) x0 x1
+    set h [expr {$bus_width / 2.0}]
+    rect m2 [expr {$x0 - 0.2}] [expr {$y - $h}] [expr {$x1 + 0.2}] [expr {$y + $h}]
+}
+
+
+# PORT LABELS
+set port_index 0
+foreach net $ports {
+    if {[info exists spine_x($net)]} {
+        set y [lindex [lsort -real $spans($net)] 0]
+        set x $spine_x($net)
+        box values [snapped [expr {$x - 0.15}]]um [snapped [expr {$y - 0.15}]]um [snapped [expr {$x + 0.15}]]um [snapped [expr {$y + 0.15}]]um
+        label $net c metal3
+    } elseif {[info exists spans($net)]} {
+        set y [lindex $spans($net) 0]
+        lassign $bus_touch([list $net $y]) x0 x1
+        box values [snapped [expr {$x0 - 0.2}]]um [snapped [expr {$y - 0.15}]]um [snapped [expr {$x0 + 0.1}]]um [snapped [expr {$y + 0.15}]]um
+        label $net c metal2
+    } else {
+        error "port $net has no wire"
+    }
+    port make [incr port_index]
+}
+
+
+# OUTPUT
+select top cell
+puts "bl_sec1 array $array_columns x $array_rows units, core $core_columns x $core_rows"
+puts "bl_sec1 bbox [box values]"
+gds write $out_dir/bl_sec1.gds
+quit -noprompt
