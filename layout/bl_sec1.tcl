@@ -84,20 +84,17 @@ set devices {
 }
 
 # ROWS, TOP TO BOTTOM
-# well net, finger width (0 for the whole device), fingers per unit, end dummies, then the groups;
+# well net, end dummies, then groups of finger width (0: the whole device), fingers per unit and devices;
 # the devices of a group are interdigitated in a common-centroid order
 set rows {
-    {VDD  10    2 1 {tail} {tailc}}
-    {tail 6.25  2 1 {inp inn}}
-    {VDD  5.625 2 1 {psp psn}}
-    {VDD  11.25 2 1 {pcp pcn}}
-    {VSS  7.5   2 1 {ncp ncn}}
-    {VSS  8.75  2 1 {sinkp sinkn cmp cmn}}
-    {VSS  0     1 0 {cap} {can} {cag} {rap} {ran} {rag} {cbp} {cbn} {cbg} {rbp} {rbn} {rbg}}
-    {VSS  0     1 0 {syp} {sypr} {syn} {synr} {sxp} {sxpr} {sxn} {sxnr}
-                    {typ} {typr} {tyn} {tynr} {txp} {txpr} {txn} {txnr}}
-    {VDD  0     1 0 {capp} {canp} {rapp} {ranp} {cbpp} {cbnp} {rbpp} {rbnp}
-                    {sypp} {syprp} {synp} {synrp} {sxpp} {sxprp} {sxnp} {sxnrp}}
+    {VDD  1 {10 2 tail} {10 2 tailc}}
+    {tail 1 {6.25 2 inp inn}}
+    {VDD  1 {11.25 1 psp psn} {11.25 1 pcp pcn}}
+    {VSS  1 {7.5 2 ncp ncn} {8.75 1 sinkp sinkn cmp cmn}}
+    {VSS  0 {0 1 cap can cag rap ran rag cbp cbn cbg rbp rbn rbg
+                 syp sypr syn synr sxp sxpr sxn sxnr typ typr tyn tynr txp txpr txn txnr}}
+    {VDD  0 {0 1 capp canp rapp ranp cbpp cbnp rbpp rbnp
+                 sypp syprp synp synrp sxpp sxprp sxnp sxnrp}}
 }
 
 # PORTS
@@ -239,7 +236,7 @@ set core_rows [expr {2 * int(ceil(sqrt($total * $column_pitch / ($array_aspect *
 set core_columns [expr {2 * int(ceil($total / double($core_rows) / 2.0))}]
 while {$core_rows * $core_columns < $total} {incr core_columns 2}
 
-# Orbits of four positions about the centre, innermost first; p takes (x,y) and (-x,-y), n the other two.
+# Orbits of four mirror positions about the centre, innermost first; p takes one diagonal pair, n the other.
 set orbits {}
 for {set i [expr {$core_columns / 2}]} {$i < $core_columns} {incr i} {
     for {set j [expr {$core_rows / 2}]} {$j < $core_rows} {incr j} {
@@ -251,10 +248,14 @@ for {set i [expr {$core_columns / 2}]} {$i < $core_columns} {incr i} {
 }
 set orbits [lsort -real -index 0 $orbits]
 
+# The diagonal that p takes alternates from orbit to orbit, so that p and n units interleave.
 proc orbit_members {i j} {
     global core_rows core_columns
     set mi [expr {$core_columns - 1 - $i}]
     set mj [expr {$core_rows - 1 - $j}]
+    if {($i + $j) % 2} {
+        return [list [list $mi $j] [list $i $mj] [list $i $j] [list $mi $mj]]
+    }
     return [list [list $i $j] [list $mi $mj] [list $mi $j] [list $i $mj]]
 }
 
@@ -319,6 +320,41 @@ proc unit_plates {column row} {
     lassign $side($name) ptop pbottom ntop nbottom
     if {$half eq "p"} {return [list $ptop $pbottom]}
     return [list $ntop $nbottom]
+}
+
+
+# map and centroids, capital letters for the p side
+set letters {}
+foreach c $capacitors {lappend letters [lindex $c 0] [string index [lindex $c 0] end]}
+for {set j [expr {$core_rows - 1}]} {$j >= 0} {incr j -1} {
+    set line ""
+    for {set i 0} {$i < $core_columns} {incr i} {
+        if {[info exists owner([list $i $j])]} {
+            lassign $owner([list $i $j]) name half
+            set letter [dict get $letters $name]
+            append line [expr {$half eq "p" ? [string toupper $letter] : $letter}]
+        } else {
+            append line .
+        }
+    }
+    puts "map $line"
+}
+foreach c $capacitors {
+    set name [lindex $c 0]
+    foreach half {p n} {
+        set sx 0.0
+        set sy 0.0
+        set n 0
+        foreach key [array names owner] {
+            if {$owner($key) ne [list $name $half]} continue
+            lassign $key i j
+            set sx [expr {$sx + $i - ($core_columns - 1) / 2.0}]
+            set sy [expr {$sy + $j - ($core_rows - 1) / 2.0}]
+            incr n
+        }
+        if {$n != [lindex $c 5]} {error "$name$half: $n units placed, [lindex $c 5] wanted"}
+        puts [format "centroid %s%s %d units, offset %.3f %.3f pitches" $name $half $n [expr {$sx / $n}] [expr {$sy / $n}]]
+    }
 }
 
 
@@ -433,28 +469,33 @@ proc strip_pitch {length} {return [expr {$length + 0.29}]}
 # Units of a row in drawing order: model, finger width, length, fingers, drain, gate, source.
 proc row_units {row} {
     global device
-    set rail [lindex $row 0]
-    lassign [lrange $row 1 3] finger fingers dummies
+    lassign $row rail dummies
     set units {}
-    foreach group [lrange $row 4 end] {
+    set row_polarity ""
+    foreach group [lrange $row 2 end] {
+        set names [lrange $group 2 end]
+        lassign $group finger fingers
         set count ""
-        foreach name $group {
+        foreach name $names {
             lassign $device($name) model width length
             set wf [expr {$finger > 0 ? $finger : $width}]
+            if {abs($wf * 100 - round($wf * 100)) > 1e-6} {error "$name: finger width $wf um is off the 10 nm grid"}
             set n [expr {$width / ($wf * $fingers)}]
             if {abs($n - round($n)) > 1e-6} {error "$name: $width um is not a whole number of units"}
             set n [expr {int(round($n))}]
-            if {$count ne "" && $count != $n} {error "group $group: unequal unit counts"}
-            if {[polarity $model] ne [polarity [lindex $device([lindex $row 4 0]) 0]]} {error "$name: mixed polarity in one row"}
+            if {$count ne "" && $count != $n} {error "group $names: unequal unit counts"}
+            if {$row_polarity eq ""} {set row_polarity [polarity $model]}
+            if {[polarity $model] ne $row_polarity} {error "$name: mixed polarity in one row"}
             set count $n
         }
-        lassign $device([lindex $group 0]) model width length
+        lassign $device([lindex $names 0]) model width length
         set wf [expr {$finger > 0 ? $finger : $width}]
         if {$dummies} {lappend units [list $model $wf $length $fingers $rail $rail $rail]}
         for {set i 0} {$i < $count} {incr i} {
-            set order [expr {$i % 2 ? [lreverse $group] : $group}]
+            set order [expr {$i % 2 ? [lreverse $names] : $names}]
             foreach name $order {
                 lassign $device($name) model width length drain gate source
+                set wf [expr {$finger > 0 ? $finger : $width}]
                 lappend units [list $model $wf $length $fingers $drain $gate $source]
             }
         }
