@@ -359,10 +359,29 @@ foreach c $capacitors {
 
 
 # CAPACITOR ROWS
-# Two rows face one channel of m2 tracks: bottom plates, VSS, then top plates. Plates reach their
-# tracks on m4 and drop through a via stack; the lower row is mirrored so that no two m4 stubs share an x.
+# Two rows face one channel of m2 tracks: bottom plates, VSS, then top plates, in an order that flips
+# from pair to pair. Plates reach their tracks on m4 and drop through a via stack. The lower row is
+# mirrored so that no two m4 stubs share an x.
 set keepout 1.59
-proc capacitor_pair {cell w l upper lower x_start prefix} {
+
+# p nets, then their n partners in reverse, so that each side sees the same neighbours
+proc mirrored_order {nets} {
+    set others {}
+    set positive {}
+    set negative {}
+    foreach net $nets {
+        set stem [string range $net 0 end-1]
+        if {[string index $net end] eq "p" && [lsearch $nets ${stem}n] >= 0} {
+            lappend positive $net
+            lappend negative ${stem}n
+        } elseif {!([string index $net end] eq "n" && [lsearch $nets ${stem}p] >= 0)} {
+            lappend others $net
+        }
+    }
+    return [concat $others $positive [lreverse $negative]]
+}
+
+proc capacitor_pair {cell w l upper lower x_start prefix flip} {
     global y_cursor bus_pitch keepout
     set plate_w [expr {$w + 1.86}]
     set plate_h [expr {$l + 0.4}]
@@ -379,9 +398,15 @@ proc capacitor_pair {cell w l upper lower x_start prefix} {
     foreach plates [concat $upper $lower] {
         if {[lsearch $plates VSS] >= 0} {set vss_used 1}
     }
-    set nets [lsort -unique $bottoms]
+    set bottoms [mirrored_order [lsort -unique $bottoms]]
+    set tops [mirrored_order [lsort -unique $tops]]
+    if {$flip} {
+        set bottoms [lreverse $bottoms]
+        set tops [lreverse $tops]
+    }
+    set nets $bottoms
     if {$vss_used} {lappend nets VSS}
-    set nets [concat $nets [lsort -unique $tops]]
+    set nets [concat $nets $tops]
 
     set y_upper [expr {$y_cursor - $plate_h / 2.0}]
     set channel_top [expr {$y_cursor - $plate_h - $keepout}]
@@ -439,7 +464,7 @@ for {set pair [expr {$array_rows / 2 - 1}]} {$pair >= 0} {incr pair -1} {
         lappend upper [unit_plates $column [expr {2 * $pair + 1}]]
         lappend lower [unit_plates $column [expr {2 * $pair}]]
     }
-    capacitor_pair $unit_cell $unit_size $unit_size $upper $lower $x_array c${pair}
+    capacitor_pair $unit_cell $unit_size $unit_size $upper $lower $x_array c${pair} [expr {$pair % 2}]
 }
 set array_right [expr {$x_array + $array_columns * $column_pitch}]
 
@@ -454,7 +479,7 @@ foreach c $amplifier_capacitors {
     incr index
 }
 set big_cell [generated_cell sky130_fd_pr__cap_mim_m3_1 [list w $size l $size nx 1 ny 1]]
-capacitor_pair $big_cell $size $size $upper $lower $x_array cm
+capacitor_pair $big_cell $size $size $upper $lower $x_array cm 0
 
 
 # DEVICE ROWS
@@ -648,6 +673,28 @@ set spine_nets {}
 foreach net [lsort [array names spans]] {
     if {[llength $spans($net)] > 1} {lappend spine_nets $net}
 }
+# The VSS spine keeps the array's top-plate spines away from its bottom-plate spines.
+set plate_tops {}
+set plate_bottoms {}
+foreach c $capacitors {
+    lassign $c name ptop pbottom ntop nbottom
+    lappend plate_tops $ptop $ntop
+    lappend plate_bottoms $pbottom $nbottom
+}
+set others {}
+set bottoms {}
+set tops {}
+foreach net $spine_nets {
+    if {$net eq "VSS"} continue
+    if {[lsearch $plate_tops $net] >= 0} {
+        lappend tops $net
+    } elseif {[lsearch $plate_bottoms $net] >= 0} {
+        lappend bottoms $net
+    } else {
+        lappend others $net
+    }
+}
+set spine_nets [concat [mirrored_order $others] [mirrored_order $bottoms] VSS [mirrored_order $tops]]
 set x_spine [expr {$x_left - 1.6}]
 array unset spine_x
 foreach net [lreverse $spine_nets] {
