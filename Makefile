@@ -10,9 +10,13 @@ all: design logic
 design:
 	$(PYTHON) -m design --json build/design/design.json
 
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
 logic:
 	TMPDIR=/tmp yosys -q -s rtl/synth.ys
 	$(PYTHON) rtl/netlist_to_spice.py build/logic/bl_clkdiv_synth.v cells/bl_clkdiv.spice
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s bl_clkdiv -o build/logic/bl_clkdiv.vvp \
+	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v build/logic/bl_clkdiv_synth.v
 
 # the committed netlist must be the one the RTL gives today
 logic-check: logic

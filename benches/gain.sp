@@ -4,7 +4,7 @@ botladder gain: tones of 10, 60, 120 and 240 kHz through 1 kohm, whole filter on
 .include cells/bl_tg.spice
 .include cells/bl_ota.spice
 .include cells/bl_bias.spice
-.include cells/bl_clkdiv.spice
+.include cells/bl_clkdiv_logic.spice
 .include cells/bl_clkgen.spice
 .include cells/bl_term.spice
 .include cells/bl_sec1.spice
@@ -14,33 +14,43 @@ botladder gain: tones of 10, 60, 120 and 240 kHz through 1 kohm, whole filter on
 .include benches/fixture.spice
 .param vdd=1.8
 
+* DIVIDER LOGIC
+* Built by make logic. The kit's flops on transistors lose or gain toggles under coarse time steps, so the
+* long transients run the divider as logic in Icarus and the clock bench runs its transistor netlist.
+.model bl_clkdiv_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/bl_clkdiv.vvp"]
+
 * SOURCES
+* The tones start at 8 us, once the bias and the common-mode loops have settled. The record starts 10 us
+* later, inside the filter's ring, which the measurement fits as the filter's own modes.
 vdd VDD 0 {vdd}
 vcm cm 0 0.9
-v10p srcp s1p sin(0 25m 10k)
-v60p s1p s2p sin(0 25m 60k)
-v120p s2p s3p sin(0 25m 120k)
-v240p s3p cm sin(0 25m 240k)
-v10n srcn s1n sin(0 -25m 10k)
-v60n s1n s2n sin(0 -25m 60k)
-v120n s2n s3n sin(0 -25m 120k)
-v240n s3n cm sin(0 -25m 240k)
+v10p srcp s1p sin(0 25m 10k 8u)
+v60p s1p s2p sin(0 25m 60k 8u)
+v120p s2p s3p sin(0 25m 120k 8u)
+v240p s3p cm sin(0 25m 240k 8u)
+v10n srcn s1n sin(0 -25m 10k 8u)
+v60n s1n s2n sin(0 -25m 60k 8u)
+v120n s2n s3n sin(0 -25m 120k 8u)
+v240n s3n cm sin(0 -25m 240k 8u)
 
-xfix VDD outp outn p1 loadp loadn clk_ref en bl_fixture
-xdut VDD 0 inp inn outp outn p1 clk_ref en botladder
+xfix VDD outp outn p1 p1b p2 p2b p1e p2e clk_ref en bl_fixture
+xdut VDD 0 inp inn outp outn p1 p1b p2 p2b p1e p2e clk_ref en botladder
 rsp srcp inp 1k
 rsn srcn inn 1k
 
-.tran 5n 161u 0 1n
-* Gear integration and a 1 ns step limit: with coarser steps the divider's flops can lose or gain a toggle.
-.options method=gear
-.save v(srcp) v(srcn) v(loadp) v(loadn) v(p1)
+.tran 10n 119u
+* KLU runs this circuit about a fifth faster than the default solver.
+.options klu
+.save v(srcp) v(srcn) v(outp) v(outn) v(p1e)
 .control
 set num_threads=1
+* XSPICE would lower trtol to 1 for the whole circuit, which doubles the run. The divider's events need no
+* tighter step, and every measurement checks each clock period.
+set xtrtol=7
 run
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata gain.txt v(srcp) v(srcn) v(loadp) v(loadn) v(p1)
+wrdata gain.txt v(srcp) v(srcn) v(outp) v(outn) v(p1e)
 .endc
 .end

@@ -6,20 +6,24 @@ import numpy as np
 
 # the design package sits beside benches/
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from design.prototype import Reference  # noqa: E402
 
 CLOCK_HZ = 2e6
 PERIOD_S = 1.0 / CLOCK_HZ
-HOLD_DELAY_S = 100e-9  # inside p2, while the next stage holds its p1 sample
+SAMPLE_CLOCK = "v(p1e)"   # the next stage samples y on its falling edge
 
 GAIN_TONES_HZ = (10e3, 60e3, 120e3, 240e3)
 PASS_TONES_HZ = (60e3, 120e3, 240e3)
-GAIN_SETTLE_S = 60e-6
+GAIN_SETTLE_S = 18e-6     # tones start at 8 us in the decks
 GAIN_RECORD_S = 100e-6
 
 THD_TONE_HZ = 100e3
-THD_SETTLE_S = 40e-6
+THD_SETTLE_S = 18e-6
 THD_RECORD_S = 50e-6
 THD_HARMONICS = (2, 3, 4, 5)
+
+# A record that the model below leaves more than this share unexplained holds a glitch or a lost clock edge.
+FIT_RESIDUAL_LIMIT = 0.05
 
 
 class MeasureError(Exception):
@@ -64,6 +68,10 @@ def column(waves, name):
     return waves[key]
 
 
+def differential(waves, plus, minus):
+    return column(waves, plus) - column(waves, minus)
+
+
 # SAMPLING
 
 def falling_edges(time, clock, threshold):
@@ -76,7 +84,11 @@ def falling_edges(time, clock, threshold):
 
 
 def sample_record(time, clock, threshold, settle, record):
-    """One sampling instant per period: the p1 falling edges inside the record window."""
+    """One sampling instant per period: the falling edges of the sampling phase inside the record window.
+
+    Every period from the first edge on must be within 2% of the clock period, so that a divider that
+    loses or gains a toggle anywhere in the run fails the measurement.
+    """
     edges = falling_edges(time, clock, threshold)
     if len(edges) < 2:
         raise MeasureError("no clock edges found")
@@ -96,42 +108,77 @@ def values_at(time, wave, instants):
     return np.interp(instants, time, wave)
 
 
-# SPECTRA
-
-def tone_phasor(samples, frequency):
-    """Complex amplitude of a tone that completes whole cycles in the record."""
-    count = len(samples)
-    cycles = frequency * count * PERIOD_S
-    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
-        raise MeasureError(f"{frequency:g} Hz is not coherent with {count} samples")
-    n = np.arange(count)
-    return 2.0 / count * np.sum(samples * np.exp(-2j * math.pi * round(cycles) * n / count))
-
-
-def gain_db(inputs, outputs, frequency):
-    reference = abs(tone_phasor(inputs, frequency))
-    if reference <= 0:
-        raise MeasureError(f"no input tone at {frequency:g} Hz")
-    response = abs(tone_phasor(outputs, frequency))
-    if response <= 0:
-        raise MeasureError(f"no output at {frequency:g} Hz")
-    return 20 * math.log10(response / reference)
+def sampled_pair(waves, settle, record):
+    """Source and output, differential, at the sampling edges of the record."""
+    time = column(waves, "time")
+    clock = column(waves, SAMPLE_CLOCK)
+    supply = np.max(clock)
+    if supply < 1.0:
+        raise MeasureError(f"{SAMPLE_CLOCK} never rises")
+    instants = sample_record(time, clock, 0.5 * supply, settle, record)
+    inputs = values_at(time, differential(waves, "v(srcp)", "v(srcn)"), instants)
+    outputs = values_at(time, differential(waves, "v(outp)", "v(outn)"), instants)
+    return instants, inputs, outputs
 
 
-def thd_db(outputs, fundamental, harmonics=THD_HARMONICS):
-    carrier = abs(tone_phasor(outputs, fundamental)) ** 2
-    if carrier <= 0:
-        raise MeasureError("no fundamental")
-    nyquist = 0.5 / PERIOD_S
-    power = 0.0
-    for order in harmonics:
-        if order * fundamental >= nyquist:
-            raise MeasureError(f"harmonic {order} lies above the Nyquist frequency")
-        power += abs(tone_phasor(outputs, order * fundamental)) ** 2
-    if power <= 0:
-        return -300.0
-    return 10 * math.log10(power / carrier)
+# FIT
 
+def free_modes(count):
+    """The filter's own decaying modes over a record, each pole as p^k and k p^k.
+
+    The tones start shortly before the record, so the samples still carry the filter's ring (its slowest
+    pole decays with about 29 periods). The record is fitted to the tones plus these modes. The k p^k terms
+    absorb a pole of the circuit that sits slightly off the reference's.
+    """
+    k = np.arange(count)
+    columns = []
+    for pole in Reference(0.5, 40e3, CLOCK_HZ).poles():
+        if pole.imag < -1e-12:
+            continue
+        for power in (0, 1):
+            mode = k ** power * pole ** k
+            columns.append(mode.real)
+            if abs(pole.imag) > 1e-12:
+                columns.append(mode.imag)
+    return columns
+
+
+def fit_tones(instants, samples, frequencies, with_modes):
+    """Least-squares complex amplitudes of the given tones, with a constant and optionally the free modes.
+
+    Returns the amplitudes (a cos + b sin is a - jb) and the residual's share of the record's rms.
+    """
+    samples = np.asarray(samples, dtype=float)
+    columns = [np.ones(len(samples))]
+    for frequency in frequencies:
+        angle = 2 * math.pi * frequency * np.asarray(instants)
+        columns += [np.cos(angle), np.sin(angle)]
+    if with_modes:
+        columns += free_modes(len(samples))
+    basis = np.column_stack(columns)
+    if basis.shape[0] < 2 * basis.shape[1]:
+        raise MeasureError(f"{basis.shape[0]} samples are too few for {basis.shape[1]} terms")
+    solution, _, rank, _ = np.linalg.lstsq(basis, samples, rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasureError("tones and modes are not separable in this record")
+    residual = samples - basis @ solution
+    spread = np.sqrt(np.mean((samples - np.mean(samples)) ** 2))
+    if spread <= 0:
+        raise MeasureError("record is constant")
+    share = float(np.sqrt(np.mean(residual ** 2)) / spread)
+    amplitudes = {frequency: complex(solution[1 + 2 * index], -solution[2 + 2 * index])
+                  for index, frequency in enumerate(frequencies)}
+    return amplitudes, share
+
+
+def checked_fit(instants, samples, frequencies, with_modes):
+    amplitudes, share = fit_tones(instants, samples, frequencies, with_modes)
+    if share > FIT_RESIDUAL_LIMIT:
+        raise MeasureError(f"record is not tones plus the filter's modes: {100 * share:.1f}% left unexplained")
+    return amplitudes, share
+
+
+# FIGURES
 
 def worst_abs(values):
     """The entry of largest magnitude, with its sign."""
@@ -140,59 +187,71 @@ def worst_abs(values):
     return max(values, key=abs)
 
 
-# FIGURES
+def reference_db(frequency):
+    return float(Reference(0.5, 40e3, CLOCK_HZ).gain_db(frequency))
 
-def gain_figures(measured_db, reference_db):
+
+def gain_figures(measured_db, reference_db_by_tone):
     """Figures of the gain bench from measured and reference gains in dB, keyed by tone."""
     for tone in GAIN_TONES_HZ:
-        if tone not in measured_db or tone not in reference_db:
+        if tone not in measured_db or tone not in reference_db_by_tone:
             raise MeasureError(f"no gain at {tone:g} Hz")
-    deviation = {tone: measured_db[tone] - reference_db[tone] for tone in PASS_TONES_HZ}
+    deviation = {tone: measured_db[tone] - reference_db_by_tone[tone] for tone in PASS_TONES_HZ}
     worst = abs(worst_abs(list(deviation.values())))
-    passband_offset = sum(deviation.values()) / len(deviation)
+    passband = sum(measured_db[tone] for tone in PASS_TONES_HZ) / len(PASS_TONES_HZ)
     return {
         "dev_60k_db": deviation[60e3],
         "dev_120k_db": deviation[120e3],
         "dev_240k_db": deviation[240e3],
         "dev_worst_db": worst,
         "fn_pass_err_db": worst,
-        "atten_10k_db": passband_offset - measured_db[10e3],
+        "atten_10k_db": passband - measured_db[10e3],
         "fn_stop_db": -measured_db[10e3],
         "gain_10k_db": measured_db[10e3],
     }
 
 
-def differential(waves, plus, minus):
-    return column(waves, plus) - column(waves, minus)
+def gains_db(instants, inputs, outputs, tones):
+    sources, _ = checked_fit(instants, inputs, tones, with_modes=False)
+    responses, share = checked_fit(instants, outputs, tones, with_modes=True)
+    gains = {}
+    for tone in tones:
+        if abs(sources[tone]) <= 0:
+            raise MeasureError(f"no input tone at {tone:g} Hz")
+        if abs(responses[tone]) <= 0:
+            raise MeasureError(f"no output at {tone:g} Hz")
+        gains[tone] = 20 * math.log10(abs(responses[tone]) / abs(sources[tone]))
+    return gains, share
 
 
-def sampled_pair(waves, settle, record):
-    time = column(waves, "time")
-    clock = column(waves, "v(p1)")
-    supply = np.max(clock)
-    if supply < 1.0:
-        raise MeasureError("p1 never rises")
-    instants = sample_record(time, clock, 0.5 * supply, settle, record)
-    inputs = values_at(time, differential(waves, "v(srcp)", "v(srcn)"), instants)
-    outputs = values_at(time, differential(waves, "v(loadp)", "v(loadn)"), instants + HOLD_DELAY_S)
-    return inputs, outputs
-
-
-def reference_db(frequency):
-    from design.prototype import reference_gain_db
-    return reference_gain_db(frequency)
+def thd_db(instants, outputs, fundamental, harmonics=THD_HARMONICS):
+    nyquist = 0.5 / PERIOD_S
+    for order in harmonics:
+        if order * fundamental >= nyquist:
+            raise MeasureError(f"harmonic {order} lies above the Nyquist frequency")
+    tones = (fundamental,) + tuple(order * fundamental for order in harmonics)
+    amplitudes, share = checked_fit(instants, outputs, tones, with_modes=True)
+    carrier = abs(amplitudes[fundamental]) ** 2
+    if carrier <= 0:
+        raise MeasureError("no fundamental")
+    power = sum(abs(amplitudes[order * fundamental]) ** 2 for order in harmonics)
+    if power <= 0:
+        return -300.0, share
+    return 10 * math.log10(power / carrier), share
 
 
 def run_gain(path):
-    inputs, outputs = sampled_pair(read_wrdata(path), GAIN_SETTLE_S, GAIN_RECORD_S)
-    measured = {tone: gain_db(inputs, outputs, tone) for tone in GAIN_TONES_HZ}
-    reference = {tone: reference_db(tone) for tone in GAIN_TONES_HZ}
-    return gain_figures(measured, reference)
+    instants, inputs, outputs = sampled_pair(read_wrdata(path), GAIN_SETTLE_S, GAIN_RECORD_S)
+    measured, share = gains_db(instants, inputs, outputs, GAIN_TONES_HZ)
+    figures = gain_figures(measured, {tone: reference_db(tone) for tone in GAIN_TONES_HZ})
+    figures["fit_residual_pct"] = 100 * share
+    return figures
 
 
 def run_thd(path):
-    _, outputs = sampled_pair(read_wrdata(path), THD_SETTLE_S, THD_RECORD_S)
-    return {"thd_db": thd_db(outputs, THD_TONE_HZ)}
+    instants, _, outputs = sampled_pair(read_wrdata(path), THD_SETTLE_S, THD_RECORD_S)
+    thd, share = thd_db(instants, outputs, THD_TONE_HZ)
+    return {"thd_db": thd, "fit_residual_pct": 100 * share}
 
 
 def analysis_seconds(path):

@@ -17,16 +17,16 @@ from design.prototype import Reference  # noqa: E402
 def main(source, target):
     waves = measure.read_wrdata(source)
     time = measure.column(waves, "time")
-    clock = measure.column(waves, "v(p1)")
+    clock = measure.column(waves, measure.SAMPLE_CLOCK)
     instants = measure.falling_edges(time, clock, 0.5 * np.max(clock))
     inputs = measure.values_at(time, measure.differential(waves, "v(srcp)", "v(srcn)"), instants)
-    outputs = measure.values_at(time, measure.differential(waves, "v(loadp)", "v(loadn)"),
-                                instants + measure.HOLD_DELAY_S)
+    outputs = measure.values_at(time, measure.differential(waves, "v(outp)", "v(outn)"), instants)
     reference = Reference(0.5, 40e3, measure.CLOCK_HZ)
     expected = signal.lfilter(reference.num_z, reference.den_z, inputs)
 
-    inputs_rec, outputs_rec = measure.sampled_pair(waves, measure.GAIN_SETTLE_S, measure.GAIN_RECORD_S)
-    measured = [measure.gain_db(inputs_rec, outputs_rec, tone) for tone in measure.GAIN_TONES_HZ]
+    record = measure.sampled_pair(waves, measure.GAIN_SETTLE_S, measure.GAIN_RECORD_S)
+    gains, _ = measure.gains_db(*record, measure.GAIN_TONES_HZ)
+    measured = [gains[tone] for tone in measure.GAIN_TONES_HZ]
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 6))
     upper.plot(instants * 1e6, outputs * 1e3, ".", markersize=3, label="transistors, one sample per period")

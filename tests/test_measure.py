@@ -4,12 +4,17 @@ import sys
 
 import numpy as np
 import pytest
+from scipy import signal
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
+from design.prototype import Reference  # noqa: E402
 
 STEP = 10e-9
 VDD = 1.8
+TONE_START_S = 8e-6
+EDGE_S = 0.5 * measure.PERIOD_S - 5e-9   # p1e falls just ahead of the half period
+REFERENCE = Reference(0.5, 40e3, measure.CLOCK_HZ)
 
 
 def write_waves(path, columns):
@@ -21,62 +26,138 @@ def write_waves(path, columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def synthetic_run(path, gains, tones, stop, amplitude=0.05, p1_garbage=0.3):
-    """A filter whose load holds gain*input sampled at each p1 fall, and reads garbage while p1 is high."""
+def moved_filter(radius=0.0, angle=0.0, gain=1.0):
+    """The reference with its poles moved and its high-frequency gain scaled."""
+    poles = [(abs(p) + radius) * np.exp(1j * np.angle(p) * (1 + angle)) for p in REFERENCE.poles()]
+    den = np.real(np.poly(poles))
+    num = REFERENCE.num_z * gain * np.polyval(den[::-1], -1) / np.polyval(REFERENCE.den_z[::-1], -1)
+    return num, den
+
+
+def response_db(num, den, frequency):
+    z_inv = np.exp(-2j * math.pi * frequency * measure.PERIOD_S)
+    return 20 * math.log10(abs(np.polyval(num[::-1], z_inv) / np.polyval(den[::-1], z_inv)))
+
+
+def synthetic_run(path, tones, stop, num=None, den=None, amplitude=0.05, distortion=0.0, garbage=0.3,
+                  period=measure.PERIOD_S):
+    """A filter whose output holds its sample around each p1e fall and reads garbage elsewhere.
+
+    The tones start at TONE_START_S and the filter starts from rest, so the record carries its ring.
+    """
+    num = REFERENCE.num_z if num is None else num
+    den = REFERENCE.den_z if den is None else den
     steps = int(round(stop / STEP))
-    per_period = int(round(measure.PERIOD_S / STEP))
     time = np.arange(steps) * STEP
-    phase = (np.arange(steps) % per_period) / per_period
-    p1 = np.where(phase < 0.5, VDD, 0.0)
-    source = sum(amplitude * np.sin(2 * math.pi * f * time) for f in tones)
-    held_time = (np.arange(steps) // per_period) * measure.PERIOD_S + 0.5 * measure.PERIOD_S
-    held_time = np.where(phase < 0.5, held_time - measure.PERIOD_S, held_time)
-    output = sum(gain * amplitude * np.sin(2 * math.pi * f * held_time) for f, gain in zip(tones, gains))
-    output = np.where(phase < 0.5, p1_garbage, output)
+    edges = np.arange(int(stop / period)) * period + EDGE_S
+
+    def source(t):
+        active = t >= TONE_START_S
+        return sum(amplitude * np.sin(2 * math.pi * f * (t - TONE_START_S)) for f in tones) * active
+
+    samples = signal.lfilter(num, den, source(edges))
+    samples = samples + distortion * samples ** 3
+    output = np.full(steps, garbage)
+    clock = np.zeros(steps)
+    for edge, value in zip(edges, samples):
+        clock[(time >= edge - 0.4 * period) & (time < edge)] = VDD
+        output[(time >= edge - 100e-9) & (time < edge + 30e-9)] = value
     write_waves(path, {
         "time": time,
-        "v(p1)": p1,
-        "v(srcp)": 0.9 + source / 2,
-        "v(srcn)": 0.9 - source / 2,
-        "v(loadp)": 0.9 + output / 2,
-        "v(loadn)": 0.9 - output / 2,
+        "v(p1e)": clock,
+        "v(srcp)": 0.9 + source(time) / 2,
+        "v(srcn)": 0.9 - source(time) / 2,
+        "v(outp)": 0.9 + output / 2,
+        "v(outn)": 0.9 - output / 2,
     })
 
 
-def reference_for_test(frequency):
-    return {10e3: -38.6, 60e3: -0.34, 120e3: -0.36, 240e3: -0.11}[frequency]
+GAIN_STOP_S = 120e-6
 
 
 @pytest.fixture
-def gain_file(tmp_path):
+def reference_run(tmp_path):
     path = tmp_path / "gain.txt"
-    gains = [10 ** (-40 / 20), 10 ** (-0.34 / 20) * 2, 10 ** (-0.36 / 20), 10 ** (-0.11 / 20) * 0.5]
-    synthetic_run(path, gains, measure.GAIN_TONES_HZ, 165e-6)
+    synthetic_run(path, measure.GAIN_TONES_HZ, GAIN_STOP_S)
     return path
 
 
-def test_gain_known_answer(gain_file, monkeypatch):
-    monkeypatch.setattr(measure, "reference_db", reference_for_test)
-    figures = measure.run_gain(str(gain_file))
-    assert figures["dev_60k_db"] == pytest.approx(6.0206, abs=0.01)
-    assert figures["dev_120k_db"] == pytest.approx(0.0, abs=0.01)
-    assert figures["dev_240k_db"] == pytest.approx(-6.0206, abs=0.01)
-    assert figures["gain_10k_db"] == pytest.approx(-40.0, abs=0.05)
-    assert figures["fn_stop_db"] == pytest.approx(40.0, abs=0.05)
-    assert figures["atten_10k_db"] == pytest.approx(40.0, abs=0.05)
+# GAIN
+
+def test_reference_filter_reads_zero_deviation(reference_run):
+    figures = measure.run_gain(str(reference_run))
+    for name in ("dev_60k_db", "dev_120k_db", "dev_240k_db"):
+        assert figures[name] == pytest.approx(0.0, abs=0.005)
+    assert figures["gain_10k_db"] == pytest.approx(REFERENCE.gain_db(10e3), abs=0.02)
+    passband = np.mean([REFERENCE.gain_db(f) for f in measure.PASS_TONES_HZ])
+    assert figures["atten_10k_db"] == pytest.approx(passband - REFERENCE.gain_db(10e3), abs=0.02)
+    assert figures["fn_stop_db"] == pytest.approx(-REFERENCE.gain_db(10e3), abs=0.02)
+    assert figures["fit_residual_pct"] < 0.1
 
 
-def test_sampling_uses_the_falling_edge(tmp_path, monkeypatch):
-    monkeypatch.setattr(measure, "HOLD_DELAY_S", 100e-9)
+def test_twice_the_gain_reads_six_decibels(tmp_path):
     path = tmp_path / "gain.txt"
-    synthetic_run(path, [1, 1, 1, 1], measure.GAIN_TONES_HZ, 165e-6)
-    waves = measure.read_wrdata(str(path))
-    inputs, outputs = measure.sampled_pair(waves, measure.GAIN_SETTLE_S, measure.GAIN_RECORD_S)
-    assert np.max(np.abs(outputs - inputs)) < 1e-3
-    clock = waves["v(p1)"]
-    rising = measure.falling_edges(waves["time"], VDD - clock, VDD / 2)
-    wrong = measure.values_at(waves["time"], waves["v(loadp)"] - waves["v(loadn)"], rising[10:20] + 100e-9)
+    synthetic_run(path, measure.GAIN_TONES_HZ, GAIN_STOP_S, num=2 * REFERENCE.num_z)
+    figures = measure.run_gain(str(path))
+    for name in ("dev_60k_db", "dev_120k_db", "dev_240k_db"):
+        assert figures[name] == pytest.approx(6.0206, abs=0.005)
+    assert figures["fn_stop_db"] == pytest.approx(-REFERENCE.gain_db(10e3) - 6.0206, abs=0.02)
+
+
+@pytest.mark.parametrize("radius, angle, gain", [(0.003, 0.02, 1.012), (-0.003, -0.02, 0.99), (0.0, 0.05, 1.0)])
+def test_ring_of_a_moved_filter_does_not_move_the_figures(tmp_path, radius, angle, gain):
+    # The record starts 10 us after the tones, inside the slowest ring, so only the fit of the filter's own
+    # modes keeps the 10 kHz figure within 0.05 dB of the moved filter's steady state.
+    num, den = moved_filter(radius, angle, gain)
+    path = tmp_path / "gain.txt"
+    synthetic_run(path, measure.GAIN_TONES_HZ, GAIN_STOP_S, num=num, den=den)
+    figures = measure.run_gain(str(path))
+    true = {f: response_db(num, den, f) for f in measure.GAIN_TONES_HZ}
+    assert figures["gain_10k_db"] == pytest.approx(true[10e3], abs=0.05)
+    for tone, name in zip(measure.PASS_TONES_HZ, ("dev_60k_db", "dev_120k_db", "dev_240k_db")):
+        assert figures[name] == pytest.approx(true[tone] - REFERENCE.gain_db(tone), abs=0.005)
+    passband = np.mean([true[f] for f in measure.PASS_TONES_HZ])
+    assert figures["atten_10k_db"] == pytest.approx(passband - true[10e3], abs=0.05)
+
+
+def test_attenuation_is_taken_from_the_measured_passband():
+    reference = {10e3: -38.6, 60e3: -0.34, 120e3: -0.36, 240e3: -0.11}
+    measured = {10e3: -38.0, 60e3: -0.04, 120e3: -0.26, 240e3: -0.31}
+    figures = measure.gain_figures(measured, reference)
+    assert figures["atten_10k_db"] == pytest.approx(38.0 + (-0.04 - 0.26 - 0.31) / 3)
+    assert figures["dev_60k_db"] == pytest.approx(0.30)
+    assert figures["dev_240k_db"] == pytest.approx(-0.20)
+    assert figures["fn_stop_db"] == pytest.approx(38.0)
+
+
+def test_sampling_uses_the_falling_edge(reference_run):
+    waves = measure.read_wrdata(str(reference_run))
+    instants, inputs, outputs = measure.sampled_pair(waves, measure.GAIN_SETTLE_S, measure.GAIN_RECORD_S)
+    assert np.all(np.abs(outputs - 0.3) > 1e-6)
+    rising = measure.falling_edges(waves["time"], VDD - waves["v(p1e)"], VDD / 2)
+    wrong = measure.values_at(waves["time"], waves["v(outp)"] - waves["v(outn)"], rising[40:60])
     assert np.allclose(wrong, 0.3)
+
+
+def test_lost_toggle_fails(tmp_path):
+    path = tmp_path / "gain.txt"
+    synthetic_run(path, measure.GAIN_TONES_HZ, GAIN_STOP_S, period=2 * measure.PERIOD_S)
+    with pytest.raises(measure.MeasureError, match="period"):
+        measure.run_gain(str(path))
+
+
+def test_glitch_in_the_record_fails(reference_run):
+    lines = reference_run.read_text().splitlines()
+    names = lines[0].split()
+    out = names.index("v(outp)")
+    for number in range(1, len(lines)):
+        fields = lines[number].split()
+        if 60e-6 < float(fields[0]) < 61e-6:
+            fields[out] = "%.9e" % (float(fields[out]) + 0.2)
+            lines[number] = " ".join(fields)
+    reference_run.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="unexplained"):
+        measure.run_gain(str(reference_run))
 
 
 def test_worst_keeps_sign_in_both_orders():
@@ -95,44 +176,52 @@ def test_worst_deviation_in_both_orders():
     assert measure.gain_figures(first, reference)["dev_120k_db"] == pytest.approx(-0.45)
 
 
-def test_thd_known_answer():
-    count = int(round(measure.THD_RECORD_S / measure.PERIOD_S))
-    n = np.arange(count)
-    angle = 2 * math.pi * measure.THD_TONE_HZ * n * measure.PERIOD_S
-    samples = 0.3 * np.sin(angle) + 0.003 * np.sin(2 * angle) - 0.003 * np.cos(3 * angle)
-    assert measure.thd_db(samples, measure.THD_TONE_HZ) == pytest.approx(-40 + 10 * math.log10(2), abs=0.01)
-    doubled = 0.3 * np.sin(angle) + 0.006 * np.sin(2 * angle) - 0.006 * np.cos(3 * angle)
-    assert measure.thd_db(doubled, measure.THD_TONE_HZ) == pytest.approx(-34 + 10 * math.log10(2), abs=0.05)
+# THD
+
+def test_thd_known_answer_inside_the_ring(tmp_path):
+    # a cubic term of 0.02 at 0.3 V peak: third harmonic 0.02 * 0.3^2 / 4 of the fundamental
+    path = tmp_path / "thd.txt"
+    synthetic_run(path, (measure.THD_TONE_HZ,), 70e-6, amplitude=0.3, distortion=0.2)
+    figures = measure.run_thd(str(path))
+    level = 10 ** (REFERENCE.gain_db(measure.THD_TONE_HZ) / 20) * 0.3
+    expected = 20 * math.log10(0.2 * level ** 2 / 4 / (1 + 0.75 * 0.2 * level ** 2))
+    assert figures["thd_db"] == pytest.approx(expected, abs=0.1)
+    doubled = tmp_path / "thd2.txt"
+    synthetic_run(doubled, (measure.THD_TONE_HZ,), 70e-6, amplitude=0.3, distortion=0.4)
+    assert measure.run_thd(str(doubled))["thd_db"] == pytest.approx(expected + 6.0, abs=0.2)
 
 
-def test_incoherent_tone_fails():
+def test_harmonic_above_nyquist_fails():
+    instants = np.arange(100) * measure.PERIOD_S
     with pytest.raises(measure.MeasureError):
-        measure.tone_phasor(np.zeros(200), 13e3)
+        measure.thd_db(instants, np.sin(2 * math.pi * 300e3 * instants), 300e3)
 
+
+# INPUT HANDLING
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.run_gain(str(tmp_path / "absent.txt"))
 
 
-def test_garbled_file_fails(gain_file):
-    lines = gain_file.read_text().splitlines()
+def test_garbled_file_fails(reference_run):
+    lines = reference_run.read_text().splitlines()
     lines[500] = lines[500].replace("e", "x", 1)
-    gain_file.write_text("\n".join(lines) + "\n")
+    reference_run.write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError):
-        measure.read_wrdata(str(gain_file))
+        measure.read_wrdata(str(reference_run))
 
 
 def test_short_record_fails(tmp_path):
     path = tmp_path / "gain.txt"
-    synthetic_run(path, [1, 1, 1, 1], measure.GAIN_TONES_HZ, 120e-6)
-    with pytest.raises(measure.MeasureError):
+    synthetic_run(path, measure.GAIN_TONES_HZ, 100e-6)
+    with pytest.raises(measure.MeasureError, match="too short"):
         measure.run_gain(str(path))
 
 
 def test_missing_vector_fails(tmp_path):
     path = tmp_path / "gain.txt"
-    write_waves(path, {"time": np.arange(0, 1e-6, 1e-8), "v(p1)": np.zeros(100)})
+    write_waves(path, {"time": np.arange(0, 1e-6, 1e-8), "v(p1e)": np.zeros(100)})
     with pytest.raises(measure.MeasureError):
         measure.run_gain(str(path))
 
