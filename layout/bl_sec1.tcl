@@ -1,13 +1,15 @@
 set out_dir build/layout
 
-# CAPACITOR ARRAY
-# name, p-side top and bottom plate, n-side top and bottom plate, units per side
-set unit_size 3.35
-set capacitors {
-    {cint vgn x1p vgp x1n 89}
-    {cy   typ byp tyn byn 20}
-    {cx   txp bxp txn bxn 13}
-    {cl   VSS x1p VSS x1n 40}
+# CAPACITOR ARRAYS
+# unit size, then for each capacitor its name, p-side top and bottom plate, n-side top and bottom plate
+# and units per side
+set arrays {
+    {3.35 {
+        {cint vgn x1p vgp x1n 89}
+        {cy   typ byp tyn byn 20}
+        {cx   txp bxp txn bxn 13}
+        {cl   VSS x1p VSS x1n 40}
+    }}
 }
 set array_aspect 1.0         ;# core width over height
 
@@ -223,31 +225,6 @@ set x_left 0.0
 set y_cursor 0.0
 
 
-# CAPACITOR ARRAY: UNIT ASSIGNMENT
-set total 0
-foreach c $capacitors {incr total [expr {2 * [lindex $c 5]}]}
-set unit_cell [generated_cell sky130_fd_pr__cap_mim_m3_1 [list w $unit_size l $unit_size nx 1 ny 1]]
-set plate_w [expr {$unit_size + 1.86}]
-set plate_h [expr {$unit_size + 0.4}]
-set column_pitch [expr {$plate_w + 1.2}]
-
-# core rows and columns even, so that every position has three mirror images
-set core_rows [expr {2 * int(ceil(sqrt($total * $column_pitch / ($array_aspect * 9.0)) / 2.0))}]
-set core_columns [expr {2 * int(ceil($total / double($core_rows) / 2.0))}]
-while {$core_rows * $core_columns < $total} {incr core_columns 2}
-
-# Orbits of four mirror positions about the centre, innermost first; p takes one diagonal pair, n the other.
-set orbits {}
-for {set i [expr {$core_columns / 2}]} {$i < $core_columns} {incr i} {
-    for {set j [expr {$core_rows / 2}]} {$j < $core_rows} {incr j} {
-        set x [expr {$i - ($core_columns - 1) / 2.0}]
-        set y [expr {$j - ($core_rows - 1) / 2.0}]
-        set r [expr {hypot($x * $column_pitch, $y * 9.0)}]
-        lappend orbits [list $r $i $j]
-    }
-}
-set orbits [lsort -real -index 0 $orbits]
-
 # The diagonal that p takes alternates from orbit to orbit, so that p and n units interleave.
 proc orbit_members {i j} {
     global core_rows core_columns
@@ -257,56 +234,6 @@ proc orbit_members {i j} {
         return [list [list $mi $j] [list $i $mj] [list $i $j] [list $mi $mj]]
     }
     return [list [list $i $j] [list $mi $mj] [list $mi $j] [list $i $mj]]
-}
-
-# Odd counts take half an orbit each, nearest the centre, so that their centroid error stays within one unit.
-array unset owner
-set halves {}
-foreach c $capacitors {
-    set name [lindex $c 0]
-    set need($name) [expr {[lindex $c 5] / 2}]
-    set full($name) $need($name)
-    set side($name) [lrange $c 1 4]
-    if {[lindex $c 5] % 2} {lappend halves $name}
-}
-set orbit_index 0
-while {[llength $halves] > 0} {
-    lassign [lindex $orbits $orbit_index] r i j
-    lassign [orbit_members $i $j] a b c d
-    set first [lindex $halves 0]
-    set owner($a) [list $first p]
-    set owner($b) [list $first n]
-    set halves [lrange $halves 1 end]
-    if {[llength $halves] > 0} {
-        set second [lindex $halves 0]
-        set owner($c) [list $second p]
-        set owner($d) [list $second n]
-        set halves [lrange $halves 1 end]
-    }
-    incr orbit_index
-}
-
-# Whole orbits go to the capacitor furthest behind its share, so that every capacitor spans every radius.
-for {} {$orbit_index < [llength $orbits]} {incr orbit_index} {
-    set best ""
-    set best_share 2.0
-    foreach c $capacitors {
-        set name [lindex $c 0]
-        if {$need($name) == 0} continue
-        set share [expr {1.0 - $need($name) / double($full($name))}]
-        if {$share < $best_share} {
-            set best $name
-            set best_share $share
-        }
-    }
-    if {$best eq ""} break
-    lassign [lindex $orbits $orbit_index] r i j
-    lassign [orbit_members $i $j] a b c d
-    set owner($a) [list $best p]
-    set owner($b) [list $best p]
-    set owner($c) [list $best n]
-    set owner($d) [list $best n]
-    incr need($best) -1
 }
 
 # plates of one array position, dummies included; the dummy ring is column 0 and row 0 of the drawn array
@@ -320,41 +247,6 @@ proc unit_plates {column row} {
     lassign $side($name) ptop pbottom ntop nbottom
     if {$half eq "p"} {return [list $ptop $pbottom]}
     return [list $ntop $nbottom]
-}
-
-
-# map and centroids, capital letters for the p side
-set letters {}
-foreach c $capacitors {lappend letters [lindex $c 0] [string index [lindex $c 0] end]}
-for {set j [expr {$core_rows - 1}]} {$j >= 0} {incr j -1} {
-    set line ""
-    for {set i 0} {$i < $core_columns} {incr i} {
-        if {[info exists owner([list $i $j])]} {
-            lassign $owner([list $i $j]) name half
-            set letter [dict get $letters $name]
-            append line [expr {$half eq "p" ? [string toupper $letter] : $letter}]
-        } else {
-            append line .
-        }
-    }
-    puts "map $line"
-}
-foreach c $capacitors {
-    set name [lindex $c 0]
-    foreach half {p n} {
-        set sx 0.0
-        set sy 0.0
-        set n 0
-        foreach key [array names owner] {
-            if {$owner($key) ne [list $name $half]} continue
-            lassign $key i j
-            set sx [expr {$sx + $i - ($core_columns - 1) / 2.0}]
-            set sy [expr {$sy + $j - ($core_rows - 1) / 2.0}]
-            incr n
-        }
-        if {$n != [lindex $c 5]} {error "$name$half: $n units placed, [lindex $c 5] wanted"}
-        puts [format "centroid %s%s %d units, offset %.3f %.3f pitches" $name $half $n [expr {$sx / $n}] [expr {$sy / $n}]]
-    }
 }
 
 
@@ -454,19 +346,134 @@ proc capacitor_pair {cell w l upper lower x_start prefix flip} {
     set y_cursor [expr {$y_lower - $plate_h / 2.0 - 1.2}]
 }
 
-set array_rows [expr {$core_rows + 2}]
-set array_columns [expr {$core_columns + 2}]
+# CAPACITOR ARRAYS
 set x_array 0.0
-for {set pair [expr {$array_rows / 2 - 1}]} {$pair >= 0} {incr pair -1} {
-    set upper {}
-    set lower {}
-    for {set column 0} {$column < $array_columns} {incr column} {
-        lappend upper [unit_plates $column [expr {2 * $pair + 1}]]
-        lappend lower [unit_plates $column [expr {2 * $pair}]]
+set array_index 0
+foreach array_spec $arrays {
+    lassign $array_spec unit_size capacitors
+    set prefix [expr {$array_index ? "a${array_index}c" : "c"}]
+    set total 0
+    foreach c $capacitors {incr total [expr {2 * [lindex $c 5]}]}
+    set unit_cell [generated_cell sky130_fd_pr__cap_mim_m3_1 [list w $unit_size l $unit_size nx 1 ny 1]]
+    set plate_w [expr {$unit_size + 1.86}]
+    set plate_h [expr {$unit_size + 0.4}]
+    set column_pitch [expr {$plate_w + 1.2}]
+
+    # core rows and columns even, so that every position has three mirror images
+    set core_rows [expr {2 * int(ceil(sqrt($total * $column_pitch / ($array_aspect * 9.0)) / 2.0))}]
+    set core_columns [expr {2 * int(ceil($total / double($core_rows) / 2.0))}]
+    while {$core_rows * $core_columns < $total} {incr core_columns 2}
+
+    # Orbits of four mirror positions about the centre, innermost first; p takes one diagonal pair, n the other.
+    set orbits {}
+    for {set i [expr {$core_columns / 2}]} {$i < $core_columns} {incr i} {
+        for {set j [expr {$core_rows / 2}]} {$j < $core_rows} {incr j} {
+            set x [expr {$i - ($core_columns - 1) / 2.0}]
+            set y [expr {$j - ($core_rows - 1) / 2.0}]
+            set r [expr {hypot($x * $column_pitch, $y * 9.0)}]
+            lappend orbits [list $r $i $j]
+        }
     }
-    capacitor_pair $unit_cell $unit_size $unit_size $upper $lower $x_array c${pair} [expr {$pair % 2}]
+    set orbits [lsort -real -index 0 $orbits]
+
+    # Odd counts take half an orbit each, nearest the centre, so that their centroid error stays within one unit.
+    array unset owner
+    set halves {}
+    foreach c $capacitors {
+        set name [lindex $c 0]
+        set need($name) [expr {[lindex $c 5] / 2}]
+        set full($name) $need($name)
+        set side($name) [lrange $c 1 4]
+        if {[lindex $c 5] % 2} {lappend halves $name}
+    }
+    set orbit_index 0
+    while {[llength $halves] > 0} {
+        lassign [lindex $orbits $orbit_index] r i j
+        lassign [orbit_members $i $j] a b c d
+        set first [lindex $halves 0]
+        set owner($a) [list $first p]
+        set owner($b) [list $first n]
+        set halves [lrange $halves 1 end]
+        if {[llength $halves] > 0} {
+            set second [lindex $halves 0]
+            set owner($c) [list $second p]
+            set owner($d) [list $second n]
+            set halves [lrange $halves 1 end]
+        }
+        incr orbit_index
+    }
+
+    # Whole orbits go to the capacitor furthest behind its share, so that every capacitor spans every radius.
+    for {} {$orbit_index < [llength $orbits]} {incr orbit_index} {
+        set best ""
+        set best_share 2.0
+        foreach c $capacitors {
+            set name [lindex $c 0]
+            if {$need($name) == 0} continue
+            set share [expr {1.0 - $need($name) / double($full($name))}]
+            if {$share < $best_share} {
+                set best $name
+                set best_share $share
+            }
+        }
+        if {$best eq ""} break
+        lassign [lindex $orbits $orbit_index] r i j
+        lassign [orbit_members $i $j] a b c d
+        set owner($a) [list $best p]
+        set owner($b) [list $best p]
+        set owner($c) [list $best n]
+        set owner($d) [list $best n]
+        incr need($best) -1
+    }
+
+    # map and centroids, capital letters for the p side
+    set letters {}
+    foreach c $capacitors {lappend letters [lindex $c 0] [string index [lindex $c 0] end]}
+    for {set j [expr {$core_rows - 1}]} {$j >= 0} {incr j -1} {
+        set line ""
+        for {set i 0} {$i < $core_columns} {incr i} {
+            if {[info exists owner([list $i $j])]} {
+                lassign $owner([list $i $j]) name half
+                set letter [dict get $letters $name]
+                append line [expr {$half eq "p" ? [string toupper $letter] : $letter}]
+            } else {
+                append line .
+            }
+        }
+        puts "map $prefix $line"
+    }
+    foreach c $capacitors {
+        set name [lindex $c 0]
+        foreach half {p n} {
+            set sx 0.0
+            set sy 0.0
+            set n 0
+            foreach key [array names owner] {
+                if {$owner($key) ne [list $name $half]} continue
+                lassign $key i j
+                set sx [expr {$sx + $i - ($core_columns - 1) / 2.0}]
+                set sy [expr {$sy + $j - ($core_rows - 1) / 2.0}]
+                incr n
+            }
+            if {$n != [lindex $c 5]} {error "$name$half: $n units placed, [lindex $c 5] wanted"}
+            puts [format "centroid %s%s %d units, offset %.3f %.3f pitches" $name $half $n [expr {$sx / $n}] [expr {$sy / $n}]]
+        }
+    }
+
+    set array_rows [expr {$core_rows + 2}]
+    set array_columns [expr {$core_columns + 2}]
+    puts "array $prefix: $array_columns x $array_rows units of $unit_size um, core $core_columns x $core_rows"
+    for {set pair [expr {$array_rows / 2 - 1}]} {$pair >= 0} {incr pair -1} {
+        set upper {}
+        set lower {}
+        for {set column 0} {$column < $array_columns} {incr column} {
+            lappend upper [unit_plates $column [expr {2 * $pair + 1}]]
+            lappend lower [unit_plates $column [expr {2 * $pair}]]
+        }
+        capacitor_pair $unit_cell $unit_size $unit_size $upper $lower $x_array $prefix${pair} [expr {$pair % 2}]
+    }
+    incr array_index
 }
-set array_right [expr {$x_array + $array_columns * $column_pitch}]
 
 
 # AMPLIFIER CAPACITORS
@@ -676,10 +683,12 @@ foreach net [lsort [array names spans]] {
 # The VSS spine keeps the array's top-plate spines away from its bottom-plate spines.
 set plate_tops {}
 set plate_bottoms {}
-foreach c $capacitors {
-    lassign $c name ptop pbottom ntop nbottom
-    lappend plate_tops $ptop $ntop
-    lappend plate_bottoms $pbottom $nbottom
+foreach array_spec $arrays {
+    foreach c [lindex $array_spec 1] {
+        lassign $c name ptop pbottom ntop nbottom
+        lappend plate_tops $ptop $ntop
+        lappend plate_bottoms $pbottom $nbottom
+    }
 }
 set others {}
 set bottoms {}
@@ -741,7 +750,6 @@ foreach net $ports {
 
 # OUTPUT
 select top cell
-puts "bl_sec1 array $array_columns x $array_rows units, core $core_columns x $core_rows"
 puts "bl_sec1 bbox [box values]"
 gds write $out_dir/bl_sec1.gds
 quit -noprompt
