@@ -1,17 +1,16 @@
 set out_dir build/layout
 
 # CAPACITOR ARRAYS
-# unit size, then for each capacitor its name, p-side top and bottom plate, n-side top and bottom plate
-# and units per side
+# unit size, core width over height, then for each capacitor its name, p-side top and bottom plate,
+# n-side top and bottom plate and units per side
 set arrays {
-    {3.35 {
+    {3.35 1.0 {
         {cint vgn x1p vgp x1n 89}
         {cy   typ byp tyn byn 20}
         {cx   txp bxp txn bxn 13}
         {cl   VSS x1p VSS x1n 40}
     }}
 }
-set array_aspect 1.0         ;# core width over height
 
 # AMPLIFIER CAPACITORS
 # name, top plate, bottom plate, side; the first three form the upper row
@@ -350,7 +349,7 @@ proc capacitor_pair {cell w l upper lower x_start prefix flip} {
 set x_array 0.0
 set array_index 0
 foreach array_spec $arrays {
-    lassign $array_spec unit_size capacitors
+    lassign $array_spec unit_size array_aspect capacitors
     set prefix [expr {$array_index ? "a${array_index}c" : "c"}]
     set total 0
     foreach c $capacitors {incr total [expr {2 * [lindex $c 5]}]}
@@ -684,7 +683,7 @@ foreach net [lsort [array names spans]] {
 set plate_tops {}
 set plate_bottoms {}
 foreach array_spec $arrays {
-    foreach c [lindex $array_spec 1] {
+    foreach c [lindex $array_spec 2] {
         lassign $c name ptop pbottom ntop nbottom
         lappend plate_tops $ptop $ntop
         lappend plate_bottoms $pbottom $nbottom
