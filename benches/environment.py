@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -9,19 +10,17 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
-OWN_CELLS = ("bl_bias", "bl_tg", "bl_swn")
-OTA_SIZE = {"term": 2, "sec1": 1, "sec2": 1, "sec3": 1}
-ACTIVE_PHASE = {"term": 1, "sec1": 1, "sec2": 2, "sec3": 1}
-OWN_CAPACITOR = {"term": "term_a_f", "sec1": "sec1_int", "sec2": "sec2_int", "sec3": "sec3_int"}
-CHARGE = {"term": "term_p1", "sec1": "sec1", "sec2": "sec2", "sec3": "sec3"}
-CONFIGURATIONS = (("term", 1), ("term", 2), ("sec1", 1), ("sec1", 2),
-                  ("sec2", 2), ("sec2", 1), ("sec3", 1), ("sec3", 2))
+TOP = "botladder"
+OTA = "bl_ota"
+NEXT_STAGE = "bl_next"
+FIXTURE = os.path.join(ROOT, "benches", "fixture.spice")
+REMOVED = ("bl_clkdiv", "bl_clkgen")       # the clocks are held, so the clock path is left out
+LOOP_PORTS = ("oap", "oan", "cms", "cmc")
+KIT_PREFIX = "sky130_fd_pr__"
 
-DC_PATH_OHM = 1e9         # nodes outside the loops
-LOOP_PATH_OHM = 1e6
 SOURCE_OHM = 1e3          # filter input source, per side
-NEXT_STAGE_SIDE_UM = 31.47  # 2 pF per side
-OUTPUT_WIRE_F = 20e-15
+LOOP_PATH_OHM = 1e6
+DC_PATH_OHM = 1e9
 
 
 class BenchError(Exception):
@@ -58,256 +57,499 @@ def corner():
         if not os.path.isfile(settings[name]):
             raise BenchError("%s: no such file %s" % (name, settings[name]))
     os.makedirs(settings["SIGNOFF_DIR"], exist_ok=True)
-    settings["vdd"] = float(settings["SIGNOFF_VDD"])
-    settings["temp_c"] = float(settings["SIGNOFF_TEMP"])
+    try:
+        settings["vdd"] = float(settings["SIGNOFF_VDD"])
+        settings["temp_c"] = float(settings["SIGNOFF_TEMP"])
+    except ValueError:
+        raise BenchError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
     return settings
 
 
-def includes(settings):
-    with open(settings["SIGNOFF_NETLIST"]) as handle:
-        defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", handle.read(), flags=re.I | re.M))
-    if "bl_ota" not in defined:
-        raise BenchError("bl_ota is not in %s" % settings["SIGNOFF_NETLIST"])
-    lines = [".include %s" % settings["SIGNOFF_HEADER"], ".include %s" % settings["SIGNOFF_NETLIST"]]
-    for cell in OWN_CELLS:
-        if cell not in defined:
-            path = os.path.join(ROOT, "cells", cell + ".spice")
-            if not os.path.isfile(path):
-                raise BenchError("no netlist for %s" % cell)
-            lines.append(".include %s" % path)
+# SPICE TEXT
+
+def logical_lines(text):
+    """Statements of a SPICE text with comments dropped and continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]", raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise BenchError("continuation line with nothing to continue: %r" % raw)
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
     return lines
 
 
-# ENVIRONMENT
+@dataclass
+class Element:
+    name: str
+    nodes: list
+    model: str = ""
+    rest: list = field(default_factory=list)
+
+    def line(self, nodes=None):
+        parts = [self.name] + list(self.nodes if nodes is None else nodes)
+        if self.model:
+            parts.append(self.model)
+        return " ".join(parts + self.rest)
+
+
+NODE_COUNT = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "e": 4, "g": 4, "m": 4, "d": 2}
+
+
+def element(line):
+    tokens = line.split()
+    name = tokens[0].lower()
+    if name[0] == "x":
+        plain = []
+        for token in tokens[1:]:
+            if "=" in token or token.lower() == "params:":
+                break
+            plain.append(token.lower())
+        if len(plain) < 2:
+            raise BenchError("instance without nodes or cell: %r" % line)
+        return Element(name, plain[:-1], plain[-1], tokens[1 + len(plain):])
+    count = NODE_COUNT.get(name[0])
+    if count is None or len(tokens) < count + 1:
+        raise BenchError("element not understood: %r" % line)
+    return Element(name, [token.lower() for token in tokens[1:count + 1]], "", tokens[count + 1:])
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    elements: list
+    origin: str
+
+    def nets(self):
+        return {node for item in self.elements for node in item.nodes} | set(self.ports)
+
+
+def subcircuits(text, origin):
+    found = {}
+    current = None
+    for line in logical_lines(text):
+        tokens = line.split()
+        key = tokens[0].lower()
+        if key == ".subckt":
+            if current is not None or len(tokens) < 2:
+                raise BenchError("%s: .subckt inside %s" % (origin, current.name if current else "nothing"))
+            ports = []
+            for token in tokens[2:]:
+                if "=" in token or token.lower() == "params:":
+                    break
+                ports.append(token.lower())
+            current = Subckt(tokens[1].lower(), ports, [], origin)
+        elif key == ".ends":
+            if current is None:
+                raise BenchError("%s: .ends without .subckt" % origin)
+            # the first definition wins in ngspice, so a later one is ignored here too
+            found.setdefault(current.name, current)
+            current = None
+        elif current is not None and not key.startswith("."):
+            current.elements.append(element(line))
+    if current is not None:
+        raise BenchError("%s: %s has no .ends" % (origin, current.name))
+    return found
+
+
+def read_subcircuits(path):
+    if not os.path.isfile(path):
+        raise BenchError("no such netlist: %s" % path)
+    with open(path) as handle:
+        return subcircuits(handle.read(), path)
+
+
+# CELLS
+
+class Library:
+    """Where each cell comes from: the sign-off netlist when it defines the cell, else cells/.
+
+    Structure is always read from the schematic in cells/, whose ports and net names an extracted
+    netlist keeps (x1/n becomes x1_n there).
+    """
+
+    def __init__(self, netlist, cells_folder=None, fixture=FIXTURE):
+        self.cells_folder = cells_folder or os.path.join(ROOT, "cells")
+        self.netlist_path = netlist
+        self.netlist = read_subcircuits(netlist)
+        self.fixture = fixture
+        self.schematics = read_subcircuits(fixture)
+        self.used = {}
+        self.top_instances = {}
+        self.includes = [".include %s" % netlist]
+        self.require(TOP)
+
+    def schematic_path(self, cell):
+        return os.path.join(self.cells_folder, cell + ".spice")
+
+    def load(self, cell):
+        if cell in self.schematics:
+            return self.schematics[cell]
+        path = self.schematic_path(cell)
+        if not os.path.isfile(path):
+            raise BenchError("no schematic of %s: %s is missing" % (cell, path))
+        definitions = read_subcircuits(path)
+        if cell not in definitions:
+            raise BenchError("%s does not define %s" % (path, cell))
+        for name, subckt in definitions.items():
+            self.schematics.setdefault(name, subckt)
+        return self.schematics[cell]
+
+    def require(self, cell):
+        """Load a cell and everything under it; the top level is only read, never included."""
+        schematic = self.load(cell)
+        if cell in self.used:
+            return
+        if cell != TOP:
+            if cell in self.netlist:
+                self.used[cell] = self.netlist[cell]
+                if self.netlist[cell].ports != schematic.ports:
+                    raise BenchError("%s in %s has ports %s, the schematic %s" % (
+                        cell, self.netlist_path, " ".join(self.netlist[cell].ports), " ".join(schematic.ports)))
+            else:
+                self.used[cell] = schematic
+                line = ".include %s" % self.schematic_path(cell)
+                if schematic.origin != self.fixture and line not in self.includes:
+                    self.includes.append(line)
+        for item in schematic.elements:
+            if item.name[0] == "x" and not item.model.startswith(KIT_PREFIX) and item.model not in REMOVED:
+                self.require(item.model)
+
+    def include_lines(self, header):
+        lines = [".include %s" % header] + self.includes
+        if any(subckt.origin == self.fixture for subckt in self.used.values()):
+            lines.append(".include %s" % self.fixture)
+        return lines
+
+    def reach(self, net):
+        """The name by which ngspice knows a hierarchical net, checked against the definitions in use."""
+        parts = net.split(".")
+        if len(parts) == 1:
+            return net
+        if parts[0] not in self.top_instances:
+            raise BenchError("the bench has no instance %s" % parts[0])
+        cell = self.top_instances[parts[0]]
+        name = [parts[0]]
+        rest = parts[1:]
+        while len(rest) > 1:
+            used = self.used[cell]
+            instances = {item.name: item.model for item in used.elements if item.name[0] == "x"}
+            if rest[0] not in instances:
+                # an extracted cell is flat, and keeps the inner path joined by underscores
+                rest = ["_".join(rest)]
+                break
+            cell = instances[rest[0]]
+            name.append(rest.pop(0))
+        if rest[0] not in self.used[cell].nets():
+            raise BenchError("net %s is not in %s as used (%s)" % (net, cell, self.used[cell].origin))
+        return ".".join(name + rest)
+
+
+# STATIC PHASES
 
 def phase_levels(phase):
     """Clock nets held in one phase: on is VDD, off is ground."""
-    on = {"p1": phase == 1, "p2": phase == 2}
+    if phase not in (1, 2):
+        raise BenchError("no phase %r" % phase)
     levels = {}
-    for name in ("p1", "p2"):
-        levels[name] = "VDD" if on[name] else "0"
-        levels[name + "b"] = "0" if on[name] else "VDD"
-        levels[name + "e"] = levels[name]
+    for number in (1, 2):
+        on = number == phase
+        for suffix, high in (("", on), ("b", not on), ("e", on), ("eb", not on)):
+            levels["p%d%s" % (number, suffix)] = "vdd" if high else "0"
     return levels
 
 
-class Environment:
-    """One OTA with its switched-capacitor surroundings, switches held in one phase."""
+# CONNECTIVITY
 
-    def __init__(self, amplifier, phase, table):
-        self.amplifier = amplifier
+def conducting_pairs(item, level):
+    """Node pairs that conduct at DC with the clocks held; a transistor on a bias line counts as on."""
+    kind = item.name[0]
+    if kind in "rlvbe":
+        return [tuple(item.nodes[:2])]
+    if kind in "ci":
+        return []
+    if kind == "x" and item.model.startswith(KIT_PREFIX):
+        device = item.model[len(KIT_PREFIX):]
+        if device.startswith(("nfet", "pfet")):
+            gate = level(item.nodes[1])
+            if (device.startswith("nfet") and gate == "0") or (device.startswith("pfet") and gate == "vdd"):
+                return []
+            return [(item.nodes[0], item.nodes[2])]
+        if device.startswith("res"):
+            return [tuple(item.nodes[:2])]
+        if device.startswith("cap"):
+            return []
+    raise BenchError("no DC rule for %s (%s)" % (item.name, item.model or kind))
+
+
+class Flat:
+    """The bench flattened to its devices, with hierarchical net names as ngspice forms them."""
+
+    def __init__(self, library, elements):
+        self.library = library
+        self.parent = {}
+        self.otas = []          # (path, {pin: net})
+        for item in elements:
+            self.add(item, "", {})
+
+    def find(self, net):
+        self.parent.setdefault(net, net)
+        while self.parent[net] != net:
+            self.parent[net] = self.parent[self.parent[net]]
+            net = self.parent[net]
+        return net
+
+    def join(self, a, b):
+        self.parent[self.find(a)] = self.find(b)
+
+    @staticmethod
+    def level(net):
+        return net if net in ("0", "vdd") else None
+
+    def add(self, item, prefix, mapping):
+        nodes = [self.resolve(node, prefix, mapping) for node in item.nodes]
+        for node in nodes:
+            self.find(node)
+        if item.name[0] == "x" and not item.model.startswith(KIT_PREFIX):
+            cell = self.library.schematics.get(item.model)
+            if cell is None:
+                raise BenchError("no schematic of %s" % item.model)
+            if len(cell.ports) != len(nodes):
+                raise BenchError("%s%s has %d nodes, %s has %d ports" % (
+                    prefix, item.name, len(nodes), item.model, len(cell.ports)))
+            inner = dict(zip(cell.ports, nodes))
+            if item.model == OTA:
+                self.otas.append((prefix + item.name, inner))
+            for child in cell.elements:
+                self.add(child, prefix + item.name + ".", inner)
+            return
+        resolved = Element(item.name, nodes, item.model, item.rest)
+        for a, b in conducting_pairs(resolved, self.level):
+            self.join(a, b)
+
+    @staticmethod
+    def resolve(node, prefix, mapping):
+        if node in ("0", "gnd"):
+            return "0"
+        if node in mapping:
+            return mapping[node]
+        if not prefix and node == "vdd":
+            return "vdd"
+        return prefix + node
+
+    def floating(self):
+        """Groups of nets with no DC path to a supply, each sorted with its shallowest name first."""
+        grounded = {self.find("0"), self.find("vdd")}
+        groups = {}
+        for net in self.parent:
+            root = self.find(net)
+            if root not in grounded:
+                groups.setdefault(root, []).append(net)
+        return [sorted(group, key=lambda net: (net.count("."), net)) for group in groups.values()]
+
+
+# WHOLE FILTER IN ONE PHASE
+
+@dataclass
+class Amplifier:
+    name: str            # term, sec1, sec2, sec3
+    instance: str        # xterm
+    out: tuple           # network nets the amplifier drives (p, n)
+    pins: tuple          # its own side of the break (oap, oan)
+    cms: str
+    cmc: str
+    inputs: tuple = ()   # OTA input nets (p, n), hierarchical
+    vcmi: str = ""
+    vcmo: str = ""
+    vbn: str = ""
+
+
+class Filter:
+    """The whole filter with its clocks held in one phase, every loop-break pair joined by a probe."""
+
+    def __init__(self, library, phase):
+        self.library = library
         self.phase = phase
-        self.table = table
-        self.tag = "%s_p%d" % (amplifier, phase)
-        self.clock = phase_levels(phase)
+        self.levels = phase_levels(phase)
+        self.amplifiers = {}
         self.lines = []
+        self.elements = []
+        top = library.schematics[TOP]
+        rename = {"vss": "0", "en": "vdd", "clk_ref": "0"}
+        rename.update(self.levels)
+        kept = [item for item in top.elements if item.model not in REMOVED]
+        driven = {node for item in kept if item.name[0] != "c" for node in item.nodes}
+        for item in top.elements:
+            for node in item.nodes:
+                # nets that only the clock path drove, such as the divided clock, are grounded
+                if node not in driven and node not in rename and node not in top.ports:
+                    rename[node] = "0"
 
-    def node(self, name):
-        if name in ("VDD", "0"):
-            return name
-        return "%s_%s" % (self.tag, name)
+        self.add("* WHOLE FILTER IN P%d" % phase)
+        for item in kept:
+            nodes = [rename.get(node, node) for node in item.nodes]
+            if len(set(nodes)) == 1:
+                continue
+            if item.name[0] == "x" and not item.model.startswith(KIT_PREFIX) and \
+                    all(port in library.schematics[item.model].ports for port in LOOP_PORTS):
+                nodes = self.split(item, nodes)
+            self.add_element(Element(item.name, nodes, item.model, item.rest))
+        if not self.amplifiers:
+            raise BenchError("%s has no cell with the loop-break ports %s" % (TOP, " ".join(LOOP_PORTS)))
+
+        self.add("* PROBES")
+        for amplifier in self.amplifiers.values():
+            self.probes(amplifier)
+
+        self.add("* SOURCE AND NEXT STAGE")
+        self.add_element(element("vsrc src 0 {vdd/2}"))
+        for side in ("p", "n"):
+            self.add_element(element("rsrc%s in%s src %g" % (side, side, SOURCE_OHM)))
+        clocks = " ".join(self.levels[name] for name in ("p1", "p1b", "p2", "p2b", "p1e", "p2e"))
+        self.add_element(element("xnext VDD outp outn %s %s" % (clocks, NEXT_STAGE)))
+        library.require(NEXT_STAGE)
+        library.top_instances = {item.name: item.model for item in self.elements if item.name[0] == "x"}
+
+        self.dc_paths()
 
     def add(self, text):
         self.lines.append(text)
 
-    def device(self, kind, name, nodes, rest):
-        self.add("%s%s_%s %s %s" % (kind, self.tag, name, " ".join(self.node(n) for n in nodes), rest))
+    def add_element(self, item):
+        self.elements.append(item)
+        self.lines.append(item.line())
 
-    def clocked(self, phase_net):
-        return self.clock[phase_net]
+    def split(self, item, nodes):
+        cell = self.library.schematics[item.model]
+        position = {port: cell.ports.index(port) for port in LOOP_PORTS}
+        name = item.model[3:] if item.model.startswith("bl_") else item.model
+        if name in self.amplifiers:
+            raise BenchError("two instances of %s" % item.model)
+        own = {port: "%s_%s" % (name, port) for port in LOOP_PORTS}
+        amplifier = Amplifier(name, item.name, (nodes[position["oap"]], nodes[position["oan"]]),
+                              (own["oap"], own["oan"]), own["cms"], own["cmc"])
+        for port in ("vcmi", "vcmo", "vbn"):
+            if port not in cell.ports:
+                raise BenchError("%s has no port %s" % (item.model, port))
+            setattr(amplifier, port, nodes[cell.ports.index(port)])
+        self.amplifiers[name] = amplifier
+        nodes = list(nodes)
+        for port in LOOP_PORTS:
+            nodes[position[port]] = own[port]
+        return nodes
 
-    # CELLS
+    def probes(self, amplifier):
+        # The pin side of each break is the return side. With no AC drive each probe is a 0 V join.
+        tag = amplifier.name
+        (outp, outn), (oap, oan) = amplifier.out, amplifier.pins
+        self.add_element(element("v%s_dp %s %s dc 0 ac 0" % (tag, oap, outp)))
+        self.add_element(element("v%s_dn %s %s dc 0 ac 0 180" % (tag, oan, outn)))
+        self.add_element(element("i%s_dp 0 %s dc 0 ac 0" % (tag, outp)))
+        self.add_element(element("i%s_dn 0 %s dc 0 ac 0 180" % (tag, outn)))
+        self.add_element(element("v%s_cm %s %s dc 0 ac 0" % (tag, amplifier.cms, amplifier.cmc)))
+        self.add_element(element("i%s_cm 0 %s dc 0 ac 0" % (tag, amplifier.cmc)))
 
-    def tg(self, name, a, b, phase):
-        gate = self.clocked("p%d" % phase)
-        gate_bar = self.clocked("p%db" % phase)
-        self.add("x%s_%s %s %s %s %s VDD 0 bl_tg" % (self.tag, name, self.node(a), self.node(b), gate, gate_bar))
+    def dc_paths(self):
+        flat = Flat(self.library, self.elements)
+        inputs = {}
+        sense = {}
+        for path, pins in flat.otas:
+            owner = path.split(".")[0]
+            matches = [amplifier for amplifier in self.amplifiers.values() if amplifier.instance == owner]
+            if len(matches) != 1:
+                raise BenchError("amplifier %s is not in a cell with loop-break ports" % path)
+            amplifier = matches[0]
+            if amplifier.inputs:
+                raise BenchError("%s holds more than one %s" % (amplifier.instance, OTA))
+            amplifier.inputs = (pins["inp"], pins["inn"])
+            inputs[flat.find(pins["inp"])] = (amplifier, "p")
+            inputs[flat.find(pins["inn"])] = (amplifier, "n")
+            sense[flat.find(pins["cms"])] = amplifier
 
-    def swn(self, name, a, b, phase):
-        self.add("x%s_%s %s %s %s 0 bl_swn" % (self.tag, name, self.node(a), self.node(b),
-                                                self.clocked("p%de" % phase)))
+        self.add("* DC PATHS FOR THE BENCH ONLY")
+        # 1 MOhm keeps the switches' junction leakage at 125 C under a millivolt, and with 1 to 8 pF its pole sits
+        # over two decades below the crossovers. Each virtual ground returns to vcmi with the amplifier's
+        # differential output fed back, as the switched loop holds it at DC, sensed beyond the probe so that it
+        # stays inside the loop the probe breaks. The switched CMFB settles where its sense node sits at vbn plus
+        # the output common-mode error.
+        self.floating = []
+        for group in flat.floating():
+            root = flat.find(group[0])
+            if root in inputs:
+                amplifier, side = inputs[root]
+                self.virtual_ground(amplifier, side)
+            elif root in sense:
+                self.sense_path(sense[root])
+            else:
+                # shorted input plates in p2, for example: leakage alone would set them
+                self.floating.append(group)
+                net = self.library.reach(group[0])
+                self.add("rdc%d %s %s %g noisy=0" % (len(self.floating), net, self.amplifiers_vcmo(), DC_PATH_OHM))
+        for amplifier in self.amplifiers.values():
+            if not amplifier.inputs:
+                raise BenchError("%s holds no %s" % (amplifier.instance, OTA))
 
-    def mim(self, name, top, bottom, capacitor, wire=True):
-        row = self.table[capacitor]
-        self.add("x%s_%s %s %s sky130_fd_pr__cap_mim_m3_1 w=%.2f l=%.2f m=%d mf=%d" % (
-            self.tag, name, self.node(top), self.node(bottom), row["w_um"], row["l_um"], row["units"], row["units"]))
-        if wire:
-            # bottom plate to substrate, 2% plus routing, as in the cells
-            self.wire(bottom, 0.02 * row["ff"] * 1e-15 + 5e-15)
-            self.wire(top, 2e-15)
+    def amplifiers_vcmo(self):
+        return next(iter(self.amplifiers.values())).vcmo
 
-    def wire(self, net, farads):
-        self.add("c%s_w%d %s 0 %.4g" % (self.tag, len(self.lines), self.node(net), farads))
+    def virtual_ground(self, amplifier, side):
+        tag = amplifier.name
+        outp, outn = amplifier.out
+        net = self.library.reach(amplifier.inputs[0 if side == "p" else 1])
+        sign = "-" if side == "p" else "+"
+        self.add("b%s_g%s %s_g%sref 0 v=v(%s)%s0.5*(v(%s)-v(%s))" % (
+            tag, side, tag, side, amplifier.vcmi, sign, outp, outn))
+        self.add("r%s_g%s %s %s_g%sref %g noisy=0" % (tag, side, net, tag, side, LOOP_PATH_OHM))
 
-    def branch(self, name, capacitor, source, top, sample, transfer):
-        """Input capacitor of a cell: bottom plate to source in phase sample, else vcmo; top plate to top in the
-        early phase transfer, else vcmi."""
-        other = 3 - sample
-        other_transfer = 3 - transfer
-        for side in ("p", "n"):
-            bottom, plate = "b%s%s" % (name, side), "t%s%s" % (name, side)
-            self.tg("s%s%s" % (name, side), source + side, bottom, sample)
-            self.tg("s%s%sr" % (name, side), "vcmo", bottom, other)
-            self.mim("c%s%s" % (name, side), plate, bottom, capacitor)
-            self.swn("t%s%s" % (name, side), plate, top + (side if top != "vgx" else ""), transfer)
-            self.swn("t%s%sr" % (name, side), plate, "vcmi", other_transfer)
-
-    # COMMON PARTS
-
-    def common(self):
-        self.add("* %s IN P%d" % (self.amplifier.upper(), self.phase))
-        self.add("x%s_bias VDD 0 VDD %s bl_bias" % (
-            self.tag, " ".join(self.node(n) for n in ("vbp", "vbpc", "vbnc", "vbn", "vcmi", "vcmo"))))
-        pins = ["vgp", "vgn", "oap", "oan", "vcmo", "vbp", "vbpc", "vbnc", "vbn"]
-        clocks = [self.clocked(n) for n in ("p1", "p1b", "p2", "p2b")]
-        self.add("x%s_ota VDD 0 %s %s %s %s bl_ota k=%d" % (
-            self.tag, " ".join(self.node(n) for n in pins), " ".join(clocks), self.node("cms"), self.node("cmc"),
-            OTA_SIZE[self.amplifier]))
-
-        # probes: the pin side of each break is the return side
-        self.device("v", "dp", ("oap", "outp"), "dc 0 ac 0")
-        self.device("v", "dn", ("oan", "outn"), "dc 0 ac 0 180")
-        self.device("i", "dp", ("0", "outp"), "dc 0 ac 0")
-        self.device("i", "dn", ("0", "outn"), "dc 0 ac 0 180")
-        self.device("v", "cm", ("cms", "cmc"), "dc 0 ac 0")
-        self.device("i", "cm", ("0", "cmc"), "dc 0 ac 0")
-
-        # DC PATHS FOR THE BENCH ONLY
-        # 1 MOhm keeps the switches' junction leakage at 125 C under a millivolt, and with 1 to 8 pF its pole
-        # sits over two decades below the crossovers. An inductor would hold DC exactly but wrecks convergence.
-        # The inputs return to vcmi with the differential output fed back, as the switched loop holds it at DC.
-        # It is sensed beyond the probes so that it stays inside the loop the probes break.
-        for side, sign in (("p", "-"), ("n", "+")):
-            self.add("b%s_g%s %s 0 v=v(%s)%s0.5*(v(%s)-v(%s))" % (
-                self.tag, side, self.node("g%sref" % side), self.node("vcmi"), sign, self.node("outp"),
-                self.node("outn")))
-            self.device("r", "g" + side, ("vg" + side, "g%sref" % side), "%g noisy=0" % LOOP_PATH_OHM)
-        # The switched CMFB settles where its sense node sits at vbn plus the output common-mode error.
-        self.add("b%s_cmref %s 0 v=v(%s)+0.5*(v(%s)+v(%s))-v(%s)" % (
-            self.tag, self.node("cmref"), self.node("vbn"), self.node("oap"), self.node("oan"), self.node("vcmo")))
-        self.device("r", "cmref", ("cms", "cmref"), "%g noisy=0" % LOOP_PATH_OHM)
-
-        # ideal stand-ins for the other amplifiers
-        self.device("e", "held", ("held", "0", "vcmo", "0"), "1")
-        self.device("e", "vgx", ("vgx", "0", "vcmi", "0"), "1")
-        self.wire("outp", OUTPUT_WIRE_F)
-        self.wire("outn", OUTPUT_WIRE_F)
-
-    def build(self):
-        self.common()
-        getattr(self, "build_" + self.amplifier)()
-        return self.lines
-
-    # TERMINATION AMPLIFIER
-
-    def build_term(self):
-        self.wire("vgp", 10e-15)
-        self.wire("vgn", 10e-15)
-
-        # feedback in p1, reset in p2
-        for side, ground in (("p", "vgn"), ("n", "vgp")):
-            self.tg("sfa%s" % side, "out" + side, "bfa" + side, 1)
-            self.tg("sfa%sr" % side, "vcmo", "bfa" + side, 2)
-            self.mim("cfa%s" % side, "tfa" + side, "bfa" + side, "term_a_f")
-            self.swn("tfa%s" % side, "tfa" + side, ground, 1)
-            self.swn("tfa%sr" % side, "tfa" + side, "vcmi", 2)
-
-        # hold in p2
-        for side, ground in (("p", "vgn"), ("n", "vgp")):
-            self.mim("cfb%s" % side, "tfb" + side, "out" + side, "term_b_f", wire=False)
-            self.wire("tfb" + side, 2e-15)
-            self.swn("tfb%s" % side, "tfb" + side, ground, 2)
-            self.swn("tfb%sr" % side, "tfb" + side, "vcmi", 1)
-
-        # filter input through its source resistance; the plates are shorted in p2
-        self.add("v%s_src %s 0 {vdd/2}" % (self.tag, self.node("src")))
-        for side in ("p", "n"):
-            self.device("r", "src" + side, ("in" + side, "src"), "%g" % SOURCE_OHM)
-            self.tg("si%s" % side, "in" + side, "bi" + side, 1)
-            self.mim("ci%s" % side, "ti" + side, "bi" + side, "term_a_in")
-            self.swn("ti%s" % side, "ti" + side, "vg" + side, 1)
-            self.swn("ti%sr" % side, "ti" + side, "vcmi", 2)
-            # Shorted plates settle at the source common mode, which only leakage defines while held.
-            self.device("r", "bi%s" % side, ("bi" + side, "src"), "%g noisy=0" % DC_PATH_OHM)
-        self.tg("sishort", "bip", "bin", 2)
-
-        # states: x1 and x3 sampled in p2, x2 direct in p1 and crossed
-        self.branch("1", "term_a_x1", "held", "vg", 2, 1)
-        self.branch("3", "term_a_x3", "held", "vg", 2, 1)
-        self.crossed_branch("2", "term_a_x2", "held", 1, 1)
-
-        # next stage live: section inputs onto their virtual grounds and the 2 pF load
-        self.branch("l1", "sec1_y", "out", "vgx", 1, 1)
-        self.branch("l3", "sec3_y", "out", "vgx", 1, 1)
-        for side in ("p", "n"):
-            # the fixture's transmission gate
-            self.device("x", "ldn" + side, ("out" + side, self.clocked("p1"), "ld" + side, "0"),
-                        "sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58")
-            self.device("x", "ldp" + side, ("out" + side, self.clocked("p1b"), "ld" + side, "VDD"),
-                        "sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58")
-            self.device("x", "cld" + side, ("ld" + side, "0"),
-                        "sky130_fd_pr__cap_mim_m3_1 w=%.2f l=%.2f" % (NEXT_STAGE_SIDE_UM, NEXT_STAGE_SIDE_UM))
-            # the load holds its sample through p2
-            self.device("r", "ld" + side, ("ld" + side, "vcmo"), "%g noisy=0" % DC_PATH_OHM)
-
-    def crossed_branch(self, name, capacitor, source, sample, transfer):
-        other, other_transfer = 3 - sample, 3 - transfer
-        for side, ground in (("p", "vgn"), ("n", "vgp")):
-            bottom, plate = "b%s%s" % (name, side), "t%s%s" % (name, side)
-            self.tg("s%s%s" % (name, side), source + side, bottom, sample)
-            self.tg("s%s%sr" % (name, side), "vcmo", bottom, other)
-            self.mim("c%s%s" % (name, side), plate, bottom, capacitor)
-            self.swn("t%s%s" % (name, side), plate, ground, transfer)
-            self.swn("t%s%sr" % (name, side), plate, "vcmi", other_transfer)
-
-    # SECTIONS
-
-    def integrator(self, capacitor):
-        self.wire("vgp", 5e-15)
-        self.wire("vgn", 5e-15)
-        self.mim("cintp", "vgn", "outp", capacitor, wire=False)
-        self.mim("cintn", "vgp", "outn", capacitor, wire=False)
-        load = capacitor.replace("_int", "_load")
-        self.mim("clp", "0", "outp", load, wire=False)
-        self.mim("cln", "0", "outn", load, wire=False)
-
-    def build_sec1(self):
-        self.integrator("sec1_int")
-        self.branch("y", "sec1_y", "held", "vg", 1, 1)
-        self.branch("x", "sec1_x2", "held", "vg", 1, 1)
-        # x1 is read by the termination amplifier's p2 sampling capacitor
-        self.branch("l1", "term_a_x1", "out", "vgx", 2, 1)
-
-    def build_sec2(self):
-        self.integrator("sec2_int")
-        self.branch("x", "sec2_x3", "held", "vg", 2, 2)
-        # x2 is read directly in p1 by the termination amplifier and the first section
-        self.branch("l2", "term_a_x2", "out", "vgx", 1, 1)
-        self.branch("lx", "sec1_x2", "out", "vgx", 1, 1)
-
-    def build_sec3(self):
-        self.integrator("sec3_int")
-        self.branch("y", "sec3_y", "held", "vg", 1, 1)
-        # x3 is sampled in p2 by the termination amplifier and read directly by the second section
-        self.branch("l3", "term_a_x3", "out", "vgx", 2, 1)
-        self.branch("lx", "sec2_x3", "out", "vgx", 2, 2)
+    def sense_path(self, amplifier):
+        tag = amplifier.name
+        oap, oan = amplifier.pins
+        self.add("b%s_cmref %s_cmref 0 v=v(%s)+0.5*(v(%s)+v(%s))-v(%s)" % (
+            tag, tag, amplifier.vbn, oap, oan, amplifier.vcmo))
+        self.add("r%s_cmref %s %s_cmref %g noisy=0" % (tag, amplifier.cms, tag, LOOP_PATH_OHM))
 
 
-# OPERATING POINT VECTORS
+def bench_lines(settings, library, phase):
+    network = Filter(library, phase)
+    lines = library.include_lines(settings["SIGNOFF_HEADER"])
+    lines.append("vdd VDD 0 {vdd}")
+    return network, lines + network.lines
 
-def op_vectors(tag):
-    return ["v(%s_%s)" % (tag, name) for name in ("oap", "oan", "vcmo", "vcmi", "vbn", "cms", "vgp", "vgn")]
+
+# OPERATING POINT
+
+def op_vectors(network):
+    names = set()
+    for amplifier in network.amplifiers.values():
+        names.update("v(%s)" % net for net in amplifier.pins + (amplifier.cms, amplifier.vcmo, amplifier.vcmi,
+                                                               amplifier.vbn))
+        names.update("v(%s)" % network.library.reach(net) for net in amplifier.inputs)
+    return sorted(names)
 
 
-def check_bias(op, tag, vdd):
+def check_bias(op, network, amplifier, vdd):
     """Output common-mode offset from vcmo in volts, after checking that the operating point is a true one."""
-    get = lambda name: float(np.real(op["v(%s_%s)" % (tag, name)][0]))
-    if not 0.2 < get("vbn") < vdd - 0.2:
-        raise BenchError("%s: vbn is %.3f V, the bias did not start" % (tag, get("vbn")))
-    offset = 0.5 * (get("oap") + get("oan")) - get("vcmo")
-    differential = get("oap") - get("oan")
-    inputs = 0.5 * (get("vgp") + get("vgn")) - get("vcmi")
-    sense = get("cms") - get("vbn") - offset
+    def get(net):
+        key = "v(%s)" % net
+        if key not in op:
+            raise BenchError("operating point lacks %s" % key)
+        return float(np.real(op[key][0]))
+
+    tag = amplifier.name
+    vbn = get(amplifier.vbn)
+    if not 0.2 < vbn < vdd - 0.2:
+        raise BenchError("%s: vbn is %.3f V, the bias did not start" % (tag, vbn))
+    oap, oan = (get(net) for net in amplifier.pins)
+    offset = 0.5 * (oap + oan) - get(amplifier.vcmo)
+    differential = oap - oan
+    vgp, vgn = (get(network.library.reach(net)) for net in amplifier.inputs)
+    inputs = 0.5 * (vgp + vgn) - get(amplifier.vcmi)
+    sense = get(amplifier.cms) - vbn - offset
     if max(abs(differential), abs(inputs), abs(sense)) > 5e-3:
         raise OperatingPointError("%s: not a DC solution (differential output %.1f mV, inputs %.1f mV from vcmi, "
                                   "sense node %.1f mV from its value)"
@@ -340,18 +582,16 @@ def run_ngspice(deck_text, folder, name, transient_op=False):
     return text
 
 
-def nodesets(settings, amplifier, phase, table, folder):
+def nodesets(settings, library, phase, folder):
     """Every node's voltage from a first run of the same circuit, as .nodeset lines for the real run.
 
     Held at the cold corners, Newton from ngspice's own starting point fails or succeeds by chance. The first run
     lets the operating point fall back to a 200 us transient, long against every time constant of the bench, and
     the real run must then converge by Newton from there.
     """
-    tag = "%s_p%d" % (amplifier, phase)
-    lines = ["botladder seed: %s in p%d, switches held" % (amplifier, phase)]
-    lines += includes(settings)
-    lines.append("vdd VDD 0 {vdd}")
-    lines += Environment(amplifier, phase, table).build()
+    tag = "p%d" % phase
+    _, body = bench_lines(settings, library, phase)
+    lines = ["botladder seed: whole filter in p%d, switches held" % phase] + body
     lines += [".control", "set num_threads=1", "set filetype=ascii", "optran 1 1 1 100n 200u 0", "op",
               "write %s_seed.raw all" % tag, ".endc", ".end", ""]
     run_ngspice("\n".join(lines), folder, "seed_" + tag, transient_op=True)
@@ -359,7 +599,7 @@ def nodesets(settings, amplifier, phase, table, folder):
     values = ["v(%s)=%.6g" % (name[2:-1], np.real(value[0])) for name, value in sorted(op.items())
               if name.startswith("v(") and "#" not in name]
     if not values:
-        raise BenchError("seed operating point of %s has no node voltages" % tag)
+        raise BenchError("seed operating point of p%d has no node voltages" % phase)
     return [".nodeset " + " ".join(values[index:index + 6]) for index in range(0, len(values), 6)]
 
 

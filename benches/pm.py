@@ -7,12 +7,13 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from environment import (CONFIGURATIONS, BenchError, Environment, capacitor_table, check_bias,  # noqa: E402
-                         corner, design_result, includes, nodesets, op_vectors, read_raw, run_ngspice)
+from environment import (BenchError, Library, bench_lines, check_bias, corner, nodesets,  # noqa: E402
+                         op_vectors, read_raw, run_ngspice)
 
 SWEEP = (30, 1e3, 10e9)     # points per decade, start, stop
 VOCM_LIMIT_MV = 50.0
 RUNS = ("dm_v", "dm_i", "cm_v", "cm_i")
+PHASES = (1, 2)
 
 
 # LOOP GAIN
@@ -73,8 +74,9 @@ def worst_offset(by_phase):
 
 # DECK
 
-def probe_vectors(tag):
-    names = ["v(%s_%s)" % (tag, node) for node in ("oap", "oan", "outp", "outn", "cms", "cmc")]
+def probe_vectors(amplifier):
+    tag = amplifier.name
+    names = ["v(%s)" % net for net in amplifier.pins + amplifier.out + (amplifier.cms, amplifier.cmc)]
     return names + ["i(v%s_%s)" % (tag, probe) for probe in ("dp", "dn", "cm")]
 
 
@@ -83,81 +85,89 @@ def sources(run, tag):
             "cm_v": ["v%s_cm" % tag], "cm_i": ["i%s_cm" % tag]}[run]
 
 
-def deck(settings, table, amplifier, phase, start):
-    tag = "%s_p%d" % (amplifier, phase)
-    lines = ["botladder pm: %s loop gains in p%d, switches held, Tian probes" % (amplifier, phase)]
-    lines += includes(settings)
-    lines.append("vdd VDD 0 {vdd}")
-    lines += Environment(amplifier, phase, table).build()
-    lines += start
-    lines.append(".save " + " ".join(sorted(set(op_vectors(tag) + probe_vectors(tag)))))
+def deck(network, body, phase, start):
+    lines = ["botladder pm: whole filter in p%d, switches held, Tian probes at every amplifier" % phase]
+    lines += body + start
+    saved = set(op_vectors(network))
+    for amplifier in network.amplifiers.values():
+        saved.update(probe_vectors(amplifier))
+    lines.append(".save " + " ".join(sorted(saved)))
     lines += [".control", "set num_threads=1", "set filetype=ascii", "op",
-              "write %s_op.raw %s" % (tag, " ".join(op_vectors(tag)))]
-    points, start, stop = SWEEP
-    for run in RUNS:
-        lines += ["alter %s acmag=1" % source for source in sources(run, tag)]
-        lines.append("ac dec %d %g %g" % (points, start, stop))
-        lines.append("write %s_%s.raw %s" % (tag, run, " ".join(probe_vectors(tag))))
-        lines += ["alter %s acmag=0" % source for source in sources(run, tag)]
+              "write p%d_op.raw %s" % (phase, " ".join(op_vectors(network)))]
+    points, first, last = SWEEP
+    for amplifier in network.amplifiers.values():
+        for run in RUNS:
+            lines += ["alter %s acmag=1" % source for source in sources(run, amplifier.name)]
+            lines.append("ac dec %d %g %g" % (points, first, last))
+            lines.append("write p%d_%s_%s.raw %s" % (phase, amplifier.name, run,
+                                                     " ".join(probe_vectors(amplifier))))
+            lines += ["alter %s acmag=0" % source for source in sources(run, amplifier.name)]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def sweep_points():
-    points, start, stop = SWEEP
-    return int(round(points * np.log10(stop / start))) + 1
+    points, first, last = SWEEP
+    return int(round(points * np.log10(last / first))) + 1
 
 
 # RESULTS
 
-def loop_gains(data, tag):
-    get = lambda run, name: data[run][name % tag]
-    dm_v = lambda name: get("dm_v", name)
-    dm = tian_loop_gain(dm_v("v(%s_oap)") - dm_v("v(%s_oan)"), dm_v("v(%s_outp)") - dm_v("v(%s_outn)"),
-                        get("dm_i", "i(v%s_dp)") - get("dm_i", "i(v%s_dn)"), 2.0)
-    cm = tian_loop_gain(get("cm_v", "v(%s_cms)"), get("cm_v", "v(%s_cmc)"), get("cm_i", "i(v%s_cm)"), 1.0)
+def loop_gains(data, amplifier):
+    tag = amplifier.name
+    (oap, oan), (outp, outn) = amplifier.pins, amplifier.out
+    dm_v = lambda net: data["dm_v"]["v(%s)" % net]
+    dm = tian_loop_gain(dm_v(oap) - dm_v(oan), dm_v(outp) - dm_v(outn),
+                        data["dm_i"]["i(v%s_dp)" % tag] - data["dm_i"]["i(v%s_dn)" % tag], 2.0)
+    cm = tian_loop_gain(data["cm_v"]["v(%s)" % amplifier.cms], data["cm_v"]["v(%s)" % amplifier.cmc],
+                        data["cm_i"]["i(v%s_cm)" % tag], 1.0)
     return dm, cm
 
 
 def main():
     settings = corner()
-    table = capacitor_table(design_result())
+    library = Library(settings["SIGNOFF_NETLIST"])
     folder = settings["SIGNOFF_DIR"]
 
     margins = {}
     offsets = {}
-    for amplifier, phase in CONFIGURATIONS:
-        tag = "%s_p%d" % (amplifier, phase)
-        start = nodesets(settings, amplifier, phase, table, folder)
-        run_ngspice(deck(settings, table, amplifier, phase, start), folder, "pm_" + tag)
-        offset = check_bias(read_raw(os.path.join(folder, tag + "_op.raw"), plot="Operating Point"), tag,
-                            settings["vdd"])
-        data = {run: read_raw(os.path.join(folder, "%s_%s.raw" % (tag, run)), plot="AC Analysis",
-                              points=sweep_points()) for run in RUNS}
-        frequency = np.real(data["dm_v"]["frequency"])
-        dm, cm = loop_gains(data, tag)
-        try:
-            dm_margin, dm_crossing = phase_margin(frequency, dm)
-            cm_margin, cm_crossing = phase_margin(frequency, cm)
-        except BenchError as error:
-            raise BenchError("%s in p%d: %s" % (amplifier, phase, error)) from None
-        margins.setdefault((amplifier, "dm"), {})[phase] = dm_margin
-        margins.setdefault((amplifier, "cm"), {})[phase] = cm_margin
-        offsets.setdefault(amplifier, {})[phase] = 1e3 * offset
-        print("%s in p%d: differential %.1f deg at %.3g MHz, common mode %.1f deg at %.3g MHz, "
-              "output common mode %+.1f mV from vcmo" % (
-                  amplifier, phase, dm_margin, dm_crossing / 1e6, cm_margin, cm_crossing / 1e6, 1e3 * offset))
+    errors = []
+    for phase in PHASES:
+        start = nodesets(settings, library, phase, folder)
+        network, body = bench_lines(settings, library, phase)
+        run_ngspice(deck(network, body, phase, start), folder, "pm_p%d" % phase)
+        op = read_raw(os.path.join(folder, "p%d_op.raw" % phase), plot="Operating Point")
+        for name, amplifier in network.amplifiers.items():
+            offset = 1e3 * check_bias(op, network, amplifier, settings["vdd"])
+            offsets.setdefault(name, {})[phase] = offset
+            print("%s in p%d: output common mode %+.1f mV from vcmo" % (name, phase, offset))
+        for name, amplifier in network.amplifiers.items():
+            data = {run: read_raw(os.path.join(folder, "p%d_%s_%s.raw" % (phase, name, run)), plot="AC Analysis",
+                                  points=sweep_points()) for run in RUNS}
+            frequency = np.real(data["dm_v"]["frequency"])
+            dm, cm = loop_gains(data, amplifier)
+            try:
+                dm_margin, dm_crossing = phase_margin(frequency, dm)
+                cm_margin, cm_crossing = phase_margin(frequency, cm)
+            except BenchError as error:
+                errors.append("%s in p%d: %s" % (name, phase, error))
+                continue
+            margins.setdefault((name, "dm"), {})[phase] = dm_margin
+            margins.setdefault((name, "cm"), {})[phase] = cm_margin
+            print("%s in p%d: differential %.1f deg at %.3g MHz, common mode %.1f deg at %.3g MHz" % (
+                name, phase, dm_margin, dm_crossing / 1e6, cm_margin, cm_crossing / 1e6))
 
-    for amplifier in ("term", "sec1", "sec2", "sec3"):
-        print("%s_dm_deg = %.2f" % (amplifier, worst(margins[(amplifier, "dm")])))
-        print("%s_cm_deg = %.2f" % (amplifier, worst(margins[(amplifier, "cm")])))
-        print("%s_vocm_mv = %.2f" % (amplifier, worst_offset(offsets[amplifier])))
-
-    railed = [amplifier for amplifier, by_phase in offsets.items() if abs(worst_offset(by_phase)) > VOCM_LIMIT_MV]
+    railed = ["%s (%+.1f mV)" % (name, worst_offset(by_phase)) for name, by_phase in sorted(offsets.items())
+              if abs(worst_offset(by_phase)) > VOCM_LIMIT_MV]
     if railed:
-        print("pm: output common mode more than %.0f mV from vcmo: %s" % (VOCM_LIMIT_MV, ", ".join(railed)),
-              file=sys.stderr)
-        return 1
+        errors.append("output common mode more than %.0f mV from vcmo: %s" % (VOCM_LIMIT_MV, ", ".join(railed)))
+    if errors:
+        raise BenchError("; ".join(errors))
+
+    for name in sorted(offsets):
+        print("%s_dm_deg = %.2f" % (name, worst(margins[(name, "dm")])))
+        print("%s_cm_deg = %.2f" % (name, worst(margins[(name, "cm")])))
+        print("%s_vocm_mv = %.2f" % (name, worst_offset(offsets[name])))
     return 0
 
 
