@@ -364,6 +364,7 @@ class Amplifier:
     cms: str
     cmc: str
     inputs: tuple = ()   # OTA input nets (p, n), hierarchical
+    ota: str = ""        # path of the OTA instance
     vcmi: str = ""
     vcmo: str = ""
     vbn: str = ""
@@ -467,6 +468,7 @@ class Filter:
             if amplifier.inputs:
                 raise BenchError("%s holds more than one %s" % (amplifier.instance, OTA))
             amplifier.inputs = (pins["inp"], pins["inn"])
+            amplifier.ota = path
             inputs[flat.find(pins["inp"])] = (amplifier, "p")
             inputs[flat.find(pins["inn"])] = (amplifier, "n")
             sense[flat.find(pins["cms"])] = amplifier

@@ -7,21 +7,32 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from environment import (ACTIVE_PHASE, CHARGE, OWN_CAPACITOR, BenchError, Environment,  # noqa: E402
-                         capacitor_table, check_bias, corner, design_result, includes, nodesets, op_vectors,
-                         read_raw, run_ngspice)
+from environment import (BenchError, Library, bench_lines, capacitor_table, check_bias, corner,  # noqa: E402
+                         design_result, nodesets, op_vectors, read_raw, run_ngspice)
 from design.capacitors import FEMTO  # noqa: E402
-from design.network import BRANCHES, GROUPS, Network  # noqa: E402
+from design.network import AMPLIFIER_OF_OUTPUT, BRANCHES, GROUPS, Network  # noqa: E402
 from design.noise import NOISE_BAND, charge_target, ktc_sources, output_noise  # noqa: E402
 
 SWEEP = (20, 1e3, 10e9)     # points per decade, start, stop
 ROLL_OFF = 0.1              # the density at the top of the sweep must be under this share of its peak
 KELVIN = 273.15
-OUTPUT_OF = {"term": "y", "sec1": "x1", "sec2": "x2", "sec3": "x3"}
-CASES = (("term", 1), ("sec1", 1), ("sec1", 2), ("sec2", 2), ("sec2", 1), ("sec3", 1), ("sec3", 2))
+PHASES = (1, 2)
+OUTPUT_OF = {amplifier: output for output, amplifier in AMPLIFIER_OF_OUTPUT.items()}
 
 
 # WHERE EACH OTA'S NOISE GOES
+
+def own_groups(amplifier):
+    """The amplifier's feedback or integrating capacitor groups, as (group, own capacitor, inputs, phase)."""
+    found = []
+    for group, (own, inputs) in GROUPS.items():
+        branch = next(branch for branch in BRANCHES if branch.name == own)
+        if branch.amplifier == amplifier:
+            found.append((group, own, inputs, branch.phase))
+    if not found:
+        raise BenchError("the network has no capacitor group of %s" % amplifier)
+    return found
+
 
 def injections(network, amplifier, phase):
     """What the OTA's noise is read as in one phase, and the charges it leaves in the network.
@@ -30,15 +41,19 @@ def injections(network, amplifier, phase):
     where weight times the observed voltage is the charge and delay counts whole periods.
     """
     caps = network.caps
-    if amplifier == "term":
-        if phase != 1:
-            return None, []
-        # y is formed afresh in p1, so its noise at the end of p1 is all that counts
-        return "out", [(CHARGE["term"], caps[OWN_CAPACITOR["term"]], 0)]
-    if phase == ACTIVE_PHASE[amplifier]:
-        # The integrating capacitor keeps the charge that noise at the virtual ground draws through the inputs.
-        inputs = sum(caps[name] for name in GROUPS[amplifier][1])
-        return "vg", [(CHARGE[amplifier], inputs, 0)]
+    groups = own_groups(amplifier)
+    if amplifier == AMPLIFIER_OF_OUTPUT["y"]:
+        # y is formed afresh in each phase that has an input set, so its noise at the end of that phase is all
+        # that counts; a phase that only holds y passes no sample on
+        for group, own, inputs, active in groups:
+            if active == phase and any(caps.get(name, 0) > 0 for name in inputs):
+                branch = next(branch for branch in BRANCHES if branch.name == own)
+                return "out", [(charge_target(branch), caps[own], 0)]
+        return None, []
+    for group, own, inputs, active in groups:
+        if active == phase:
+            # the integrating capacitor keeps the charge that noise at the virtual ground draws through the inputs
+            return "vg", [(group, sum(caps.get(name, 0) for name in inputs), 0)]
     # holding: the noise reaches only the capacitors that read the output at the end of the phase
     readers = []
     for branch in BRANCHES:
@@ -48,6 +63,17 @@ def injections(network, amplifier, phase):
         if connected:
             readers.append((charge_target(branch), network.signed(branch.name), 1 if branch.sampled else 0))
     return "out", readers
+
+
+def cases(network, amplifiers):
+    """Every amplifier and phase whose noise the network samples."""
+    found = []
+    for phase in PHASES:
+        for amplifier in amplifiers:
+            observed, paths = injections(network, amplifier, phase)
+            if paths:
+                found.append((amplifier, phase, observed, paths))
+    return found
 
 
 def injected_variance(network, paths, variance, band=NOISE_BAND, points=6001):
@@ -77,9 +103,9 @@ def integrate_density(frequency, density):
 
 def ota_density(data, instance):
     """Output noise density of the devices under one instance, each device summed over its own generators."""
-    names = [name for name in data if name.startswith("onoise.")]
-    devices = [name for name in names
-               if ".%s." % instance in name and any(other.startswith(name + ".") for other in names)]
+    names = [name for name in data if name.startswith("onoise")]
+    devices = [name for name in names if (".%s." % instance) in name
+               and any(other.startswith(name + ".") or other.startswith(name + "_") for other in names)]
     if not devices:
         raise BenchError("no noise contribution of %s in the .noise output" % instance)
     return np.sqrt(sum(np.abs(data[name]) ** 2 for name in devices))
@@ -87,28 +113,31 @@ def ota_density(data, instance):
 
 # DECK
 
-def deck(settings, table, amplifier, phase, observed, seed):
-    tag = "%s_p%d" % (amplifier, phase)
-    points, start, stop = SWEEP
-    nodes = {"out": ("outp", "outn"), "vg": ("vgp", "vgn")}[observed]
-    lines = ["botladder noise: %s in p%d, switches held" % (amplifier, phase)]
-    lines += includes(settings)
-    lines.append("vdd VDD 0 {vdd}")
-    lines += Environment(amplifier, phase, table).build()
-    lines += seed
+def observed_nets(network, amplifier, observed):
+    if observed == "out":
+        return amplifier.out
+    return tuple(network.library.reach(net) for net in amplifier.inputs)
+
+
+def deck(network, body, phase, runs, start):
+    points, first, last = SWEEP
+    lines = ["botladder noise: whole filter in p%d, switches held" % phase]
+    lines += body + start
     lines += [".control", "set num_threads=1", "set filetype=ascii", "op",
-              "write %s_op.raw %s" % (tag, " ".join(op_vectors(tag))),
-              # the last argument keeps every device's contribution
-              "noise v(%s_%s,%s_%s) v%s_dp dec %d %g %g 1" % (tag, nodes[0], tag, nodes[1], tag, points, start, stop),
-              "setplot previous",
-              "write %s_noise.raw all" % tag,
-              ".endc", ".end", ""]
+              "write p%d_op.raw %s" % (phase, " ".join(op_vectors(network)))]
+    for name, observed in runs:
+        plus, minus = observed_nets(network, network.amplifiers[name], observed)
+        # the last argument keeps every device's contribution
+        lines += ["noise v(%s,%s) v%s_dp dec %d %g %g 1" % (plus, minus, name, points, first, last),
+                  "setplot previous",
+                  "write p%d_%s_noise.raw all" % (phase, name)]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def sweep_points():
-    points, start, stop = SWEEP
-    return int(round(points * np.log10(stop / start))) + 1
+    points, first, last = SWEEP
+    return int(round(points * np.log10(last / first))) + 1
 
 
 def main():
@@ -116,33 +145,44 @@ def main():
     result = design_result()
     table = capacitor_table(result)
     network = Network({name: row["ff"] for name, row in table.items()}, 1.0 / result["specification"]["fs"])
+    library = Library(settings["SIGNOFF_NETLIST"])
     kelvin = settings["temp_c"] + KELVIN
     folder = settings["SIGNOFF_DIR"]
 
-    ktc, _ = output_noise(network, ktc_sources(network, FEMTO), kelvin, FEMTO)
+    ktc, ktc_shares = output_noise(network, ktc_sources(network, FEMTO), kelvin, FEMTO)
 
     ota_variance = 0.0
-    for amplifier, phase in CASES:
-        observed, paths = injections(network, amplifier, phase)
-        if not paths:
-            raise BenchError("%s in p%d leaves no charge in the network" % (amplifier, phase))
-        tag = "%s_p%d" % (amplifier, phase)
-        start = nodesets(settings, amplifier, phase, table, folder)
-        run_ngspice(deck(settings, table, amplifier, phase, observed, start), folder, "noise_" + tag)
-        check_bias(read_raw(os.path.join(folder, tag + "_op.raw"), plot="Operating Point"), tag, settings["vdd"])
-        data = read_raw(os.path.join(folder, tag + "_noise.raw"), plot="Noise Spectral Density Curves",
-                        points=sweep_points())
-        frequency = np.real(data["frequency"])
-        sampled = integrate_density(frequency, ota_density(data, "x%s_ota" % tag))
-        at_output = injected_variance(network, paths, sampled)
-        ota_variance += at_output
-        print("%s in p%d: %.1f uVrms at the %s from the OTA, %.1f uVrms at y"
-              % (amplifier, phase, 1e6 * np.sqrt(sampled), {"out": "output", "vg": "virtual ground"}[observed],
-                 1e6 * np.sqrt(at_output)))
+    for phase in PHASES:
+        filter_network, body = bench_lines(settings, library, phase)
+        sampled_here = [case for case in cases(network, filter_network.amplifiers) if case[1] == phase]
+        if not sampled_here:
+            continue
+        start = nodesets(settings, library, phase, folder)
+        runs = [(name, observed) for name, _, observed, _ in sampled_here]
+        run_ngspice(deck(filter_network, body, phase, runs, start), folder, "noise_p%d" % phase)
+        op = read_raw(os.path.join(folder, "p%d_op.raw" % phase), plot="Operating Point")
+        for amplifier in filter_network.amplifiers.values():
+            check_bias(op, filter_network, amplifier, settings["vdd"])
+        for name, _, observed, paths in sampled_here:
+            amplifier = filter_network.amplifiers[name]
+            path = os.path.join(folder, "p%d_%s_noise.raw" % (phase, name))
+            data = read_raw(path, plot="Noise Spectral Density Curves", points=sweep_points())
+            # every device's contribution makes the file about 13 MB, and only this sum is kept
+            os.remove(path)
+            frequency = np.real(data["frequency"])
+            sampled = integrate_density(frequency, ota_density(data, amplifier.ota))
+            at_output = injected_variance(network, paths, sampled)
+            ota_variance += at_output
+            print("%s in p%d: %.1f uVrms at the %s from its OTA, %.1f uVrms at y"
+                  % (name, phase, 1e6 * np.sqrt(sampled), {"out": "output", "vg": "virtual ground"}[observed],
+                     1e6 * np.sqrt(at_output)))
 
+    for name, variance in ktc_shares.items():
+        print("kT/C of %s: %.1f uVrms at y" % (name, 1e6 * np.sqrt(variance)))
     ota = np.sqrt(ota_variance)
-    print("estimate: kT/C of the switched capacitors through the network plus each OTA's .noise sampled at the end "
-          "of each phase, %.0f to %.0f Hz at %.1f C" % (NOISE_BAND[0], NOISE_BAND[1], settings["temp_c"]))
+    print("estimate, not a measurement: kT/C of the switched capacitors through the network plus each OTA's .noise "
+          "in the whole filter, sampled at the end of each phase, %.0f to %.0f Hz at %.1f C"
+          % (NOISE_BAND[0], NOISE_BAND[1], settings["temp_c"]))
     print("vn_ktc_uvrms = %.1f" % (1e6 * ktc))
     print("vn_ota_uvrms = %.1f" % (1e6 * ota))
     print("vn_uvrms = %.1f" % (1e6 * np.sqrt(ktc ** 2 + ota ** 2)))

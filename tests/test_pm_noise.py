@@ -201,6 +201,23 @@ def test_holding_section_is_read_by_its_loads():
     assert sorted(paths) == [("sec1", 13.0, 0), ("term_p1", -60.0, 0)]
 
 
+def test_sampled_reader_waits_a_period():
+    caps = {"term_a_f": 100.0, "term_a_x1": 40.0, "sec1_int": 80.0, "sec2_int": 1.0, "sec3_int": 1.0}
+    observed, paths = noise.injections(Network(caps, 0.5e-6), "sec1", 2)
+    assert observed == "out"
+    assert paths == [("term_p1", -40.0, 1)]
+
+
+def test_held_termination_output_is_not_sampled():
+    # a p2 hold capacitor with no p2 input set passes no sample on
+    caps = {"term_a_f": 100.0, "term_a_in": 10.0, "term_b_f": 4.0, "sec1_int": 1.0, "sec2_int": 1.0,
+            "sec3_int": 1.0}
+    network = Network(caps, 0.5e-6)
+    assert noise.injections(network, "term", 2) == (None, [])
+    found = [(amplifier, phase) for amplifier, phase, _, _ in noise.cases(network, ["term", "sec1"])]
+    assert ("term", 1) in found and ("term", 2) not in found
+
+
 def test_white_density_integrates():
     f = np.geomspace(1e3, 1e10, 141)
     density = 1e-8 / np.sqrt(1 + (f / 1e8) ** 2)
@@ -212,3 +229,226 @@ def test_density_not_rolled_off_fails():
     f = np.geomspace(1e3, 1e10, 141)
     with pytest.raises(BenchError, match="rolled off"):
         noise.integrate_density(f, np.full(f.size, 1e-8))
+
+
+@pytest.mark.parametrize("separator", [".", "_"])
+def test_ota_density_sums_only_its_own_devices(separator):
+    ones = np.ones(3)
+    data = {
+        "onoise.m.xsec1.xota.xinp.msky130": 3 * ones,
+        "onoise.m.xsec1.xota.xinp.msky130%sid" % separator: 3 * ones,
+        "onoise.m.xsec1.xota.xinn.msky130": 4 * ones,
+        "onoise.m.xsec1.xota.xinn.msky130%sid" % separator: 4 * ones,
+        "onoise.m.xsec10.xota.xinp.msky130": 100 * ones,
+        "onoise.m.xsec10.xota.xinp.msky130%sid" % separator: 100 * ones,
+        "onoise_spectrum": 1000 * ones,
+    }
+    assert noise.ota_density(data, "xsec1.xota") == pytest.approx(5 * ones)
+
+
+def test_ota_density_of_an_absent_instance_fails():
+    with pytest.raises(BenchError, match="no noise contribution"):
+        noise.ota_density({"onoise.m.xterm.xota.x1.m": np.ones(2), "onoise.m.xterm.xota.x1.m.id": np.ones(2)},
+                          "xsec2.xota")
+
+
+# SPICE TEXT
+
+def test_logical_lines_join_and_strip():
+    text = "* title comment\nR1 a b 1k $ inline\n+ tc=0\n\n* note\nc1 a 0 1p ; other\n"
+    assert environment.logical_lines(text) == ["R1 a b 1k tc=0", "c1 a 0 1p"]
+
+
+def test_continuation_without_a_line_fails():
+    with pytest.raises(BenchError, match="continuation"):
+        environment.logical_lines("+ r1 a b 1k\n")
+
+
+def test_instance_keeps_its_parameters():
+    item = environment.element("Xota VDD VSS inp inn bl_ota k=2 w={300*k}")
+    assert (item.name, item.nodes, item.model, item.rest) == (
+        "xota", ["vdd", "vss", "inp", "inn"], "bl_ota", ["k=2", "w={300*k}"])
+    assert item.line(["a", "b", "c", "d"]) == "xota a b c d bl_ota k=2 w={300*k}"
+
+
+def test_unknown_element_fails():
+    with pytest.raises(BenchError, match="not understood"):
+        environment.element("q1 c b e npn")
+
+
+def test_subcircuit_first_definition_wins():
+    text = ".subckt cell a b k=1\nr1 a b 1k\n.ends\n.subckt cell a b\nr1 a b 5k\n.ends\n"
+    cells = environment.subcircuits(text, "test")
+    assert cells["cell"].ports == ["a", "b"]
+    assert cells["cell"].elements[0].rest == ["1k"]
+
+
+@pytest.mark.parametrize("text", [".subckt cell a\nr1 a 0 1\n", ".subckt a x\n.subckt b y\n.ends\n.ends\n",
+                                  ".ends\n"])
+def test_broken_subcircuit_fails(text):
+    with pytest.raises(BenchError):
+        environment.subcircuits(text, "test")
+
+
+# STATIC PHASES
+
+def test_phase_levels():
+    one = environment.phase_levels(1)
+    assert (one["p1"], one["p1b"], one["p1e"], one["p1eb"]) == ("vdd", "0", "vdd", "0")
+    assert (one["p2"], one["p2b"], one["p2e"], one["p2eb"]) == ("0", "vdd", "0", "vdd")
+    two = environment.phase_levels(2)
+    assert all(two["p1" + suffix] == one["p2" + suffix] for suffix in ("", "b", "e", "eb"))
+    with pytest.raises(BenchError):
+        environment.phase_levels(3)
+
+
+# CONNECTIVITY
+
+def small_library(tmp_path, body):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "botladder.spice").write_text(".subckt botladder VDD VSS a\n" + body + ".ends\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("")
+    fixture = tmp_path / "fixture.spice"
+    fixture.write_text("")
+    return environment.Library(str(netlist), str(cells), str(fixture))
+
+
+def test_floating_nets_follow_the_switches(tmp_path):
+    body = ("xn1 a p1 b VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\n"
+            "xn2 b p2 c VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\n"
+            "xp1 c p1 d VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35\n"
+            "xc1 d e sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n"
+            "r1 a VSS 1k\n")
+    library = small_library(tmp_path, body)
+    top = library.schematics["botladder"]
+    for levels, floating in (({"p1": "vdd", "p2": "0"}, [["c"], ["d"], ["e"]]),
+                             ({"p1": "0", "p2": "vdd"}, [["b", "c", "d"], ["e"]])):
+        rename = dict(levels, vss="0")
+        elements = [environment.Element(item.name, [rename.get(node, node) for node in item.nodes], item.model,
+                                         item.rest) for item in top.elements]
+        flat = environment.Flat(library, elements)
+        assert sorted(sorted(group) for group in flat.floating()) == floating
+
+
+def test_device_without_a_rule_fails(tmp_path):
+    library = small_library(tmp_path, "xd a VSS sky130_fd_pr__diode_pw2nd_05v5 area=1\n")
+    with pytest.raises(BenchError, match="no DC rule"):
+        environment.Flat(library, library.schematics["botladder"].elements)
+
+
+# WHOLE FILTER FROM THE CELLS
+
+CELLS = os.path.join(os.path.dirname(__file__), "..", "cells")
+
+
+def netlist_of(tmp_path, cells, extra=""):
+    path = tmp_path / "netlist.spice"
+    path.write_text("".join(open(os.path.join(CELLS, cell + ".spice")).read() for cell in cells) + extra)
+    return str(path)
+
+
+@pytest.fixture
+def library(tmp_path):
+    return environment.Library(netlist_of(tmp_path, ["bl_ota", "bl_tg", "bl_swn"]))
+
+
+@pytest.mark.parametrize("phase", [1, 2])
+def test_every_amplifier_gets_its_probes_and_paths(library, phase):
+    network = environment.Filter(library, phase)
+    assert sorted(network.amplifiers) == ["sec1", "sec2", "sec3", "term"]
+    text = "\n".join(network.lines)
+    for name, amplifier in network.amplifiers.items():
+        assert amplifier.inputs == ("%s.vgp" % amplifier.instance, "%s.vgn" % amplifier.instance)
+        assert amplifier.ota == amplifier.instance + ".xota"
+        assert "v%s_dp %s_oap %s dc 0 ac 0" % (name, name, amplifier.out[0]) in text
+        assert "r%s_gp %s.vgp" % (name, amplifier.instance) in text
+        assert "r%s_cmref %s_cms" % (name, name) in text
+    assert network.amplifiers["sec1"].out == ("x1p", "x1n")
+    assert network.amplifiers["term"].out == ("outp", "outn")
+    # no clock generator or divider, and the next stage is on y
+    assert "bl_clkgen" not in text and "bl_clkdiv" not in text
+    assert any(line.startswith("xnext vdd outp outn") for line in network.lines)
+
+
+def test_shorted_input_plates_float_only_in_p2(library):
+    assert environment.Filter(library, 1).floating == []
+    assert environment.Filter(library, 2).floating == [["xterm.bin", "xterm.bip"]]
+
+
+def test_cells_come_from_the_netlist_first(library):
+    assert library.used["bl_ota"].origin == library.netlist_path
+    assert library.used["bl_sec1"].origin.endswith("bl_sec1.spice")
+    assert ".include %s" % os.path.join(library.cells_folder, "bl_ota.spice") not in library.includes
+    assert ".include %s" % os.path.join(library.cells_folder, "bl_sec2.spice") in library.includes
+
+
+def flat_section():
+    ports = open(os.path.join(CELLS, "bl_sec1.spice")).readline().split()[2:]
+    return (".subckt bl_sec1 %s\nxota_x1 xota_tail vgp vgn VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1\n"
+            "r1 vgp VSS 1\n.ends bl_sec1\n" % " ".join(ports))
+
+
+def test_extracted_section_is_reached_by_flat_names(tmp_path):
+    library = environment.Library(netlist_of(tmp_path, ["bl_ota", "bl_tg", "bl_swn"], flat_section()))
+    environment.Filter(library, 1)
+    assert library.used["bl_sec1"].origin == library.netlist_path
+    assert library.reach("xsec1.vgp") == "xsec1.vgp"
+    assert library.reach("xsec1.xota.tail") == "xsec1.xota_tail"
+    assert library.reach("xterm.xota.tail") == "xterm.xota.tail"
+    with pytest.raises(BenchError, match="not in bl_sec1"):
+        library.reach("xsec1.xota.foldp")
+
+
+def test_extracted_section_with_other_ports_fails(tmp_path):
+    text = flat_section().replace("yp yn", "yn yp", 1)
+    with pytest.raises(BenchError, match="ports"):
+        environment.Library(netlist_of(tmp_path, ["bl_ota"], text))
+
+
+def test_missing_cell_fails(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    for name in os.listdir(CELLS):
+        if name != "bl_sec2.spice":
+            (cells / name).write_text(open(os.path.join(CELLS, name)).read())
+    with pytest.raises(BenchError, match="bl_sec2"):
+        environment.Library(netlist_of(tmp_path, ["bl_ota"]), str(cells))
+
+
+# OPERATING POINT CHECK
+
+def operating_point(network, amplifier, oap=0.91, oan=0.91, vgp=0.56, vgn=0.56, cms=0.66):
+    op = {"v(vbn)": [0.65], "v(vcmo)": [0.90], "v(vcmi)": [0.56]}
+    op["v(%s)" % amplifier.pins[0]] = [oap]
+    op["v(%s)" % amplifier.pins[1]] = [oan]
+    op["v(%s)" % amplifier.inputs[0]] = [vgp]
+    op["v(%s)" % amplifier.inputs[1]] = [vgn]
+    op["v(%s)" % amplifier.cms] = [cms]
+    return {name: np.array(value) for name, value in op.items()}
+
+
+@pytest.mark.parametrize("common, expected", [(0.91, 0.01), (0.87, -0.03)])
+def test_output_offset_keeps_its_sign(library, common, expected):
+    network = environment.Filter(library, 1)
+    amplifier = network.amplifiers["sec1"]
+    op = operating_point(network, amplifier, oap=common, oan=common, cms=0.65 + expected)
+    assert environment.check_bias(op, network, amplifier, 1.8) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("change", [dict(oap=0.92, oan=0.90), dict(vgp=0.58, vgn=0.58), dict(cms=0.70)])
+def test_false_operating_point_fails(library, change):
+    network = environment.Filter(library, 1)
+    amplifier = network.amplifiers["term"]
+    with pytest.raises(environment.OperatingPointError):
+        environment.check_bias(operating_point(network, amplifier, **change), network, amplifier, 1.8)
+
+
+def test_dead_bias_fails(library):
+    network = environment.Filter(library, 2)
+    amplifier = network.amplifiers["sec2"]
+    op = operating_point(network, amplifier)
+    op["v(vbn)"] = np.array([0.01])
+    with pytest.raises(BenchError, match="did not start"):
+        environment.check_bias(op, network, amplifier, 1.8)
