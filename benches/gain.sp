@@ -26,8 +26,8 @@ v60n s1n s2n sin(0 -25m 60k)
 v120n s2n s3n sin(0 -25m 120k)
 v240n s3n cm sin(0 -25m 240k)
 
-xfix VDD outp outn p1 loadp loadn clk_ref en bl_fixture
-xdut VDD 0 inp inn outp outn p1 clk_ref en botladder
+xfix VDD outp outn p1 p1b p2 p2b p1e p2e clk_ref en bl_fixture
+xdut VDD 0 inp inn outp outn p1 p1b p2 p2b p1e p2e clk_ref en botladder
 rsp srcp inp 1k
 rsn srcn inn 1k
 

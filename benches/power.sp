@@ -20,8 +20,8 @@ vdd VDD 0 {vdd}
 vdut VDUT 0 {vdd}
 vcm cm 0 0.9
 
-xfix VDD outp outn p1 loadp loadn clk_ref en bl_fixture
-xdut VDUT 0 inp inn outp outn p1 clk_ref en botladder
+xfix VDD outp outn p1 p1b p2 p2b p1e p2e clk_ref en bl_fixture
+xdut VDUT 0 inp inn outp outn p1 p1b p2 p2b p1e p2e clk_ref en botladder
 rsp cm inp 1k
 rsn cm inn 1k
 

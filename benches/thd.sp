@@ -20,8 +20,8 @@ vcm cm 0 0.9
 vtonep srcp cm sin(0 150m 100k)
 vtonen srcn cm sin(0 -150m 100k)
 
-xfix VDD outp outn p1 loadp loadn clk_ref en bl_fixture
-xdut VDD 0 inp inn outp outn p1 clk_ref en botladder
+xfix VDD outp outn p1 p1b p2 p2b p1e p2e clk_ref en bl_fixture
+xdut VDD 0 inp inn outp outn p1 p1b p2 p2b p1e p2e clk_ref en botladder
 rsp srcp inp 1k
 rsn srcn inn 1k
 

@@ -11,5 +11,6 @@ that delay is shortest. The estimated clock wire loads are not the cause: with t
 level the same corner reads 2.70 ns (a scratch run of the same deck).
 
 ## Next
-The delay resistor of bl_clkgen needs about 10% more length, which widens the gap at ss_cold to about
-6.8 ns, still under 15 ns. The row clock_gap_min stays as it is.
+A longer delay resistor in bl_clkgen widens the gap at every corner in about the same proportion, so
+about 10% more delay would bring ff_cold over 3 ns. The widest gap, 6.51 ns at ss_cold, leaves room under
+15 ns. That cell is not changed here, and the row clock_gap_min stays as it is.
