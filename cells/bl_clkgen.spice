@@ -14,7 +14,7 @@ Cw_start start VSS 3f
 * capacitor because an RC varies far less over corners than gate delays, and the widest gap must stay under 15 ns.
 Xdly_p drive start VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small next to the resistor
 Xdly_n drive start VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small next to the resistor
-Xdly_r drive slow VSS sky130_fd_pr__res_high_po_0p35 l=53 $ about 54 kOhm at tt, RC of 4.1 ns keeps the gap above 3 ns at ff, -40 C with the real switch loads
+Xdly_r drive slow VSS sky130_fd_pr__res_high_po_0p35 l=59 $ about 60 kOhm at tt, RC of 4.5 ns keeps the gap above 3 ns at ff, -40 C with the real switch loads
 Xdly_c slow VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 76 fF, large next to the 3 fF of gate and wire
 Xsq_p late slow VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold near mid-supply, so rise and fall delays match
 Xsq_n late slow VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above

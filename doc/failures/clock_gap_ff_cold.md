@@ -10,7 +10,8 @@ The gap is set by one poly resistor into a MIM capacitor in bl_clkgen, and at ff
 that delay is shortest. The estimated clock wire loads are not the cause: with them removed from the top
 level the same corner reads 2.70 ns (a scratch run of the same deck).
 
-## Next
-A longer delay resistor in bl_clkgen widens the gap at every corner in about the same proportion, so
-about 10% more delay would bring ff_cold over 3 ns. The widest gap, 6.51 ns at ss_cold, leaves room under
-15 ns. That cell is not changed here, and the row clock_gap_min stays as it is.
+## Fix
+The delay resistor in bl_clkgen went from l=48 to l=59 (about 49 to 60 kOhm at tt). The clocks bench
+then reads a smallest gap of 3.36 ns and an early lead of 2.63 ns at ff_cold, and a widest gap of
+7.51 ns at ss_cold (signoff sim of signoff/blocks.toml, bench clocks, before the amplifier redesign).
+A first step to l=53 gave 3.06 ns at ff_cold, too close to the row.
