@@ -1,9 +1,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/botladder.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIMDIR := build/signoff/botladder.sim.gain/spec/gain/tt
 
-.PHONY: all test unit design logic logic-check sim signoff pending clean
+.PHONY: all test unit design logic logic-check sim signoff pending crossings clean
 
 all: design logic
 
@@ -25,8 +26,13 @@ logic-check: logic
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs even when one fails, and each prints its own time
 signoff:
-	$(SIGNOFF) run $(CONFIG) -v
+	@status=0; for config in $(CONFIGS); do \
+	  begin=$$(date +%s); \
+	  $(SIGNOFF) run $$config -v || status=1; \
+	  echo "$$config: $$(( $$(date +%s) - begin )) s"; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
@@ -37,6 +43,11 @@ test: design logic-check unit signoff pending
 sim:
 	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 0
 	$(PYTHON) benches/plot_gain.py $(SIMDIR)/gain.txt build/sim/gain_tt.png
+
+# outside CI: the shortest bench of each block at the crossings of the ranges (doc/crossings.md)
+crossings: logic
+	-$(SIGNOFF) run crossings/blocks.toml -v | tee build/crossings_blocks.txt
+	-$(SIGNOFF) run crossings/thd.toml -v | tee build/crossings_thd.txt
 
 clean:
 	rm -rf build
