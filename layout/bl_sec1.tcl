@@ -1,4 +1,14 @@
+# Magic exits 0 after a script error, so the body runs again under catch and an error exits 1.
+if {![info exists body_running]} {
+    set body_running 1
+    if {[catch {source [info script]} message]} {
+        puts stderr "[info script]: $message"
+        exit 1
+    }
+}
+
 set out_dir build/layout
+file delete -force $out_dir/bl_sec1.gds
 
 # CAPACITOR ARRAYS
 # unit size, core width over height, then for each capacitor its name, p-side top and bottom plate,
@@ -13,7 +23,7 @@ set arrays {
 }
 
 # AMPLIFIER CAPACITORS
-# name, top plate, bottom plate, side; the first three form the upper row
+# name, top plate, bottom plate, side; the first half forms the upper row
 set amplifier_capacitors {
     {ccp oap cms 11} {sap sap sag 11} {sbp sbp sbg 11}
     {ccn oan cms 11} {san san sag 11} {sbn sbn sbg 11}
@@ -185,8 +195,7 @@ proc tap_ring {polarity cx cy gw gh} {
     sky130::guard_ring $gw $gh $params
 }
 
-# Buses are collected first and drawn last; each entry holds the net, its channel track and x extent.
-set bus_segments {}
+# Buses are collected first and drawn last: bus_touch holds the x extent of each net on each track.
 proc bus_point {net y x} {
     global bus_touch
     set key "$net $y"
@@ -216,14 +225,13 @@ snap internal
 cellname create bl_sec1
 load bl_sec1
 box values 0 0 0 0
-set well_nets {}
-foreach row $rows {lappend well_nets [lindex $row 0]}
 
 # Everything left of this x is the spine field, filled once every net's buses are known.
 set x_left 0.0
 set y_cursor 0.0
 
 
+# ARRAY PLACEMENT
 # The diagonal that p takes alternates from orbit to orbit, so that p and n units interleave.
 proc orbit_members {i j} {
     global core_rows core_columns
@@ -235,7 +243,7 @@ proc orbit_members {i j} {
     return [list [list $i $j] [list $mi $mj] [list $mi $j] [list $i $mj]]
 }
 
-# plates of one array position, dummies included; the dummy ring is column 0 and row 0 of the drawn array
+# plates of one array position; the outer rows and columns of the drawn array are the dummy ring
 proc unit_plates {column row} {
     global owner side core_rows core_columns
     set i [expr {$column - 1}]
@@ -305,6 +313,7 @@ proc capacitor_pair {cell w l upper lower x_start prefix flip} {
     set channel_bottom [expr {$channel_top - ([llength $nets] - 1) * $bus_pitch - $keepout}]
     set y_lower [expr {$channel_bottom - $plate_h / 2.0}]
 
+    # Plate and contact offsets are those of the kit's MIM generator about its origin.
     set top_offset [expr {-0.73}]
     set bottom_offset [expr {$w / 2.0 + 0.67}]
     set top_edge [expr {$l / 2.0 - 0.195}]
@@ -478,11 +487,12 @@ foreach array_spec $arrays {
 # AMPLIFIER CAPACITORS
 set upper {}
 set lower {}
-set index 0
+set half [expr {([llength $amplifier_capacitors] + 1) / 2}]
+set size [lindex $amplifier_capacitors 0 3]
 foreach c $amplifier_capacitors {
-    lassign $c name top bottom size
-    if {$index < 3} {lappend upper [list $top $bottom]} else {lappend lower [list $top $bottom]}
-    incr index
+    lassign $c name top bottom edge
+    if {$edge != $size} {error "$name: amplifier capacitors must share one size"}
+    if {[llength $upper] < $half} {lappend upper [list $top $bottom]} else {lappend lower [list $top $bottom]}
 }
 set big_cell [generated_cell sky130_fd_pr__cap_mim_m3_1 [list w $size l $size nx 1 ny 1]]
 capacitor_pair $big_cell $size $size $upper $lower $x_array cm 0
@@ -539,7 +549,8 @@ proc polarity {model} {
     return [expr {[string match *pfet* $model] ? "p" : "n"}]
 }
 
-# strip and gate geometry of the kit's transistor with top gate contacts, about its origin
+# Strip and gate pad positions of the kit's transistor generator with top gate contacts, about its
+# origin. They were read from its output, so a change in the generator shows up in DRC or LVS.
 proc unit_shape {model w l nf} {
     set shift [expr {[polarity $model] eq "p" ? 0.18 : 0.155}]
     set pad [expr {[polarity $model] eq "p" ? 0.205 : 0.16}]
