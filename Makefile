@@ -4,9 +4,9 @@ CONFIG := signoff/botladder.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIMDIR := build/signoff/botladder.sim.gain/spec/gain/tt
 
-.PHONY: all test unit design logic logic-check sim signoff pending crossings clean
+.PHONY: all test unit design logic logic-check layout layout-png sim signoff pending crossings clean
 
-all: design logic
+all: design logic layout
 
 design:
 	$(PYTHON) -m design --json build/design/design.json
@@ -23,11 +23,20 @@ logic:
 logic-check: logic
 	git diff --exit-code cells/bl_clkdiv.spice
 
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# writes build/layout/bl_sec1.gds
+layout:
+	$(MAGIC) layout/bl_sec1.tcl </dev/null
+
+layout-png: layout
+	$(PYTHON) layout/snapshot.py build/layout/bl_sec1.gds doc/bl_sec1_layout.png --width 800
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs even when one fails, and each prints its own time
-signoff:
+signoff: logic layout
 	@status=0; for config in $(CONFIGS); do \
 	  begin=$$(date +%s); \
 	  $(SIGNOFF) run $$config -v || status=1; \
@@ -38,7 +47,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: design logic-check unit signoff pending
+test: design logic-check layout unit signoff pending
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 0

@@ -87,3 +87,61 @@ project covers the finding today.
      - y is held in p2, so p1 starts from the last value; the amplifier is also sized to settle a full-scale
        step to 0.1% in 200 ns at ss, 125 C.
      - The gain bench at every corner.
+   * - R13
+     - The phase-margin bench drove every OTA's inputs and every next-stage capacitor from ideal copies of
+       vcmo and vcmi, so no amplifier saw its neighbours' real inputs near its crossover.
+     - major
+     - Each phase's network is the whole filter built from botladder's own cells with one real bias and
+       the real next stage; one loop is broken at a time at the loop-break ports (amplifier outputs and
+       CMFB nodes apart from the network's nets).
+     - The pm bench at every corner; it also prints every output common mode and fails beyond 50 mV.
+   * - R14
+     - The start-up bench ramped the bias alone with a one-unit replica, and judged only the lowest
+       reference current, so a start-up leg that stays on passed.
+     - major
+     - The bias is ramped at 1 us and 1 ms with four amplifiers and their CMFB as its load.
+     - The startup bench at every corner (locked row), and rows of the blocks configuration on every bias
+       line, both common-mode references and the start-up leg's current after settling.
+   * - R15
+     - The next stage never reset, so the termination amplifier supplied only the change in y.
+     - major
+     - The next stage is a switched-capacitor input, 2 pF per side, reset to its common mode in p2 and
+       charged to y in p1.
+     - The gain, thd and power benches at every corner and under mismatch; the pm bench in p1.
+   * - R16
+     - The termination amplifier opened its feedback on the edge on which the next stage sampled.
+     - major
+     - The top level exports p1e, and the next stage samples y on its fall, while the amplifier's
+       feedback stays closed until p1 falls. y is read at that edge.
+     - The gain bench at every corner and under mismatch; the clocks bench holds the early lead at 2 ns
+       or more.
+   * - R20
+     - Clock and bias lines carried no wire load, and the gap and early lead were judged at typical only.
+     - moderate
+     - Estimated wire loads on every clock and bias line at the top level; the clock figures from the
+       running filter with its real switch loads at every corner. The delay in bl_clkgen was lengthened
+       when the gap read 2.84 ns at ff, -40 C.
+     - The clocks bench of the blocks configuration (gap 3 to 15 ns, early lead 2 ns or more, period).
+   * - R21
+     - The measurement window sat inside the filter's slowest ring (14.5 us), which alone reads +0.2 to
+       +0.6 dB at 10 kHz.
+     - moderate
+     - The record is fitted to the tones plus the filter's own modes (each reference pole as p^k and
+       k p^k). A comparison against the reference run from the same start was tried in a numerical study
+       first and left 0.1 to 0.6 dB at 10 kHz for pole shifts of 0.0005, because the ring there is larger
+       than the tone.
+     - ``tests/test_measure.py``: the rings of three moved filters started inside the record move the
+       10 kHz figure by less than 0.05 dB; without the modes the same case reads 2.9 dB off.
+   * - R22
+     - Attenuation was taken against the mean deviation, 0.27 dB generous.
+     - minor
+     - Attenuation is the mean measured passband gain minus the measured 10 kHz gain.
+     - ``tests/test_measure.py`` with deviations that do not cancel.
+   * - R23
+     - Whole-filter transients cost 15 to 30 CPU-minutes, and the run 54 minutes before the layout.
+     - major
+     - The long transients run the divider as logic in Icarus (its transistor netlist runs in the clocks
+       bench), the trapezoidal rule with XSPICE's trtol override, KLU, and a record that starts 10 us
+       after the tones.
+     - ``.ci/run`` prints each configuration's time; the gain and thd benches print their CPU time; every
+       measurement checks each sampling period.
