@@ -2,27 +2,36 @@
 
 * INPUT PAIR
 * Bodies are tied to the tail, so the pair keeps its headroom at ss and -40 C.
-Xtail tails vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w={300*k} l=1 ad={87*k} as={87*k} pd={600*k+0.58} ps={600*k+0.58} $ 10 bias units, 100 uA per k
-Xtailc tail vbpc tails VDD sky130_fd_pr__pfet_01v8_lvt w={240*k} l=1 ad={69.6*k} as={69.6*k} pd={480*k+0.58} ps={480*k+0.58} $ 10 units, holds the tail at the bias branch drain voltage
-Xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w={100*k} l=0.5 ad={29*k} as={29*k} pd={200*k+0.58} ps={200*k+0.58} $ gm/Id near 13, L=0.5 for output resistance
-Xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w={100*k} l=0.5 ad={29*k} as={29*k} pd={200*k+0.58} ps={200*k+0.58} $ gm/Id near 13, L=0.5 for output resistance
+Xtail tails vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w={192*k} l=2 ad={55.68*k} as={55.68*k} pd={384*k+0.58} ps={384*k+0.58} $ 8 PMOS units, 80 uA per k
+Xtailc tail vbpc tails VDD sky130_fd_pr__pfet_01v8_lvt w={40*k} l=0.5 ad={11.6*k} as={11.6*k} pd={80*k+0.58} ps={80*k+0.58} $ short, only has to hold the tail drain
+Xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w={320*k} l=0.5 ad={92.8*k} as={92.8*k} pd={640*k+0.58} ps={640*k+0.58} $ gm/Id 14.5 at 125 C, 16.5 at 27 C
+Xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w={320*k} l=0.5 ad={92.8*k} as={92.8*k} pd={640*k+0.58} ps={640*k+0.58} $ 16 fingers of 20 um per k
 
 * FOLDING SINKS
-* Half of each sink follows the common-mode feedback and half the bias line.
-Xsinkp foldp vbn VSS VSS sky130_fd_pr__nfet_01v8 w={70*k} l=2 ad={20.3*k} as={20.3*k} pd={140*k+0.58} ps={140*k+0.58} $ 4.375 units, half of 87.5 uA per k
-Xsinkn foldn vbn VSS VSS sky130_fd_pr__nfet_01v8 w={70*k} l=2 ad={20.3*k} as={20.3*k} pd={140*k+0.58} ps={140*k+0.58} $ 4.375 units
-Xcmp foldp cmc VSS VSS sky130_fd_pr__nfet_01v8 w={70*k} l=2 ad={20.3*k} as={20.3*k} pd={140*k+0.58} ps={140*k+0.58} $ 4.375 units, CMFB half
-Xcmn foldn cmc VSS VSS sky130_fd_pr__nfet_01v8 w={70*k} l=2 ad={20.3*k} as={20.3*k} pd={140*k+0.58} ps={140*k+0.58} $ 4.375 units, CMFB half
+* 100 uA per side and k, 1.25 times the tail, so the cascodes keep 20 uA under full steering. The sinks are
+* nfet_01v8_lvt at L=4: in this kit's noise model the standard-threshold NMOS has two to three times its
+* thermal noise, and the sinks are the largest noise source of the amplifier.
+Xsinkp foldp vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w={50*k} l=4 ad={14.5*k} as={14.5*k} pd={100*k+0.58} ps={100*k+0.58} $ 5 NMOS units, Vdsat 0.21 V at ss 125 C
+Xsinkn foldn vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w={50*k} l=4 ad={14.5*k} as={14.5*k} pd={100*k+0.58} ps={100*k+0.58} $ 5 NMOS units
+Xcmp foldp cmc VSS VSS sky130_fd_pr__nfet_01v8_lvt w={50*k} l=4 ad={14.5*k} as={14.5*k} pd={100*k+0.58} ps={100*k+0.58} $ 5 units on the CMFB
+Xcmn foldn cmc VSS VSS sky130_fd_pr__nfet_01v8_lvt w={50*k} l=4 ad={14.5*k} as={14.5*k} pd={100*k+0.58} ps={100*k+0.58} $ 5 units on the CMFB
 
 * NMOS CASCODES
-Xncp outp vbnc foldp VSS sky130_fd_pr__nfet_01v8_lvt w={60*k} l=2 ad={17.4*k} as={17.4*k} pd={120*k+0.58} ps={120*k+0.58} $ 3.75 units, 37.5 uA per k, L=2 for output resistance
-Xncn outn vbnc foldn VSS sky130_fd_pr__nfet_01v8_lvt w={60*k} l=2 ad={17.4*k} as={17.4*k} pd={120*k+0.58} ps={120*k+0.58} $ 3.75 units
+Xncp outp vbnc foldp VSS sky130_fd_pr__nfet_01v8_lvt w={120*k} l=1 ad={34.8*k} as={34.8*k} pd={240*k+0.58} ps={240*k+0.58} $ 60 uA per k, Vdsat 0.12 V at ss 125 C
+Xncn outn vbnc foldn VSS sky130_fd_pr__nfet_01v8_lvt w={120*k} l=1 ad={34.8*k} as={34.8*k} pd={240*k+0.58} ps={240*k+0.58} $ L=1 for output resistance
 
 * PMOS CASCODE LOADS
-Xpsp srcp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w={112.5*k} l=1 ad={32.625*k} as={32.625*k} pd={225*k+0.58} ps={225*k+0.58} $ 3.75 units, 37.5 uA per k
-Xpsn srcn vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w={112.5*k} l=1 ad={32.625*k} as={32.625*k} pd={225*k+0.58} ps={225*k+0.58} $ 3.75 units
-Xpcp outp vbpc srcp VDD sky130_fd_pr__pfet_01v8_lvt w={180*k} l=2 ad={52.2*k} as={52.2*k} pd={360*k+0.58} ps={360*k+0.58} $ 3.75 units, L=2 for output resistance
-Xpcn outn vbpc srcn VDD sky130_fd_pr__pfet_01v8_lvt w={180*k} l=2 ad={52.2*k} as={52.2*k} pd={360*k+0.58} ps={360*k+0.58} $ 3.75 units
+Xpsp srcp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w={144*k} l=2 ad={41.76*k} as={41.76*k} pd={288*k+0.58} ps={288*k+0.58} $ 6 PMOS units, 60 uA per k
+Xpsn srcn vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w={144*k} l=2 ad={41.76*k} as={41.76*k} pd={288*k+0.58} ps={288*k+0.58} $ 6 PMOS units
+Xpcp outp vbpc srcp VDD sky130_fd_pr__pfet_01v8_lvt w={240*k} l=1 ad={69.6*k} as={69.6*k} pd={480*k+0.58} ps={480*k+0.58} $ Vdsat 0.15 V at ss 125 C, passives low
+Xpcn outn vbpc srcn VDD sky130_fd_pr__pfet_01v8_lvt w={240*k} l=1 ad={69.6*k} as={69.6*k} pd={480*k+0.58} ps={480*k+0.58} $ L=1 for output resistance
+
+* OUTPUT LOAD
+* 80 units per k on each output, placed in the amplifier so that every user sees it. Without it the switches
+* in series with the network capacitors leave the output node bare above about 100 MHz, and the amplifier's
+* noise there sets the node's noise.
+Xclp VSS outp sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m={80*k} mf={80*k}
+Xcln VSS outn sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m={80*k} mf={80*k}
 
 * CMFB SENSE CAPACITORS
 * cms is the sense node and cmc the gate of the controlled sinks. The parent ties them together; they are two
@@ -42,7 +51,9 @@ Xrapp vcmo p2b sap VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd
 Xran vcmo p2 san VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xranp vcmo p2b san VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xrag vbn p2 sag VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsap sap sag sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ equal to the sense capacitor, so a refresh moves cms by half the error
+* The bank is equal to the sense capacitors, but cms also carries the gates of the controlled sinks (about
+* 2.4 pF per k), so each refresh moves cms by about a sixth of its error for k=1 and a tenth for k=2.
+Xsap sap sag sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 Xsan san sag sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * CMFB BANK B, ACROSS IN P2, REFRESHED IN P1

@@ -7,39 +7,39 @@
 xota VDD VSS vgp vgn oap oan vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b cms cmc bl_ota k=1
 
 * INTEGRATING CAPACITORS
-* 89 units of 24.5 fF, top plate on the virtual ground
-xcintp vgn x1p sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=89 mf=89
-xcintn vgp x1n sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=89 mf=89
+* 151 units of 18 fF, top plate on the virtual ground
+xcintp vgn x1p sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=151 mf=151
+xcintn vgp x1n sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=151 mf=151
 
 * Y INTO X1, DIRECT IN P1
-* 20 units; y settles in p1 ahead of this transfer, a chain and not a loop
+* 28 units; y settles in p1 ahead of this transfer, a chain and not a loop
 xsyp yp byp p1 p1b VDD VSS bl_tg
 xsypr vcmo byp p2 p2b VDD VSS bl_tg
-xcyp typ byp sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=20 mf=20
+xcyp typ byp sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=28 mf=28
 xtyp typ vgp p1e VSS bl_swn
 xtypr typ vcmi p2e VSS bl_swn
 xsyn yn byn p1 p1b VDD VSS bl_tg
 xsynr vcmo byn p2 p2b VDD VSS bl_tg
-xcyn tyn byn sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=20 mf=20
+xcyn tyn byn sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=28 mf=28
 xtyn tyn vgn p1e VSS bl_swn
 xtynr tyn vcmi p2e VSS bl_swn
 
 * X2 INTO X1, DIRECT IN P1
-* 13 units; x2 holds in p1
+* 22 units; x2 holds in p1
 xsxp x2p bxp p1 p1b VDD VSS bl_tg
 xsxpr vcmo bxp p2 p2b VDD VSS bl_tg
-xcxp txp bxp sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=13 mf=13
+xcxp txp bxp sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=22 mf=22
 xtxp txp vgp p1e VSS bl_swn
 xtxpr txp vcmi p2e VSS bl_swn
 xsxn x2n bxn p1 p1b VDD VSS bl_tg
 xsxnr vcmo bxn p2 p2b VDD VSS bl_tg
-xcxn txn bxn sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=13 mf=13
+xcxn txn bxn sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=22 mf=22
 xtxn txn vgn p1e VSS bl_swn
 xtxnr txn vcmi p2e VSS bl_swn
 
 * OUTPUT LOAD
-* 40 units per side; in the integrating phase the amplifier sees under 0.6 pF, too light for its phase margin
-xclp VSS x1p sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=40 mf=40
-xcln VSS x1n sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=40 mf=40
+* 120 units per side, beside the OTA's own 1.96 pF; sets the noise bandwidth of x1 while it is held in p2
+xclp VSS x1p sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=120 mf=120
+xcln VSS x1n sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=120 mf=120
 
 .ends bl_sec1

@@ -7,16 +7,16 @@
 xota VDD VSS vgp vgn oap oan vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b cms cmc bl_ota k=2
 
 * FEEDBACK IN P1
-* 89 units, across the amplifier in p1 and emptied in p2, so y holds no memory of the last period.
+* 281 units, across the amplifier in p1 and emptied in p2, so y holds no memory of the last period.
 * The virtual-ground end uses p1, not p1e, to keep the loop closed until the next stage has sampled y.
 xsfap yp bfap p1 p1b VDD VSS bl_tg
 xsfapr vcmo bfap p2 p2b VDD VSS bl_tg
-xcfap tfap bfap sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=89 mf=89
+xcfap tfap bfap sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=281 mf=281
 xtfap tfap vgn p1 VSS bl_swn
 xtfapr tfap vcmi p2 VSS bl_swn
 xsfan yn bfan p1 p1b VDD VSS bl_tg
 xsfanr vcmo bfan p2 p2b VDD VSS bl_tg
-xcfan tfan bfan sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=89 mf=89
+xcfan tfan bfan sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=281 mf=281
 xtfan tfan vgp p1 VSS bl_swn
 xtfanr tfan vcmi p2 VSS bl_swn
 
@@ -24,62 +24,62 @@ xtfanr tfan vcmi p2 VSS bl_swn
 * 4 units, charged to y in p1 and placed across the amplifier in p2, so y holds its last value and the
 * next p1 starts near its final value. Kept small, so that the amplifier's own input capacitance holds the
 * p2 feedback factor, and with it the p2 crossover, low.
-xcfbp tfbp yp sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=4 mf=4
+xcfbp tfbp yp sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=4 mf=4
 xtfbp tfbp vgn p2 VSS bl_swn
 xtfbpr tfbp vcmi p1 VSS bl_swn
-xcfbn tfbn yn sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=4 mf=4
+xcfbn tfbn yn sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=4 mf=4
 xtfbn tfbn vgp p2 VSS bl_swn
 xtfbnr tfbn vcmi p1 VSS bl_swn
 
 * VIN, DIRECT IN P1
-* 78 units. In p2 the two input plates are shorted together instead of returned to vcmo, so they settle at
+* 246 units. In p2 the two input plates are shorted together instead of returned to vcmo, so they settle at
 * the source common mode and only the difference is transferred.
 xsip inp bip p1 p1b VDD VSS bl_tg
 xsin inn bin p1 p1b VDD VSS bl_tg
 xsishort bip bin p2 p2b VDD VSS bl_tg
-xcip tip bip sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=78 mf=78
-xcin tin bin sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=78 mf=78
+xcip tip bip sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=246 mf=246
+xcin tin bin sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=246 mf=246
 xtip tip vgp p1e VSS bl_swn
 xtipr tip vcmi p2e VSS bl_swn
 xtin tin vgn p1e VSS bl_swn
 xtinr tin vcmi p2e VSS bl_swn
 
 * X1, SAMPLED FROM ITS HELD OUTPUT IN P2, TRANSFERRED IN P1
-* 40 units; x1 moves in p1, so it must not reach y within that phase
+* 152 units; x1 moves in p1, so it must not reach y within that phase
 xs1p x1p b1p p2 p2b VDD VSS bl_tg
 xs1pr vcmo b1p p1 p1b VDD VSS bl_tg
-xc1p t1p b1p sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=40 mf=40
+xc1p t1p b1p sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=152 mf=152
 xt1p t1p vgp p1e VSS bl_swn
 xt1pr t1p vcmi p2e VSS bl_swn
 xs1n x1n b1n p2 p2b VDD VSS bl_tg
 xs1nr vcmo b1n p1 p1b VDD VSS bl_tg
-xc1n t1n b1n sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=40 mf=40
+xc1n t1n b1n sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=152 mf=152
 xt1n t1n vgn p1e VSS bl_swn
 xt1nr t1n vcmi p2e VSS bl_swn
 
 * X3, SAMPLED FROM ITS HELD OUTPUT IN P2, TRANSFERRED IN P1
-* 39 units
+* 149 units
 xs3p x3p b3p p2 p2b VDD VSS bl_tg
 xs3pr vcmo b3p p1 p1b VDD VSS bl_tg
-xc3p t3p b3p sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=39 mf=39
+xc3p t3p b3p sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=149 mf=149
 xt3p t3p vgp p1e VSS bl_swn
 xt3pr t3p vcmi p2e VSS bl_swn
 xs3n x3n b3n p2 p2b VDD VSS bl_tg
 xs3nr vcmo b3n p1 p1b VDD VSS bl_tg
-xc3n t3n b3n sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=39 mf=39
+xc3n t3n b3n sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=149 mf=149
 xt3n t3n vgn p1e VSS bl_swn
 xt3nr t3n vcmi p2e VSS bl_swn
 
 * X2, DIRECT IN P1
-* 61 units, crossed for the minus sign; x2 holds in p1
+* 232 units, crossed for the minus sign; x2 holds in p1
 xs2p x2p b2p p1 p1b VDD VSS bl_tg
 xs2pr vcmo b2p p2 p2b VDD VSS bl_tg
-xc2p t2p b2p sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=61 mf=61
+xc2p t2p b2p sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=232 mf=232
 xt2p t2p vgn p1e VSS bl_swn
 xt2pr t2p vcmi p2e VSS bl_swn
 xs2n x2n b2n p1 p1b VDD VSS bl_tg
 xs2nr vcmo b2n p2 p2b VDD VSS bl_tg
-xc2n t2n b2n sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=61 mf=61
+xc2n t2n b2n sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=232 mf=232
 xt2n t2n vgp p1e VSS bl_swn
 xt2nr t2n vcmi p2e VSS bl_swn
 
@@ -87,16 +87,16 @@ xt2nr t2n vcmi p2e VSS bl_swn
 * bottom plates carry 2% of their capacitor to substrate plus routing
 Cw_vgp vgp VSS 10f
 Cw_vgn vgn VSS 10f
-Cw_bfap bfap VSS 49f
-Cw_bfan bfan VSS 49f
-Cw_bip bip VSS 43f
-Cw_bin bin VSS 43f
-Cw_b1p b1p VSS 25f
-Cw_b1n b1n VSS 25f
-Cw_b3p b3p VSS 24f
-Cw_b3n b3n VSS 24f
-Cw_b2p b2p VSS 35f
-Cw_b2n b2n VSS 35f
+Cw_bfap bfap VSS 106f
+Cw_bfan bfan VSS 106f
+Cw_bip bip VSS 94f
+Cw_bin bin VSS 94f
+Cw_b1p b1p VSS 60f
+Cw_b1n b1n VSS 60f
+Cw_b3p b3p VSS 59f
+Cw_b3n b3n VSS 59f
+Cw_b2p b2p VSS 89f
+Cw_b2n b2n VSS 89f
 Cw_tfap tfap VSS 2f
 Cw_tfan tfan VSS 2f
 Cw_tfbp tfbp VSS 2f

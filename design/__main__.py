@@ -18,11 +18,19 @@ EXACT_TOLERANCE_DB = 0.01
 ROUNDED_TOLERANCE_DB = 0.05
 FULL_SCALE = 0.3        # V peak differential
 OFFSET = 0.05           # V differential
-SWING_LIMIT = 0.9       # V peak differential, 0.45 V per side
-NOISE_TARGET = 230e-6
+# bl_ota keeps at least 46 dB of incremental gain up to 0.60 V differential at ss, 1.62 V, 125 C with the
+# passives low, where the constant-gm bias runs 60% above its typical current (OTA characterisation deck).
+SWING_LIMIT = 0.60      # V peak differential
+STATE_PEAK = 0.58       # V peak differential, every state after scaling; 0.3 dB under the limit for rounding
+NOISE_TARGET = 170e-6
 TEMPERATURE = 398.0
-HOLD_UNITS = 4         # term_b_f, the p2 hold capacitor, when nothing reads y in p2
-LOAD_UNITS = 40        # each section output, for phase margin in the integrating phase
+HOLD_UNITS = 4          # term_b_f, the p2 hold capacitor, when nothing reads y in p2
+# Output loads of the sections beyond the OTA's own. They hold the output node's noise bandwidth while the
+# OTA holds (x2 is read in p1 by the largest input capacitors, so its section carries the most).
+SECTION_LOAD_FF = {"sec1": 2160.0, "sec2": 3600.0, "sec3": 2160.0}
+OTA_LOAD_UNITS = 80     # per k, inside bl_ota on each output
+OTA_LOAD_SIDE_UM = 3.35
+OTA_SIZE = {"term": 2, "sec1": 1, "sec2": 1, "sec3": 1}
 
 
 class SpecificationError(Exception):
@@ -37,7 +45,7 @@ def parse(argv):
     parser.add_argument("--fs", type=float, default=2e6)
     parser.add_argument("--fstop", type=float, default=10e3)
     parser.add_argument("--topology", choices=("lossless", "mldd"), default="lossless")
-    parser.add_argument("--state-peak", type=float, default=0.7,
+    parser.add_argument("--state-peak", type=float, default=STATE_PEAK,
                         help="peak of every integrator output after scaling, V differential")
     parser.add_argument("--y-into-x2", type=float, default=None,
                         help="hold the y/2-into-x2 ratio instead of fitting it")
@@ -105,14 +113,20 @@ def design(args):
             "noise_uv2": shares.get(branch.name, 0.0) * 1e12,
         })
 
-    # Output loads of the sections: the integrating phase leaves them under 0.6 pF, too light for 55 degrees.
-    for amplifier in ("sec1", "sec2", "sec3"):
+    for amplifier, target_ff in SECTION_LOAD_FF.items():
+        n = max(1, int(round(target_ff / unit.ff)))
         table.append({
-            "name": amplifier + "_load", "units": LOAD_UNITS, "w_um": unit.w, "l_um": unit.l,
-            "ff": LOAD_UNITS * unit.ff, "sign": 0, "role": "load", "source": None, "amplifier": amplifier,
+            "name": amplifier + "_load", "units": n, "w_um": unit.w, "l_um": unit.l,
+            "ff": n * unit.ff, "sign": 0, "role": "load", "source": None, "amplifier": amplifier,
             "phase": 0, "sampled": False, "ratio": 0.0, "ratio_rounded": 0.0, "ratio_error_pct": 0.0,
             "effect_db": 0.0, "noise_uv2": 0.0,
         })
+
+    ota_unit = Unit(OTA_LOAD_SIDE_UM, OTA_LOAD_SIDE_UM)
+    fixed_loads = {amplifier: size * OTA_LOAD_UNITS * ota_unit.ff * FEMTO for amplifier, size in OTA_SIZE.items()}
+    for row in table:
+        if row["role"] == "load":
+            fixed_loads[row["amplifier"]] += row["ff"] * FEMTO
 
     loops = {phase: phase_graph(network, phase) for phase in (1, 2)}
     result = {
@@ -130,12 +144,15 @@ def design(args):
         "exact": {"poles": [complex(p) for p in exact.poles()], "error_db": float(np.max(np.abs(exact_error)))},
         "unit": {"w_um": unit.w, "l_um": unit.l, "ff": unit.ff},
         "capacitors": table,
-        "total_pf_per_side": sum(row["ff"] for row in table) / 1000,
+        "ota_load": {"units_per_k": OTA_LOAD_UNITS, "w_um": OTA_LOAD_SIDE_UM, "l_um": OTA_LOAD_SIDE_UM,
+                     "ff_per_k": OTA_LOAD_UNITS * ota_unit.ff, "size": OTA_SIZE},
+        "total_pf_per_side": (sum(row["ff"] for row in table)
+                              + sum(OTA_SIZE.values()) * OTA_LOAD_UNITS * ota_unit.ff) / 1000,
         "rounded": {"poles": [complex(p) for p in network.poles()],
                     "error_db": float(np.max(np.abs(rounded_error))),
                     "attenuation_fstop_db": float(-20 * np.log10(abs(network.transfer(args.fstop)[0])))},
         "swing": swing_check(network, FULL_SCALE, OFFSET, SWING_LIMIT),
-        "loads": amplifier_loads(network, unit=FEMTO),
+        "loads": amplifier_loads(network, unit=FEMTO, fixed=fixed_loads),
         "loops": {phase: {"edges": edges, "cycle": find_cycle(edges)} for phase, edges in loops.items()},
         "noise_vrms": noise,
         "mldd": mldd,
@@ -207,7 +224,7 @@ def report(result):
             (row["name"], row["units"], row["w_um"], row["l_um"], row["ff"], sign, row["ratio"],
              row["ratio_rounded"], row["ratio_error_pct"], row["effect_db"]))
     add("  ratios are to the amplifier's own feedback or integrating capacitor")
-    add("  total %.3f pF per side" % result["total_pf_per_side"])
+    add("  total %.3f pF per side, with the OTAs' own output capacitors" % result["total_pf_per_side"])
     add("  rounded set against the reference, 20 kHz to 1 MHz: %.4f dB; attenuation at %.4g Hz: %.2f dB" %
         (result["rounded"]["error_db"], spec["fstop"], result["rounded"]["attenuation_fstop_db"]))
     add("  rounded poles: " + "; ".join(polar(p) for p in result["rounded"]["poles"]))
@@ -218,12 +235,14 @@ def report(result):
             (row["output"], row["peak_v"], row["frequency_hz"], row["limit_v"], row["margin_db"],
              "ok" if row["ok"] else "FAIL"))
     add("")
-    add("AMPLIFIER LOADS per side (capacitors only, no parasitics)")
+    ota = result["ota_load"]
+    add("AMPLIFIER LOADS per side (capacitors only, no parasitics; bl_ota carries %d units of %.2f x %.2f um = "
+        "%.2f pF per k on each output)" % (ota["units_per_k"], ota["w_um"], ota["l_um"], ota["ff_per_k"] / 1000))
     for row in result["loads"]:
         add("  %-5s p%d %-8s beta %.3f  load %.3f pF  (%s)" %
             (row["amplifier"], row["phase"], "moving" if row["moving"] else "holding", row["beta"],
              row["load_f"] * 1e12, ", ".join(row["driven"]) or "feedback only"))
-    add("  each section output also carries its own load capacitor (secN_load above) in both phases")
+    add("  loads include the OTA's own output capacitor and the section load (secN_load above)")
     add("")
     add("PHASE LOOPS (amplifier -> amplifier through a direct branch from a moving output)")
     for phase, loop in result["loops"].items():

@@ -36,8 +36,12 @@ def swing_check(network, amplitude, offset, limit):
     return rows
 
 
-def amplifier_loads(network, next_stage=2e-12, unit=1e-15):
-    """Feedback factor and load per side of every amplifier in each phase in which it drives."""
+def amplifier_loads(network, next_stage=2e-12, unit=1e-15, fixed=None):
+    """Feedback factor and load per side of every amplifier in each phase in which it drives.
+
+    fixed holds the capacitance (farads) that sits on each amplifier's output in both phases.
+    """
+    fixed = fixed or {}
     caps = {name: value * unit for name, value in network.caps.items()}
     output_of = {"term": "y", "sec1": "x1", "sec2": "x2", "sec3": "x3"}
     rows = []
@@ -62,7 +66,7 @@ def amplifier_loads(network, next_stage=2e-12, unit=1e-15):
                 connected = branch.phase != phase if branch.sampled else branch.phase == phase
                 if connected:
                     driven.append(branch.name)
-            load = caps[own] * (1 - beta) + sum(caps[name] for name in driven)
+            load = caps[own] * (1 - beta) + sum(caps[name] for name in driven) + fixed.get(amplifier, 0.0)
             if amplifier == "term" and phase == 1:
                 load += next_stage
                 driven.append("next stage")

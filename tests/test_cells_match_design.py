@@ -52,12 +52,17 @@ def parse_cell(name, folder=os.path.join(ROOT, "cells")):
 
 
 @pytest.fixture(scope="module")
-def design(tmp_path_factory):
+def result(tmp_path_factory):
     path = tmp_path_factory.mktemp("design") / "design.json"
     subprocess.run([sys.executable, "-m", "design", "--json", str(path)], cwd=ROOT, check=True,
                    stdout=subprocess.DEVNULL)
     with open(path) as handle:
-        return {row["name"]: row for row in json.load(handle)["capacitors"]}
+        return json.load(handle)
+
+
+@pytest.fixture(scope="module")
+def design(result):
+    return {row["name"]: row for row in result["capacitors"]}
 
 
 def capacitor(cell, instance):
@@ -76,6 +81,26 @@ def test_every_capacitor_has_the_design_size(design):
             # mf scales the kit's mismatch to the whole capacitor, since m copies share one draw
             assert int(item["params"]["m"]) == design[name]["units"], (cell, stem, side)
             assert int(item["params"]["mf"]) == design[name]["units"], (cell, stem, side)
+
+
+def test_ota_output_load_has_the_design_size(result):
+    load = result["ota_load"]
+    for side in "pn":
+        item = capacitor("bl_ota", "xcl" + side)
+        assert item["nodes"][:2] == ["VSS", "out" + side]
+        assert float(item["params"]["w"]) == pytest.approx(load["w_um"], abs=1e-6)
+        assert float(item["params"]["l"]) == pytest.approx(load["l_um"], abs=1e-6)
+        # scaled with the amplifier's size parameter, as its devices are
+        assert item["params"]["m"] == item["params"]["mf"] == "{%d*k}" % load["units_per_k"]
+
+
+def test_ota_sizes_in_the_cells_follow_the_design(result):
+    sizes = {"bl_term": result["ota_load"]["size"]["term"]}
+    for cell in ("bl_sec1", "bl_sec2", "bl_sec3"):
+        sizes[cell] = result["ota_load"]["size"][cell[3:]]
+    for cell, size in sizes.items():
+        found = [item for item in parse_cell(cell) if item["model"] == "bl_ota"]
+        assert len(found) == 1 and int(found[0]["params"]["k"]) == size, cell
 
 
 def test_no_capacitor_beyond_the_design(design):

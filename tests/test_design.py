@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from design.__main__ import design, parse
+from design.__main__ import NOISE_TARGET, STATE_PEAK, SWING_LIMIT, design, parse
 from design.checks import swing_check
 from design.mldd import mldd_gains, mldd_stability, section_loop_roots
 from design.network import (BRANCHES, Branch, Network, find_cycle, fit_ratios, magnitude_error_db,
@@ -125,7 +125,7 @@ def test_single_switched_capacitor_gives_ktc():
 
 
 def test_noise_within_budget(result):
-    assert result["noise_vrms"] <= 230e-6
+    assert result["noise_vrms"] <= NOISE_TARGET
     total_share = sum(row["noise_uv2"] for row in result["capacitors"])
     assert np.sqrt(total_share) * 1e-6 == pytest.approx(result["noise_vrms"], rel=1e-9)
 
@@ -139,7 +139,10 @@ def test_swing_flags_a_state_over_the_limit(result, reference):
     assert not rows["x1"]["ok"] and not rows["x2"]["ok"] and not rows["x3"]["ok"]
     assert rows["y_p1"]["ok"]
     assert all(row["ok"] for row in swing_check(network, 0.3, 0.05, limit=0.9))
-    assert rows["x1"]["peak_v"] == pytest.approx(0.7, rel=0.01)
+    for state in ("x1", "x2", "x3"):
+        assert rows[state]["peak_v"] == pytest.approx(STATE_PEAK, rel=0.01)
+    assert all(row["ok"] for row in result["swing"])
+    assert max(row["peak_v"] for row in result["swing"]) <= SWING_LIMIT
 
 
 def test_phase_loops(result, reference):
