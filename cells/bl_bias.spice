@@ -20,7 +20,7 @@ Xp2 p2 vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58
 Xpc2 vbp vbpc p2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ PMOS cascode unit
 Xnc2 vbp vbnc n2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ NMOS cascode unit
 Xn2 n2 vbn nr VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ four units, K = 4 sets the constant-gm point
-Xr nr VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.9 $ about 10 kOhm for 10 uA at 27 C
+Xr nr VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.9 $ 8.8 kOhm, 10 uA at 27 C
 Cw_p2 p2 VSS 2f
 Cw_n2 n2 VSS 2f
 Cw_nr nr VSS 2f

@@ -27,11 +27,11 @@ Xpcp outp vbpc srcp VDD sky130_fd_pr__pfet_01v8_lvt w={240*k} l=1 ad={69.6*k} as
 Xpcn outn vbpc srcn VDD sky130_fd_pr__pfet_01v8_lvt w={240*k} l=1 ad={69.6*k} as={69.6*k} pd={480*k+0.58} ps={480*k+0.58} $ L=1 for output resistance
 
 * OUTPUT LOAD
-* 80 units per k on each output, placed in the amplifier so that every user sees it. Without it the switches
-* in series with the network capacitors leave the output node bare above about 100 MHz, and the amplifier's
-* noise there sets the node's noise.
-Xclp VSS outp sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m={80*k} mf={80*k}
-Xcln VSS outn sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m={80*k} mf={80*k}
+* 110 units of 18 fF per k on each output, the network's unit, placed in the amplifier so that every user
+* sees it. Without it the switches in series with the network capacitors leave the output node bare above
+* about 100 MHz, and the amplifier's noise there sets the node's noise.
+Xclp VSS outp sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m={110*k} mf={110*k}
+Xcln VSS outn sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m={110*k} mf={110*k}
 
 * CMFB SENSE CAPACITORS
 * cms is the sense node and cmc the gate of the controlled sinks. The parent ties them together; they are two
@@ -51,8 +51,8 @@ Xrapp vcmo p2b sap VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd
 Xran vcmo p2 san VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xranp vcmo p2b san VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xrag vbn p2 sag VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The bank is equal to the sense capacitors, but cms also carries the gates of the controlled sinks (about
-* 2.4 pF per k), so each refresh moves cms by about a sixth of its error for k=1 and a tenth for k=2.
+* The bank is equal to the sense capacitors, but cms also carries the gates of the controlled sinks (2.35 pF
+* per k at 27 C), so each refresh moves cms by about 15% of its error for k=1 and 9% for k=2.
 Xsap sap sag sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 Xsan san sag sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 

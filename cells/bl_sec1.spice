@@ -38,7 +38,7 @@ xtxn txn vgn p1e VSS bl_swn
 xtxnr txn vcmi p2e VSS bl_swn
 
 * OUTPUT LOAD
-* 120 units per side, beside the OTA's own 1.96 pF; sets the noise bandwidth of x1 while it is held in p2
+* 120 units per side, beside the OTA's own 1.98 pF; sets the noise bandwidth of x1 while it is held in p2
 xclp VSS x1p sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=120 mf=120
 xcln VSS x1n sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=120 mf=120
 

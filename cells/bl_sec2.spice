@@ -25,7 +25,7 @@ xtxn txn vgn p2e VSS bl_swn
 xtxnr txn vcmi p1e VSS bl_swn
 
 * OUTPUT LOAD
-* 200 units per side, beside the OTA's own 1.96 pF; x2 is held in p1 while the largest input capacitors read it
+* 200 units per side, beside the OTA's own 1.98 pF; x2 is held in p1 while the largest input capacitors read it
 xclp VSS x2p sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=200 mf=200
 xcln VSS x2n sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=200 mf=200
 

@@ -25,7 +25,7 @@ xtyn tyn vgn p1e VSS bl_swn
 xtynr tyn vcmi p2e VSS bl_swn
 
 * OUTPUT LOAD
-* 120 units per side, beside the OTA's own 1.96 pF; sets the noise bandwidth of x3 while it is held in p2
+* 120 units per side, beside the OTA's own 1.98 pF; sets the noise bandwidth of x3 while it is held in p2
 xclp VSS x3p sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=120 mf=120
 xcln VSS x3n sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=120 mf=120
 

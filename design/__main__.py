@@ -28,8 +28,8 @@ HOLD_UNITS = 4          # term_b_f, the p2 hold capacitor, when nothing reads y 
 # Output loads of the sections beyond the OTA's own. They hold the output node's noise bandwidth while the
 # OTA holds (x2 is read in p1 by the largest input capacitors, so its section carries the most).
 SECTION_LOAD_FF = {"sec1": 2160.0, "sec2": 3600.0, "sec3": 2160.0}
-OTA_LOAD_UNITS = 80     # per k, inside bl_ota on each output
-OTA_LOAD_SIDE_UM = 3.35
+OTA_LOAD_UNITS = 110    # per k, inside bl_ota on each output
+OTA_LOAD_SIDE_UM = 2.85
 OTA_SIZE = {"term": 2, "sec1": 1, "sec2": 1, "sec3": 1}
 
 

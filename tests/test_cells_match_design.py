@@ -92,6 +92,8 @@ def test_ota_output_load_has_the_design_size(result):
         assert float(item["params"]["l"]) == pytest.approx(load["l_um"], abs=1e-6)
         # scaled with the amplifier's size parameter, as its devices are
         assert item["params"]["m"] == item["params"]["mf"] == "{%d*k}" % load["units_per_k"]
+    # one unit capacitor for the whole drawn section
+    assert (load["w_um"], load["l_um"]) == (result["unit"]["w_um"], result["unit"]["l_um"])
 
 
 def test_ota_sizes_in_the_cells_follow_the_design(result):
