@@ -19,7 +19,7 @@ ROUNDED_TOLERANCE_DB = 0.05
 FULL_SCALE = 0.3        # V peak differential
 OFFSET = 0.05           # V differential
 # bl_ota keeps at least 46 dB of incremental gain up to 0.60 V differential at ss, 1.62 V, 125 C with the
-# passives low, where the constant-gm bias runs 60% above its typical current (OTA characterisation deck).
+# passives low, where the constant-gm bias runs 73% above its typical current.
 SWING_LIMIT = 0.60      # V peak differential
 STATE_PEAK = 0.58       # V peak differential, every state after scaling; 0.3 dB under the limit for rounding
 NOISE_TARGET = 170e-6

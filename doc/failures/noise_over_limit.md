@@ -38,13 +38,17 @@ All figures are at ss, 1.62 V, 125 C, passives high.
    what the lower gm/Id gave (noise bench run outside signoff on a scratch netlist).
 3. The same with the sinks and the NMOS bias units on nfet_01v8_lvt at L=4: 403.0 uVrms (kT/C 228.7, OTAs
    331.8), same kind of run.
-4. The committed design: attempt 3's amplifier with 1.96 pF per k on each OTA output inside bl_ota, section
+4. The committed design: attempt 3's amplifier with 1.98 pF per k on each OTA output inside bl_ota, section
    loads of 2.16, 3.60 and 2.16 pF, states scaled to 0.58 V differential, and capacitor sets sized for 170
-   uVrms of kT/C. The estimate is 239 uVrms (kT/C 167.1, OTAs 170.9; termination amplifier 132.3 at y, x2
-   read in p1 63.4, x3 and x1 held 53.2 and 51.1), from signoff sim noise at ss_hot. The other corners read
-   209.1 (tt), 186.7 (ss_cold) and 189.7 uVrms (ff_cold).
+   uVrms of kT/C. The estimate is 238.4 uVrms (kT/C 167.1, OTAs 170.1; termination amplifier 131.5 at y, x2
+   read in p1 63.2, x3 and x1 held 53.0 and 50.9), from signoff sim noise at ss_hot. The other corners read
+   208.9 (tt), 186.2 (ss_cold) and 189.7 uVrms (ff_cold).
 
 ## Where it stands
-The row is met at every corner on the schematic, with 61 uVrms of margin at ss, 125 C. The capacitors cost
-area: 47.6 pF per side in all, against 16.8 before. Reading each amplifier's noise across the capacitors that
-sample it, rather than at its output node, would give the same margin with smaller output loads.
+The row is met at every corner on the schematic, with 62 uVrms of margin at ss, 125 C. The capacitors cost
+area: 47.6 pF per side in all, against 16.8 before.
+
+The bench still reads each amplifier at its output node. Rerun on the same decks across the capacitors that
+sample it (scratch runs at ss, 125 C), the termination amplifier reads 105.7 uVrms across the next stage's
+capacitor against 118.1 at its output, and the held sections 55.1 to 66.2 against 71.2 to 84.5, so a bench
+that reads the sampling capacitors would leave room for smaller loads.
