@@ -9,12 +9,15 @@ xota VDD VSS vgp vgn oap oan vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b cms cmc bl_ota
 * FEEDBACK IN P1
 * 281 units, across the amplifier in p1 and emptied in p2, so y holds no memory of the last period.
 * The virtual-ground end uses p1, not p1e, to keep the loop closed until the next stage has sampled y.
-xsfap yp bfap p1 p1b VDD VSS bl_tg
+* The output gates here and the input gates below are three times the standard width: in p1 the loop tracks
+* the moving input, and each gate's resistance against its 5 pF sets a signal-dependent delay that showed as
+* -47 dBc of THD at ss, -40 C with standard gates.
+xsfap yp bfap p1 p1b VDD VSS bl_tg n=3
 xsfapr vcmo bfap p2 p2b VDD VSS bl_tg
 xcfap tfap bfap sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=281 mf=281
 xtfap tfap vgn p1 VSS bl_swn
 xtfapr tfap vcmi p2 VSS bl_swn
-xsfan yn bfan p1 p1b VDD VSS bl_tg
+xsfan yn bfan p1 p1b VDD VSS bl_tg n=3
 xsfanr vcmo bfan p2 p2b VDD VSS bl_tg
 xcfan tfan bfan sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=281 mf=281
 xtfan tfan vgp p1 VSS bl_swn
@@ -34,8 +37,8 @@ xtfbnr tfbn vcmi p1 VSS bl_swn
 * VIN, DIRECT IN P1
 * 246 units. In p2 the two input plates are shorted together instead of returned to vcmo, so they settle at
 * the source common mode and only the difference is transferred.
-xsip inp bip p1 p1b VDD VSS bl_tg
-xsin inn bin p1 p1b VDD VSS bl_tg
+xsip inp bip p1 p1b VDD VSS bl_tg n=3
+xsin inn bin p1 p1b VDD VSS bl_tg n=3
 xsishort bip bin p2 p2b VDD VSS bl_tg
 xcip tip bip sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=246 mf=246
 xcin tin bin sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=246 mf=246
