@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from design.__main__ import NOISE_TARGET, STATE_PEAK, SWING_LIMIT, design, parse
-from design.checks import swing_check
+from design.checks import amplifier_loads, swing_check
 from design.mldd import mldd_gains, mldd_stability, section_loop_roots
 from design.network import (BRANCHES, Branch, Network, find_cycle, fit_ratios, magnitude_error_db,
                             phase_graph, ratio_network)
@@ -155,3 +155,27 @@ def test_phase_loops(result, reference):
     direct = [Branch(**{**b.__dict__, "sampled": False}) if b.name == "term_a_x1" else b for b in BRANCHES]
     cycle = find_cycle(phase_graph(Network(caps, reference.period, direct), 1))
     assert cycle is not None and set(cycle) == {"term", "sec1"}
+
+
+def test_fixed_loads_land_on_their_own_amplifier(result, reference):
+    caps = {row["name"]: row["ff"] for row in result["capacitors"]}
+    network = Network(caps, reference.period)
+    bare = amplifier_loads(network, unit=1e-15)
+    loaded = amplifier_loads(network, unit=1e-15, fixed={"sec2": 1e-12, "term": 3e-12})
+    assert len(bare) == len(loaded)
+    for before, after in zip(bare, loaded):
+        added = {"sec2": 1e-12, "term": 3e-12}.get(before["amplifier"], 0.0)
+        assert after["load_f"] - before["load_f"] == pytest.approx(added, abs=1e-18)
+        assert after["beta"] == before["beta"]
+
+
+def test_reported_loads_carry_the_ota_and_section_loads(result):
+    ota = result["ota_load"]
+    table = {row["name"]: row for row in result["capacitors"]}
+    bare = {(row["amplifier"], row["phase"]): row["load_f"] for row in
+            amplifier_loads(Network({name: row["ff"] for name, row in table.items()}, 0.5e-6), unit=1e-15)}
+    for row in result["loads"]:
+        extra = ota["size"][row["amplifier"]] * ota["ff_per_k"]
+        if row["amplifier"] != "term":
+            extra += table[row["amplifier"] + "_load"]["ff"]
+        assert row["load_f"] - bare[(row["amplifier"], row["phase"])] == pytest.approx(extra * 1e-15, rel=1e-9)
