@@ -14,11 +14,14 @@ file delete -force $out_dir/bl_sec1.gds
 # unit size, core width over height, then for each capacitor its name, p-side top and bottom plate,
 # n-side top and bottom plate and units per side
 set arrays {
-    {3.35 1.0 {
-        {cint vgn x1p vgp x1n 89}
-        {cy   typ byp tyn byn 20}
-        {cx   txp bxp txn bxn 13}
-        {cl   VSS x1p VSS x1n 40}
+    {2.85 1.0 {
+        {cint vgn x1p vgp x1n 151}
+        {cy   typ byp tyn byn 28}
+        {cx   txp bxp txn bxn 22}
+        {cl   VSS x1p VSS x1n 120}
+    }}
+    {2.85 5.0 {
+        {cload VSS oap VSS oan 110}
     }}
 }
 
@@ -32,20 +35,20 @@ set amplifier_capacitors {
 # DEVICES
 # name, model, total width, length, drain, gate, source
 set devices {
-    {tail   pfet_01v8_lvt 300   1    tails vbp  VDD}
-    {tailc  pfet_01v8_lvt 240   1    tail  vbpc tails}
-    {inp    pfet_01v8_lvt 100   0.5  foldn vgp  tail}
-    {inn    pfet_01v8_lvt 100   0.5  foldp vgn  tail}
-    {psp    pfet_01v8_lvt 112.5 1    srcp  vbp  VDD}
-    {psn    pfet_01v8_lvt 112.5 1    srcn  vbp  VDD}
-    {pcp    pfet_01v8_lvt 180   2    oap   vbpc srcp}
-    {pcn    pfet_01v8_lvt 180   2    oan   vbpc srcn}
-    {ncp    nfet_01v8_lvt 60    2    oap   vbnc foldp}
-    {ncn    nfet_01v8_lvt 60    2    oan   vbnc foldn}
-    {sinkp  nfet_01v8     70    2    foldp vbn  VSS}
-    {sinkn  nfet_01v8     70    2    foldn vbn  VSS}
-    {cmp    nfet_01v8     70    2    foldp cmc  VSS}
-    {cmn    nfet_01v8     70    2    foldn cmc  VSS}
+    {tail   pfet_01v8_lvt 192   2    tails vbp  VDD}
+    {tailc  pfet_01v8_lvt 40    0.5  tail  vbpc tails}
+    {inp    pfet_01v8_lvt 320   0.5  foldn vgp  tail}
+    {inn    pfet_01v8_lvt 320   0.5  foldp vgn  tail}
+    {psp    pfet_01v8_lvt 144   2    srcp  vbp  VDD}
+    {psn    pfet_01v8_lvt 144   2    srcn  vbp  VDD}
+    {pcp    pfet_01v8_lvt 240   1    oap   vbpc srcp}
+    {pcn    pfet_01v8_lvt 240   1    oan   vbpc srcn}
+    {ncp    nfet_01v8_lvt 120   1    oap   vbnc foldp}
+    {ncn    nfet_01v8_lvt 120   1    oan   vbnc foldn}
+    {sinkp  nfet_01v8_lvt 50    4    foldp vbn  VSS}
+    {sinkn  nfet_01v8_lvt 50    4    foldn vbn  VSS}
+    {cmp    nfet_01v8_lvt 50    4    foldp cmc  VSS}
+    {cmn    nfet_01v8_lvt 50    4    foldn cmc  VSS}
 
     {cap    nfet_01v8_lvt 1     0.15 oap   p1   sap}
     {can    nfet_01v8_lvt 1     0.15 oan   p1   san}
@@ -98,10 +101,10 @@ set devices {
 # well net, end dummies, then groups of finger width (0: the whole device), fingers per unit and devices;
 # the devices of a group are interdigitated in a common-centroid order
 set rows {
-    {VDD  1 {10 2 tail} {10 2 tailc}}
-    {tail 1 {6.25 2 inp inn}}
-    {VDD  1 {11.25 1 psp psn} {11.25 1 pcp pcn}}
-    {VSS  1 {7.5 2 ncp ncn} {8.75 1 sinkp sinkn cmp cmn}}
+    {VDD  1 {12 2 tail} {10 1 tailc}}
+    {tail 1 {10 2 inp inn}}
+    {VDD  1 {12 2 psp psn} {12 2 pcp pcn}}
+    {VSS  1 {10 2 ncp ncn} {12.5 1 sinkp sinkn cmp cmn}}
     {VSS  0 {0 1 cap can cag rap ran rag cbp cbn cbg rbp rbn rbg
                  syp sypr syn synr sxp sxpr sxn sxnr typ typr tyn tynr txp txpr txn txnr}}
     {VDD  0 {0 1 capp canp rapp ranp cbpp cbnp rbpp rbnp
