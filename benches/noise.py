@@ -101,14 +101,36 @@ def integrate_density(frequency, density):
     return float(np.trapezoid(power * frequency, np.log(frequency)))
 
 
-def ota_density(data, instance):
-    """Output noise density of the devices under one instance, each device summed over its own generators."""
+def ota_density(data, instances):
+    """Output noise density of the devices under one instance (or several), each device summed over its own
+    generators."""
+    if isinstance(instances, str):
+        instances = [instances]
     names = [name for name in data if name.startswith("onoise")]
-    devices = [name for name in names if (".%s." % instance) in name
+    devices = [name for name in names if any((".%s." % instance) in name for instance in instances)
                and any(other.startswith(name + ".") or other.startswith(name + "_") for other in names)]
     if not devices:
-        raise BenchError("no noise contribution of %s in the .noise output" % instance)
+        raise BenchError("no noise contribution of %s in the .noise output" % ", ".join(instances))
     return np.sqrt(sum(np.abs(data[name]) ** 2 for name in devices))
+
+
+def ota_devices(library, path):
+    """Where the amplifier's own devices sit, as paths that .noise names them by.
+
+    In a schematic that is the amplifier's instance. An extracted cell is flat and renumbers its devices, so
+    there the amplifier's devices are the transistors with a terminal on one of its own inner nets, which
+    keep the schematic's path joined by underscores (xota_tail).
+    """
+    owner, inner = path.split(".", 1)
+    cell = library.top_instances[owner]
+    if cell not in library.netlist:
+        return [path]
+    marker = inner.replace(".", "_") + "_"
+    found = ["%s.%s" % (owner, item.name) for item in library.used[cell].elements
+             if "fet" in item.model and any(node.startswith(marker) for node in item.nodes)]
+    if not found:
+        raise BenchError("no transistor of %s on a net named %s* in the extracted %s" % (path, marker, cell))
+    return found
 
 
 # DECK
@@ -170,7 +192,7 @@ def main():
             # every device's contribution makes the file about 13 MB, and only this sum is kept
             os.remove(path)
             frequency = np.real(data["frequency"])
-            sampled = integrate_density(frequency, ota_density(data, amplifier.ota))
+            sampled = integrate_density(frequency, ota_density(data, ota_devices(library, amplifier.ota)))
             at_output = injected_variance(network, paths, sampled)
             ota_variance += at_output
             print("%s in p%d: %.1f uVrms at the %s from its OTA, %.1f uVrms at y"

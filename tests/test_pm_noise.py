@@ -452,3 +452,37 @@ def test_dead_bias_fails(library):
     op["v(vbn)"] = np.array([0.01])
     with pytest.raises(BenchError, match="did not start"):
         environment.check_bias(op, network, amplifier, 1.8)
+
+
+class _Cell:
+    def __init__(self, lines):
+        self.elements = [environment.element(line) for line in lines]
+
+
+class _Library:
+    def __init__(self, extracted):
+        self.top_instances = {"xsec1": "bl_sec1", "xterm": "bl_term"}
+        flat = _Cell(["X0 vgp x1n sky130_fd_pr__cap_mim_m3_1 l=2.85 w=2.85",
+                      "X6 vcmo p2 byp VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15",
+                      "X7 xota_foldn vgp xota_tail xota_tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5",
+                      "X8 x1p vbnc xota_foldp VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1"])
+        self.netlist = {"bl_sec1": flat} if extracted else {}
+        self.used = {"bl_sec1": flat}
+
+
+def test_ota_devices_in_a_schematic_and_an_extracted_cell():
+    assert noise.ota_devices(_Library(False), "xsec1.xota") == ["xsec1.xota"]
+    assert noise.ota_devices(_Library(True), "xsec1.xota") == ["xsec1.x7", "xsec1.x8"]
+    assert noise.ota_devices(_Library(True), "xterm.xota") == ["xterm.xota"]
+    data = {"onoise.m.xsec1.x7.msky130_fd_pr__pfet_01v8_lvt": np.ones(2),
+            "onoise.m.xsec1.x7.msky130_fd_pr__pfet_01v8_lvt.id": np.ones(2),
+            "onoise.m.xsec1.x6.msky130_fd_pr__nfet_01v8_lvt": 3 * np.ones(2),
+            "onoise.m.xsec1.x6.msky130_fd_pr__nfet_01v8_lvt.id": 3 * np.ones(2)}
+    assert noise.ota_density(data, ["xsec1.x7", "xsec1.x8"]) == pytest.approx(np.ones(2))
+
+
+def test_ota_devices_missing_in_an_extracted_cell_fails():
+    library = _Library(True)
+    library.used["bl_sec1"] = _Cell(["X6 vcmo p2 byp VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15"])
+    with pytest.raises(environment.BenchError):
+        noise.ota_devices(library, "xsec1.xota")
