@@ -55,8 +55,8 @@ sim:
 
 # outside CI: the shortest bench of each block at the crossings of the ranges (doc/crossings.md)
 crossings: logic
-	-$(SIGNOFF) run crossings/blocks.toml -v | tee build/crossings_blocks.txt
-	-$(SIGNOFF) run crossings/thd.toml -v | tee build/crossings_thd.txt
+	-$(SIGNOFF) run crossings/crossing_blocks.toml -v | tee build/crossing_blocks.txt
+	-$(SIGNOFF) run crossings/crossing_thd.toml -v | tee build/crossing_thd.txt
 
 clean:
 	rm -rf build

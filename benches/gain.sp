@@ -13,6 +13,8 @@ botladder gain: tones of 10, 60, 120 and 240 kHz through 1 kohm, whole filter on
 .include cells/botladder.spice
 .include benches/fixture.spice
 .param vdd=1.8
+* input common mode, 0.7 to 1.1 V at the port
+.param vcm=0.9
 
 * DIVIDER LOGIC
 * Built by make logic. The kit's flops on transistors lose or gain toggles under coarse time steps, so the
@@ -23,7 +25,7 @@ botladder gain: tones of 10, 60, 120 and 240 kHz through 1 kohm, whole filter on
 * The tones start at 8 us, once the bias and the common-mode loops have settled. The record starts 10 us
 * later, inside the filter's ring, which the measurement fits as the filter's own modes.
 vdd VDD 0 {vdd}
-vcm cm 0 0.9
+vcm cm 0 {vcm}
 v10p srcp s1p sin(0 25m 10k 8u)
 v60p s1p s2p sin(0 25m 60k 8u)
 v120p s2p s3p sin(0 25m 120k 8u)
