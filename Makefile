@@ -57,6 +57,7 @@ sim:
 crossings: logic
 	-$(SIGNOFF) run crossings/crossing_blocks.toml -v | tee build/crossing_blocks.txt
 	-$(SIGNOFF) run crossings/crossing_thd.toml -v | tee build/crossing_thd.txt
+	-$(SIGNOFF) run crossings/overload.toml -v | tee build/overload.txt
 
 clean:
 	rm -rf build

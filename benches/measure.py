@@ -22,6 +22,9 @@ THD_SETTLE_S = 18e-6
 THD_RECORD_S = 50e-6
 THD_HARMONICS = (2, 3, 4, 5)
 
+OVERLOAD_SETTLE_S = 48e-6   # the overload ends at 28 us
+OVERLOAD_RECORD_S = 50e-6
+
 # A record that the model below leaves more than this share unexplained holds a glitch or a lost clock edge.
 FIT_RESIDUAL_LIMIT = 0.05
 
@@ -254,6 +257,15 @@ def run_thd(path):
     return {"thd_db": thd, "fit_residual_pct": 100 * share}
 
 
+def run_overload(path):
+    """THD and gain at the tone, 20 us after an overload of three times full scale has ended."""
+    instants, inputs, outputs = sampled_pair(read_wrdata(path), OVERLOAD_SETTLE_S, OVERLOAD_RECORD_S)
+    thd, share = thd_db(instants, outputs, THD_TONE_HZ)
+    gains, _ = gains_db(instants, inputs, outputs, (THD_TONE_HZ,))
+    return {"thd_db": thd, "dev_100k_db": gains[THD_TONE_HZ] - reference_db(THD_TONE_HZ),
+            "fit_residual_pct": 100 * share}
+
+
 def analysis_seconds(path):
     """ngspice's own analysis time, printed by 'rusage time' in the deck."""
     if not os.path.isfile(path):
@@ -270,14 +282,14 @@ def analysis_seconds(path):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("gain", "thd"):
-        print("usage: measure.py gain|thd  (reads $SIGNOFF_DIR/<bench>.txt)", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in RUNS:
+        print("usage: measure.py gain|thd|overload  (reads $SIGNOFF_DIR/<bench>.txt)", file=sys.stderr)
         return 2
     bench = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, f"{bench}.txt")
     try:
-        figures = run_gain(path) if bench == "gain" else run_thd(path)
+        figures = RUNS[bench](path)
         figures["cpu_s"] = analysis_seconds(os.path.join(folder, "run.log"))
     except MeasureError as error:
         print(f"measure.py {bench}: {error}", file=sys.stderr)
@@ -286,6 +298,8 @@ def main(argv):
         print(f"{name} = {value:.4f}")
     return 0
 
+
+RUNS = {"gain": run_gain, "thd": run_thd, "overload": run_overload}
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -115,6 +115,30 @@ project covers the finding today.
        feedback stays closed until p1 falls. y is read at that edge.
      - The gain bench at every corner and under mismatch; the clocks bench holds the early lead at 2 ns
        or more.
+   * - R17
+     - The noise row could not close through the termination amplifier alone: 446.6 uVrms at ss, 125 C,
+       with bl_ota's noise factor near 3.7.
+     - blocker for the noise row
+     - bl_ota's sinks and their bias units are nfet_01v8_lvt at L=4 and the input pair is four times wider;
+       each OTA output carries 1.98 pF per k inside bl_ota; the capacitor sets are sized for 170 uVrms of
+       kT/C at 398 K (47.7 pF per side), within the power limit. Four recorded attempts in
+       ``doc/failures/noise_over_limit.md``.
+     - The noise bench at every corner on the whole-filter networks; the crossing runs.
+   * - R18
+     - The swing limit of 0.9 V differential was not what bl_ota delivers at ss, 125 C with the passives low,
+       and the cascode gates came from single small diodes.
+     - major
+     - The swing limit is 0.60 V differential, where bl_ota keeps 46 dB of gain at ss, 1.62 V, 125 C with
+       the passives low, and the states are scaled to 0.58 V; the cascode gates come from two-unit stacks
+       whose triode device tracks the sinks' saturation voltage.
+     - The design script's swing check and its test; the thd bench at every corner and at ss, -40 C with
+       the passives low (crossing run).
+   * - R19
+     - The folding sinks carried 87.5 uA per k against a 100 uA tail, so full steering cut the cascode off.
+     - moderate
+     - Sinks at 1.25 times the tail (100 uA per side and k against 80 uA), on low-noise lvt devices at L=4.
+     - The gain bench at every corner (start-up from enable and settling each phase); the thd bench at
+       full scale. No separate overload run was recorded.
    * - R20
      - Clock and bias lines carried no wire load, and the gap and early lead were judged at typical only.
      - moderate

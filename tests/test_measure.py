@@ -239,3 +239,17 @@ def test_analysis_time_read_and_missing(tmp_path):
     log.write_text("No. of Data Rows : 10\n")
     with pytest.raises(measure.MeasureError):
         measure.analysis_seconds(str(log))
+
+
+def test_overload_reads_the_recovered_record(tmp_path):
+    path = tmp_path / "overload.txt"
+    synthetic_run(path, (measure.THD_TONE_HZ,), 100e-6, amplitude=0.3, distortion=0.2)
+    figures = measure.run_overload(str(path))
+    level = 10 ** (REFERENCE.gain_db(measure.THD_TONE_HZ) / 20) * 0.3
+    expanded = 20 * math.log10(1 + 0.75 * 0.2 * level ** 2)   # the cubic term's share of the fundamental
+    assert figures["dev_100k_db"] == pytest.approx(expanded, abs=0.02)
+    assert figures["thd_db"] == pytest.approx(measure.run_thd(str(path))["thd_db"], abs=0.2)
+    short = tmp_path / "short.txt"
+    synthetic_run(short, (measure.THD_TONE_HZ,), 90e-6, amplitude=0.3)
+    with pytest.raises(measure.MeasureError, match="too short"):
+        measure.run_overload(str(short))
