@@ -32,3 +32,27 @@ the termination amplifier's differential phase margin at ff, 1.62 V, 125 C (57.5
 amplifier with nominal passives sees the highest crossover against its output pole. The noise estimate is
 highest at ss, 125 C with the passives low (263.3 uVrms), where the constant-gm current is largest and the
 capacitors are smallest.
+
+## Input common mode
+
+The port takes an input common mode of 0.7 to 1.1 V. The gain bench at tt with the common mode at both ends
+(`signoff sim signoff/botladder.toml gain --corner tt --samples 0 --at vcm=0.7,1.1` on commit 3169749):
+
+| figure | limit | 0.7 V | 1.1 V |
+|---|---|---|---|
+| gain minus reference at 60 kHz (dB) | +-0.5 | -0.019 | -0.021 |
+| gain minus reference at 120 kHz (dB) | +-0.5 | -0.062 | -0.065 |
+| gain minus reference at 240 kHz (dB) | +-0.5 | -0.088 | -0.091 |
+| attenuation at 10 kHz re passband (dB) | 34 min | 38.44 | 38.44 |
+
+## Overload
+
+A 100 kHz tone at three times full scale (1.8 Vpp differential) for 20 us, then at full scale, with the
+50 us record starting 20 us after the overload ends (`signoff run crossings/overload.toml`, commit 7078e3a,
+also run by `make crossings`). The filter comes back with its full-scale figures, so no amplifier latches
+and no cascode stays cut off after full steering.
+
+| figure | limit | tt | ss, 1.62 V, 125 C |
+|---|---|---|---|
+| THD after the overload (dBc) | -50 max | -85.4 | -76.4 |
+| gain at 100 kHz minus reference after the overload (dB) | +-0.5 | -0.057 | -0.133 |
