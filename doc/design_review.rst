@@ -138,7 +138,7 @@ project covers the finding today.
      - moderate
      - Sinks at 1.25 times the tail (100 uA per side and k against 80 uA), on low-noise lvt devices at L=4.
      - The gain bench at every corner (start-up from enable and settling each phase); the thd bench at
-       full scale. No separate overload run was recorded.
+       full scale; a recorded overload run at three times full scale, outside CI (``doc/crossings.md``).
    * - R20
      - Clock and bias lines carried no wire load, and the gap and early lead were judged at typical only.
      - moderate
