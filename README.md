@@ -18,59 +18,71 @@ half-clock delay in the loop. That amplifier is the core of the design.
            +------+------+
                   | 2 MHz
            +------v------+
-           | bl_clkgen   |---- p1 p1b p2 p2b p1e p2e (non-overlapping, early phases)
+           | bl_clkgen   |---- p1 p1b p2 p2b p1e p2e (non-overlapping, early phases, exported)
            +-------------+
 
   inp,inn ---> bl_term ---y---+---> bl_sec1: x1 += y/2 and x2 terms, in p1
                 ^  ^  ^       |
                 |  |  |       +---> bl_sec3: x3 += y/2 term, in p1 ---x3---> bl_sec2: x2 += x3 term, in p2
                 |  |  |       |
-                x1 x2 x3      +---> outp, outn (y, valid at the fall of p1) ---> next stage
+                x1 x2 x3      +---> outp, outn (y, sampled at the fall of p1e) ---> next stage
         (held section outputs; x1 and x3 through capacitors charged in p2)
 ```
 
 | cell | what it is |
 |---|---|
 | bl_term | delay-free termination amplifier: one input set active in p1, a hold capacitor in p2 |
-| bl_sec1, bl_sec2, bl_sec3 | lossless integrator sections holding the ladder's states x1, x2, x3 |
-| bl_ota | fully differential folded cascode, pfet_01v8_lvt input pair, switched-capacitor CMFB (k=2 in bl_term, k=1 in the sections) |
+| bl_sec1, bl_sec2, bl_sec3 | lossless integrator sections holding the ladder's states x1, x2, x3; bl_sec1 is drawn (layout/bl_sec1.tcl) |
+| bl_ota | fully differential folded cascode, pfet_01v8_lvt input pair, lvt sinks at 1.25 times the tail, 1.98 pF per k on each output, switched-capacitor CMFB (k=2 in bl_term, k=1 in the sections) |
 | bl_bias | cascode constant-gm reference with start-up, vcmi and vcmo |
 | bl_clkgen | non-overlap generator with early phases and complements, on transistors |
-| bl_clkdiv | divide-by-2 of clk_ref with a synchronous release of en (SystemVerilog, simulated as kit cells) |
+| bl_clkdiv | divide-by-2 of clk_ref with a synchronous release of en (SystemVerilog; kit cells in the clock bench, the same netlist as logic in Icarus in the long transients) |
 | bl_tg, bl_swn | signal transmission gate and virtual-ground switch |
 | botladder | top level |
 
 ## Results
 
-All figures are from the schematic (transistors, kit capacitors, estimated wire loads), made by
-`signoff run` in `.ci/run` on a clean clone of commit ff612f9. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V,
-125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C).
+The figures below were made by `signoff run` in `.ci/run` on a clean clone of commit 3169749, with an
+empty HOME and ../shared beside it (CI time 2,206 s with other simulations running on the same machine).
+The whole-filter rows (gain, thd, power) and the pm bench run with bl_sec1 drawn and extracted (capacitance
+only); everything else is the schematic with junction areas and estimated wire loads. Noise is an estimate
+from .noise plus kT/C. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, passives high), ss_cold (1.62 V,
+-40 C, passives high), ff_cold (1.98 V, -40 C, passives low).
 
-| figure | limit | tt | ss_hot | ss_cold | ff_cold | status |
-|---|---|---|---|---|---|---|
-| gain minus reference at 60 kHz (dB) | +-0.5 | 0.106 | 0.116 | 0.152 | 0.090 | met |
-| gain minus reference at 120 kHz (dB) | +-0.5 | 0.099 | 0.097 | 0.133 | 0.094 | met |
-| gain minus reference at 240 kHz (dB) | +-0.5 | 0.094 | 0.088 | 0.122 | 0.091 | met |
-| passband deviation, 10 mismatch runs at tt (dB) | +-0.5 | 0.071 to 0.120 | | | | met |
-| attenuation at 10 kHz re passband (dB) | 34 min, tt | 38.46 | 38.54 | 38.51 | 38.38 | met |
-| phase margin, termination amplifier, DM / CM (deg) | 55 min | 69.3 / 57.9 | 72.4 / 56.0 | 64.4 / 57.0 | 66.3 / 61.4 | met |
-| phase margin, sections, worst DM / CM (deg) | 55 min | 71.6 / 70.7 | 73.8 / 68.9 | 73.4 / 65.1 | 68.4 / 71.4 | met |
-| THD, 0.6 Vpp at 100 kHz (dBc) | -50 max | -78.2 | -69.3 | -54.2 | -78.7 | met |
-| output noise 1 kHz to 1 MHz, estimate (uVrms) | 300 max | 364.9 | 446.6 | 374.6 | 314.0 | missed, pending |
-| of which kT/C / OTAs (uVrms) | | 198.5 / 306.2 | 228.7 / 383.6 | 175.0 / 331.2 | 175.0 / 260.7 | |
-| supply power (mW) | 2.5 max, tt | 1.66 | | | | met |
-| bias current after fast and slow ramps (uA) | 1 min | 9.84 | 10.79 | 7.37 | 9.59 | met |
-| model agreement, yield | 0.3 dB | not built | | | | pending |
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | source | status |
+|---|---|---|---|---|---|---|---|
+| gain minus reference at 60 kHz (dB) | +-0.5 | -0.020 | -0.047 | -0.060 | -0.020 | extracted section | met |
+| gain minus reference at 120 kHz (dB) | +-0.5 | -0.063 | -0.147 | -0.240 | -0.046 | extracted section | met |
+| gain minus reference at 240 kHz (dB) | +-0.5 | -0.089 | -0.199 | -0.321 | -0.061 | extracted section | met |
+| passband deviation, 10 mismatch runs at tt (dB) | +-0.5 | -0.113 to +0.020 | | | | extracted section | met |
+| attenuation at 10 kHz re measured passband (dB) | 34 min, tt | 38.44 | | | | extracted section | met |
+| phase margin, termination amplifier, DM / CM (deg) | 55 min | 62.1 / 85.3 | 61.9 / 84.5 | 63.8 / 82.4 | 61.1 / 85.7 | schematic | met |
+| phase margin, sections, worst DM / CM (deg) | 55 min | 87.2 / 86.2 | 87.9 / 86.0 | 88.2 / 84.6 | 86.4 / 86.0 | sec1 extracted | met |
+| phase margin, drawn section alone, DM (deg) | 55 min | | | | 87.97 worst | extracted | met |
+| THD, 0.6 Vpp at 100 kHz (dBc) | -50 max | -85.1 | -76.5 | -59.3 | -96.2 | extracted section | met |
+| output noise 1 kHz to 1 MHz, estimate (uVrms) | 300 max | 211.8 | 240.3 | 183.9 | 193.2 | schematic | met |
+| of which kT/C / OTAs (uVrms) | | 145.1 / 154.3 | 167.1 / 172.7 | 127.8 / 132.2 | 127.8 / 144.9 | schematic | |
+| supply power (mW) | 2.5 max, tt | 1.91 | | | | extracted section | met |
+| bias reference current after 1 us and 1 ms ramps (uA) | 1 min | 9.85 | 10.31 | 6.83 | 9.46 | schematic | met |
+| smallest non-overlap gap / early lead (ns) | 3 / 2 min, own rows | 4.39 / 3.95 | 5.60 / 6.13 | 7.13 / 6.04 | 3.32 / 2.63 | schematic | met |
+| passband deviation, worst corner (dB), stretch | 0.2 max | | | 0.321 | | extracted section | missed, gates nothing |
+| model agreement, yield | 0.3 dB | not built | | | | | pending |
 
-The worst passband deviation, 0.152 dB at ss_cold, also meets the 0.2 dB stretch row on the schematic
-(the stretch row asks for the extracted layout, which is not drawn yet). The output common mode of every OTA
-in the pm bench is within 1.5 mV of vcmo. One whole-filter gain transient took 1,246 CPU seconds at ss_hot
-and 2,532 at ff_cold, with eight transients running in parallel; that is over the plan's 6 CPU-minute
-target, mostly because of the 1 ns step limit that the divider's flops need (doc/failures).
+The largest deviation is at ss, -40 C, where the deviation grows with frequency: the termination amplifier
+and the transmission gates are slowest there. It meets the specification's 0.5 dB with 0.18 dB to spare and
+the plan's 0.35 dB budget, but it misses the 0.2 dB stretch row. The error model (not built yet) is meant to
+split it term by term. Every OTA output common mode in the pm bench is within 6.1 mV of vcmo. The blocks
+configuration also holds every bias line and both common-mode references in a window after both ramps, and
+the start-up leg off (at most 2.4e-12 uA). The drawn section is 110,765 um^2 (doc/bl_sec1_layout.png) and
+passes DRC in KLayout and Magic and LVS in netgen.
 
-doc/gain_tt.png is the typical-corner gain transient of that run, sampled once per period against the
-reference, with the measured gain at the four tones. doc/datasheet.md has the rest of the figures. Rows
-not yet met or not yet built are listed in signoff/pending, which CI prints.
+One whole-filter gain transient took 711 CPU seconds at ss_hot in that run, with the extracted section and
+more simulations running than the machine has cores (doc/failures/divider_trap_ff_cold.md has the runs
+alone). The crossings of the ranges that CI does not run, both ends of the input common mode and a recorded
+overload are in doc/crossings.md. doc/gain_tt.png is the typical-corner gain record of that run, plotted by
+benches/plot_gain.py, and doc/bl_sec1_layout.png is drawn from the built GDS by layout/snapshot.py
+(`make layout-png`). doc/datasheet.md has the rest of the figures. Rows not yet met or not yet
+built are listed in signoff/pending, which CI prints.
 
 ## Why there are no MLDD sections
 
@@ -97,8 +109,11 @@ amplifier only holds y there. doc/design_review.rst records that change and its 
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | inp, inn | in | differential input, 0.6 Vpp full scale, common mode 0.7 to 1.1 V, source up to 1 kOhm per side |
-| outp, outn | out | differential output y, valid at the falling edge of p1, common mode vcmo (VDD/2), load up to 2 pF per side |
-| p1 | out | output-valid phase; the next stage samples on its falling edge |
+| outp, outn | out | differential output y, sampled by the next stage at the falling edge of p1e, common mode vcmo (VDD/2), load up to 2 pF per side |
+| p1, p1b | out | phase 1 and its complement; bl_term's feedback opens on the fall of p1, after the sampling edge |
+| p2, p2b | out | phase 2 and its complement; the next stage resets in p2 |
+| p1e | out | early phase 1, falls at least 2 ns before p1; the next stage samples y on its falling edge |
+| p2e | out | early phase 2, falls at least 2 ns before p2 |
 | clk_ref | in | 4 MHz CMOS reference |
 | en | in | high runs; low powers down the bias and holds the divider in reset |
 
@@ -108,15 +123,16 @@ amplifier only holds y there. doc/design_review.rst records that change and its 
 make sim      # the acceptance transient at typical, plotted against the reference (build/sim/gain_tt.png)
 make test     # unit tests, then signoff run on every configuration in signoff/, then signoff/pending
 make design   # the design script's report: capacitors, poles, swing, kT/C, loads
-make logic    # synthesise bl_clkdiv and write cells/bl_clkdiv.spice
+make logic    # synthesise bl_clkdiv, write cells/bl_clkdiv.spice and compile it for Icarus
+make layout   # draw bl_sec1 with Magic (build/layout/bl_sec1.gds); make layout-png renews doc/bl_sec1_layout.png
+make crossings  # outside CI: the short benches at the crossings of the ranges, and the overload run
 ```
 
-`benches/clkgen.sp` is a block bench of the clock path outside sign-off (`ngspice -b benches/clkgen.sp` from
-the project root, typical corner; it prints the non-overlap gaps, the early-phase lead, the duty cycle and the
-edge times).
+The tested load on each exported phase is the next stage's switches plus wire, about 0.1 pF.
 
-The project needs ngspice, Yosys and the `signoff` command on the path, the sky130A kit under $PDK_ROOT,
-and Python 3 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages).
+The project needs ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout and the `signoff` command on the
+path, the sky130A kit under $PDK_ROOT, and Python 3 with numpy, scipy, matplotlib and pytest (`.ci/run`
+installs the Python packages).
 `signoff` is the project's sign-off tool: it runs the benches at the corners of the locked limits and judges
 every row. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
@@ -124,10 +140,12 @@ every row. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 | folder | contents |
 |---|---|
-| cells/ | one block a file, hand-written SPICE; cells/bl_clkdiv.spice is generated by `make logic` |
+| cells/ | one block a file, hand-written SPICE; cells/bl_clkdiv.spice is generated by `make logic`, and cells/bl_clkdiv_logic.spice runs that netlist as logic |
 | rtl/ | bl_clkdiv.sv, the Yosys script and the netlist-to-SPICE converter |
 | design/ | the design script: prototype, network, capacitors, noise, MLDD check |
 | benches/ | ngspice decks and their measurement scripts |
-| signoff/ | the sign-off configuration, its copy of the locked limits, and the pending list |
+| layout/ | the Magic script of bl_sec1 and the generator of its picture |
+| signoff/ | the sign-off configurations (botladder, bl_sec1, blocks), the copies of the locked limits, and the pending list |
+| crossings/ | configurations run by `make crossings`, outside CI |
 | tests/ | unit tests, test cases and planted faults |
 | doc/ | design review, datasheet, notes on design failures |
