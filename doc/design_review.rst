@@ -77,7 +77,7 @@ project covers the finding today.
      - With the p2 input set removed, the termination amplifier in p2 has a high feedback factor and almost no
        load, so its loop crosses over 19 to 73 times higher than in p1 (two-pole estimate: 8 to 16 degrees).
      - major
-     - In p2 the amplifier holds y on a 245 fF capacitor that was charged to y in p1. Its own input
+     - In p2 the amplifier holds y on a small capacitor (four units) that was charged to y in p1. Its own input
        capacitance keeps the p2 feedback factor low.
      - The pm bench measures the termination amplifier in p1 and in p2 and reports the worse.
    * - R12

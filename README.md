@@ -77,8 +77,8 @@ the start-up leg off (at most 2.4e-12 uA). The drawn section is 110,765 um^2 (do
 passes DRC in KLayout and Magic and LVS in netgen.
 
 One whole-filter gain transient took 711 CPU seconds at ss_hot in that run, with the extracted section and
-more simulations running than the machine has cores (doc/failures/divider_trap_ff_cold.md has the runs
-alone). The crossings of the ranges that CI does not run, both ends of the input common mode and a recorded
+more simulations running than the machine has cores; alone beside one other simulation the same transient
+took 422 CPU seconds, with the same figures (signoff sim of the gain bench at ss_hot on commit 3169749). The crossings of the ranges that CI does not run, both ends of the input common mode and a recorded
 overload are in doc/crossings.md. doc/gain_tt.png is the typical-corner gain record of that run, plotted by
 benches/plot_gain.py, and doc/bl_sec1_layout.png is drawn from the built GDS by layout/snapshot.py
 (`make layout-png`). doc/datasheet.md has the rest of the figures. Rows not yet met or not yet

@@ -47,3 +47,7 @@ checks each period of the sampling phase, so a lost or extra toggle fails the be
 
 Gain transients by signoff sim on the first circuit, 119 us each: 227 CPU s at tt, 207 s at ss, 125 C,
 567 s at ff, -40 C (before KLU and the 10 ns step), with the same figures as before to 0.0001 dB at tt.
+
+With the drawn section extracted (about 700 more capacitors) and the larger capacitor sets, the gain
+transient at ss, 125 C took 422 CPU s alone (signoff sim on commit 3169749) and 711 s inside the clean-clone
+CI run, where more simulations ran than the machine has cores. That run took 2,206 s in all.
