@@ -29,7 +29,9 @@ swing: -66.8 dBc (limit -50 dBc).
 
 Every figure is met, so no crossing case was added as a row of a configuration of our own. The closest is
 the termination amplifier's differential phase margin at ff, 1.62 V, 125 C (57.5 degrees), where the fast
-amplifier with nominal passives sees the highest crossover against its output pole. The noise estimate is
+amplifier with nominal passives sees the highest crossover against its output pole. That meets the
+specification's 55 degrees but misses the 60 degrees we aim for; at the four sign-off corners the same margin
+is 61.1 degrees or more. The noise estimate is
 highest at ss, 125 C with the passives low (263.3 uVrms), where the constant-gm current is largest and the
 capacitors are smallest.
 

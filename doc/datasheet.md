@@ -81,7 +81,7 @@ windows are the project's own (the blocks configuration); the locked rows are th
 
 At the crossings of the ranges that CI does not run, at both ends of the input common mode and after an
 overload of three times full scale, every figure holds (doc/crossings.md). The lowest is the termination
-amplifier's phase margin at ff, 1.62 V, 125 C: 57.5 degrees.
+amplifier's phase margin at ff, 1.62 V, 125 C: 57.5 degrees, under the 60 degrees we aim for.
 
 ## Area
 
