@@ -42,7 +42,7 @@ half-clock delay in the loop. That amplifier is the core of the design.
 
 ## Results
 
-The figures below were made by `signoff run` in `.ci/run` on a clean clone of commit 3169749, with an
+The figures below were made by `signoff run` in `.ci/run` on a clean clone of commit 3169749 (repeated on commit 11f9e0b with the same figures, 2,201 s), with an
 empty HOME and ../shared beside it (CI time 2,206 s with other simulations running on the same machine).
 The whole-filter rows (gain, thd, power) and the pm bench run with bl_sec1 drawn and extracted (capacitance
 only); everything else is the schematic with junction areas and estimated wire loads. Noise is an estimate

@@ -46,7 +46,7 @@ total is 47.7 pF per side.
 
 ## Performance
 
-Every figure was made by `signoff run` in `.ci/run` on a clean clone of commit 3169749, except where the
+Every figure was made by `signoff run` in `.ci/run` on a clean clone of commit 3169749 (repeated on commit 11f9e0b with the same figures, 2,201 s), except where the
 table names another run. Source: "extracted" means bl_sec1 was drawn and extracted (capacitance only) and the
 rest of the filter simulated as schematic with junction areas and estimated wire loads; "schematic" means no
 block was extracted. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, passives high), ss_cold (1.62 V,
