@@ -30,8 +30,8 @@ Xpcn outn vbpc srcn VDD sky130_fd_pr__pfet_01v8_lvt w={240*k} l=1 ad={69.6*k} as
 * 110 units of 18 fF per k on each output, the network's unit, placed in the amplifier so that every user
 * sees it. Without it the switches in series with the network capacitors leave the output node bare above
 * about 100 MHz, and the amplifier's noise there sets the node's noise.
-Xclp VSS outp sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m={110*k} mf={110*k}
-Xcln VSS outn sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m={110*k} mf={110*k}
+Xclp VSS outp sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m={110*k} mult={110*k}
+Xcln VSS outn sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m={110*k} mult={110*k}
 
 * CMFB SENSE CAPACITORS
 * cms is the sense node and cmc the gate of the controlled sinks. The parent ties them together; they are two

@@ -14,12 +14,12 @@ xota VDD VSS vgp vgn oap oan vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b cms cmc bl_ota
 * -47 dBc of THD at ss, -40 C with standard gates.
 xsfap yp bfap p1 p1b VDD VSS bl_tg n=3
 xsfapr vcmo bfap p2 p2b VDD VSS bl_tg
-xcfap tfap bfap sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=281 mf=281
+xcfap tfap bfap sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=281 mult=281
 xtfap tfap vgn p1 VSS bl_swn
 xtfapr tfap vcmi p2 VSS bl_swn
 xsfan yn bfan p1 p1b VDD VSS bl_tg n=3
 xsfanr vcmo bfan p2 p2b VDD VSS bl_tg
-xcfan tfan bfan sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=281 mf=281
+xcfan tfan bfan sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=281 mult=281
 xtfan tfan vgp p1 VSS bl_swn
 xtfanr tfan vcmi p2 VSS bl_swn
 
@@ -27,10 +27,10 @@ xtfanr tfan vcmi p2 VSS bl_swn
 * 4 units, charged to y in p1 and placed across the amplifier in p2, so y holds its last value and the
 * next p1 starts near its final value. Kept small, so that the amplifier's own input capacitance holds the
 * p2 feedback factor, and with it the p2 crossover, low.
-xcfbp tfbp yp sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=4 mf=4
+xcfbp tfbp yp sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=4 mult=4
 xtfbp tfbp vgn p2 VSS bl_swn
 xtfbpr tfbp vcmi p1 VSS bl_swn
-xcfbn tfbn yn sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=4 mf=4
+xcfbn tfbn yn sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=4 mult=4
 xtfbn tfbn vgp p2 VSS bl_swn
 xtfbnr tfbn vcmi p1 VSS bl_swn
 
@@ -40,8 +40,8 @@ xtfbnr tfbn vcmi p1 VSS bl_swn
 xsip inp bip p1 p1b VDD VSS bl_tg n=3
 xsin inn bin p1 p1b VDD VSS bl_tg n=3
 xsishort bip bin p2 p2b VDD VSS bl_tg
-xcip tip bip sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=246 mf=246
-xcin tin bin sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=246 mf=246
+xcip tip bip sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=246 mult=246
+xcin tin bin sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=246 mult=246
 xtip tip vgp p1e VSS bl_swn
 xtipr tip vcmi p2e VSS bl_swn
 xtin tin vgn p1e VSS bl_swn
@@ -51,12 +51,12 @@ xtinr tin vcmi p2e VSS bl_swn
 * 152 units; x1 moves in p1, so it must not reach y within that phase
 xs1p x1p b1p p2 p2b VDD VSS bl_tg
 xs1pr vcmo b1p p1 p1b VDD VSS bl_tg
-xc1p t1p b1p sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=152 mf=152
+xc1p t1p b1p sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=152 mult=152
 xt1p t1p vgp p1e VSS bl_swn
 xt1pr t1p vcmi p2e VSS bl_swn
 xs1n x1n b1n p2 p2b VDD VSS bl_tg
 xs1nr vcmo b1n p1 p1b VDD VSS bl_tg
-xc1n t1n b1n sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=152 mf=152
+xc1n t1n b1n sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=152 mult=152
 xt1n t1n vgn p1e VSS bl_swn
 xt1nr t1n vcmi p2e VSS bl_swn
 
@@ -64,12 +64,12 @@ xt1nr t1n vcmi p2e VSS bl_swn
 * 149 units
 xs3p x3p b3p p2 p2b VDD VSS bl_tg
 xs3pr vcmo b3p p1 p1b VDD VSS bl_tg
-xc3p t3p b3p sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=149 mf=149
+xc3p t3p b3p sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=149 mult=149
 xt3p t3p vgp p1e VSS bl_swn
 xt3pr t3p vcmi p2e VSS bl_swn
 xs3n x3n b3n p2 p2b VDD VSS bl_tg
 xs3nr vcmo b3n p1 p1b VDD VSS bl_tg
-xc3n t3n b3n sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=149 mf=149
+xc3n t3n b3n sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=149 mult=149
 xt3n t3n vgn p1e VSS bl_swn
 xt3nr t3n vcmi p2e VSS bl_swn
 
@@ -77,12 +77,12 @@ xt3nr t3n vcmi p2e VSS bl_swn
 * 232 units, crossed for the minus sign; x2 holds in p1
 xs2p x2p b2p p1 p1b VDD VSS bl_tg
 xs2pr vcmo b2p p2 p2b VDD VSS bl_tg
-xc2p t2p b2p sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=232 mf=232
+xc2p t2p b2p sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=232 mult=232
 xt2p t2p vgn p1e VSS bl_swn
 xt2pr t2p vcmi p2e VSS bl_swn
 xs2n x2n b2n p1 p1b VDD VSS bl_tg
 xs2nr vcmo b2n p2 p2b VDD VSS bl_tg
-xc2n t2n b2n sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=232 mf=232
+xc2n t2n b2n sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m=232 mult=232
 xt2n t2n vgp p1e VSS bl_swn
 xt2nr t2n vcmi p2e VSS bl_swn
 

@@ -78,9 +78,9 @@ def test_every_capacitor_has_the_design_size(design):
             item = capacitor(cell, stem + side)
             assert float(item["params"]["w"]) == pytest.approx(design[name]["w_um"], abs=1e-6), (cell, stem, side)
             assert float(item["params"]["l"]) == pytest.approx(design[name]["l_um"], abs=1e-6), (cell, stem, side)
-            # mf scales the kit's mismatch to the whole capacitor, since m copies share one draw
+            # mult scales the kit's mismatch to the whole capacitor, since m copies share one draw
             assert int(item["params"]["m"]) == design[name]["units"], (cell, stem, side)
-            assert int(item["params"]["mf"]) == design[name]["units"], (cell, stem, side)
+            assert int(item["params"]["mult"]) == design[name]["units"], (cell, stem, side)
 
 
 def test_ota_output_load_has_the_design_size(result):
@@ -91,7 +91,7 @@ def test_ota_output_load_has_the_design_size(result):
         assert float(item["params"]["w"]) == pytest.approx(load["w_um"], abs=1e-6)
         assert float(item["params"]["l"]) == pytest.approx(load["l_um"], abs=1e-6)
         # scaled with the amplifier's size parameter, as its devices are
-        assert item["params"]["m"] == item["params"]["mf"] == "{%d*k}" % load["units_per_k"]
+        assert item["params"]["m"] == item["params"]["mult"] == "{%d*k}" % load["units_per_k"]
     # one unit capacitor for the whole drawn section
     assert (load["w_um"], load["l_um"]) == (result["unit"]["w_um"], result["unit"]["l_um"])
 
