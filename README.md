@@ -42,8 +42,9 @@ half-clock delay in the loop. That amplifier is the core of the design.
 
 ## Results
 
-The figures below were made by `signoff run` in `.ci/run` on a clean clone of commit 3169749 (repeated on commit 11f9e0b with the same figures, 2,201 s), with an
-empty HOME and ../shared beside it (CI time 2,206 s with other simulations running on the same machine).
+The figures below were made by `signoff run` in `.ci/run` on a clean clone of commit e37cdf1 (the earlier clean-clone runs of 3169749 and 11f9e0b gave the same
+nominal figures), with an
+empty HOME and ../shared beside it (CI time 1,957 s).
 The whole-filter rows (gain, thd, power) and the pm bench run with bl_sec1 drawn and extracted (capacitance
 only); everything else is the schematic with junction areas and estimated wire loads. Noise is an estimate
 from .noise plus kT/C. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, passives high), ss_cold (1.62 V,
@@ -54,7 +55,7 @@ from .noise plus kT/C. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, passive
 | gain minus reference at 60 kHz (dB) | +-0.5 | -0.020 | -0.047 | -0.060 | -0.020 | extracted section | met |
 | gain minus reference at 120 kHz (dB) | +-0.5 | -0.063 | -0.147 | -0.240 | -0.046 | extracted section | met |
 | gain minus reference at 240 kHz (dB) | +-0.5 | -0.089 | -0.199 | -0.321 | -0.061 | extracted section | met |
-| passband deviation, 10 mismatch runs at tt (dB) | +-0.5 | -0.113 to +0.020 | | | | extracted section | met |
+| passband deviation, 10 mismatch runs at tt (dB) | +-0.5 | -0.106 to -0.015 | | | | extracted section | met |
 | attenuation at 10 kHz re measured passband (dB) | 34 min, tt | 38.44 | | | | extracted section | met |
 | phase margin, termination amplifier, DM / CM (deg) | 55 min | 62.1 / 85.3 | 61.9 / 84.5 | 63.8 / 82.4 | 61.1 / 85.7 | schematic | met |
 | phase margin, sections, worst DM / CM (deg) | 55 min | 87.2 / 86.2 | 87.9 / 86.0 | 88.2 / 84.6 | 86.4 / 86.0 | sec1 extracted | met |
@@ -76,9 +77,8 @@ configuration also holds every bias line and both common-mode references in a wi
 the start-up leg off (at most 2.4e-12 uA). The drawn section is 110,765 um^2 (doc/bl_sec1_layout.png) and
 passes DRC in KLayout and Magic and LVS in netgen.
 
-One whole-filter gain transient took 711 CPU seconds at ss_hot in that run, with the extracted section and
-more simulations running than the machine has cores; alone beside one other simulation the same transient
-took 422 CPU seconds, with the same figures (signoff sim of the gain bench at ss_hot on commit 3169749). The crossings of the ranges that CI does not run, both ends of the input common mode and a recorded
+One whole-filter gain transient took 445 CPU seconds at ss_hot in that run, with the extracted section
+(1,156 s at ff_cold, the slowest corner). The crossings of the ranges that CI does not run, both ends of the input common mode and a recorded
 overload are in doc/crossings.md. doc/gain_tt.png is the typical-corner gain record of that run, plotted by
 benches/plot_gain.py, and doc/bl_sec1_layout.png is drawn from the built GDS by layout/snapshot.py
 (`make layout-png`). doc/datasheet.md has the rest of the figures. Rows not yet met or not yet

@@ -46,7 +46,8 @@ total is 47.7 pF per side.
 
 ## Performance
 
-Every figure was made by `signoff run` in `.ci/run` on a clean clone of commit 3169749 (repeated on commit 11f9e0b with the same figures, 2,201 s), except where the
+Every figure was made by `signoff run` in `.ci/run` on a clean clone of commit e37cdf1 (the earlier clean-clone runs of 3169749 and 11f9e0b gave the same
+nominal figures), except where the
 table names another run. Source: "extracted" means bl_sec1 was drawn and extracted (capacitance only) and the
 rest of the filter simulated as schematic with junction areas and estimated wire loads; "schematic" means no
 block was extracted. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, passives high), ss_cold (1.62 V,
@@ -57,7 +58,7 @@ block was extracted. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, passives 
 | gain minus reference at 60 kHz (dB) | +-0.5 | -0.020 | -0.047 | -0.060 | -0.020 | extracted |
 | gain minus reference at 120 kHz (dB) | +-0.5 | -0.063 | -0.147 | -0.240 | -0.046 | extracted |
 | gain minus reference at 240 kHz (dB) | +-0.5 | -0.089 | -0.199 | -0.321 | -0.061 | extracted |
-| passband deviation, 10 mismatch runs at tt (dB) | +-0.5 | -0.113 to +0.020 | | | | extracted |
+| passband deviation, 10 mismatch runs at tt (dB) | +-0.5 | -0.106 to -0.015 | | | | extracted |
 | 10 kHz gain (dB) | 20 min below nominal | -38.77 | -38.57 | -38.01 | -38.79 | extracted |
 | attenuation at 10 kHz re measured passband (dB) | 34 min, tt | 38.44 | | | | extracted |
 | phase margin, term DM / CM (deg) | 55 min | 62.1 / 85.3 | 61.9 / 84.5 | 63.8 / 82.4 | 61.1 / 85.7 | schematic |

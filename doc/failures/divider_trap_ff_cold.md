@@ -51,3 +51,5 @@ Gain transients by signoff sim on the first circuit, 119 us each: 227 CPU s at t
 With the drawn section extracted (about 700 more capacitors) and the larger capacitor sets, the gain
 transient at ss, 125 C took 422 CPU s alone (signoff sim on commit 3169749) and 711 s inside the clean-clone
 CI run, where more simulations ran than the machine has cores. That run took 2,206 s in all.
+In the clean-clone run of commit e37cdf1 (1,957 s in all) it took 445 CPU s at ss, 125 C and 1,156 s at
+ff, -40 C.
