@@ -220,6 +220,17 @@ proc track_positions {top nets pitch} {
     return $positions
 }
 
+# each source/drain stub up to its net's track in the channel, and every track out to the spine side
+proc drop_to_tracks {tracks stubs nets x_left} {
+    foreach {net x y} $stubs {
+        set yt [dict get $tracks $net]
+        rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$yt - 0.16}]
+        via1 $x $yt
+        bus_point $net $yt $x
+    }
+    foreach net $nets {bus_point $net [dict get $tracks $net] $x_left}
+}
+
 
 # SETUP
 file mkdir $out_dir
@@ -601,15 +612,7 @@ foreach plan $row_plans {
     set gate_tracks [track_positions $lower_top $gates $bus_pitch]
     set channel_bottom [expr {$lower_top - ([llength $gates] - 1) * $bus_pitch - $channel_margin}]
     if {$previous_bottom - $channel_bottom < 2.0} {set channel_bottom [expr {$previous_bottom - 2.0}]}
-    if {[info exists pending_sd]} {
-        foreach {net x y} $pending_sd {
-            set yt [dict get $upper_tracks $net]
-            rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$yt - 0.16}]
-            via1 $x $yt
-            bus_point $net $yt $x
-        }
-        foreach net $previous_sds {bus_point $net [dict get $upper_tracks $net] $x_rows}
-    }
+    if {[info exists pending_sd]} {drop_to_tracks $upper_tracks $pending_sd $previous_sds $x_rows}
 
     # row body: the highest gate pad sets the ring's top, the lowest strip its bottom
     set top_extent -1e9
@@ -672,13 +675,7 @@ foreach plan $row_plans {
 
 # channel under the last row
 set upper_tracks [track_positions [expr {$previous_bottom - $channel_margin}] $previous_sds $bus_pitch]
-foreach {net x y} $pending_sd {
-    set yt [dict get $upper_tracks $net]
-    rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$yt - 0.16}]
-    via1 $x $yt
-    bus_point $net $yt $x
-}
-foreach net $previous_sds {bus_point $net [dict get $upper_tracks $net] $x_rows}
+drop_to_tracks $upper_tracks $pending_sd $previous_sds $x_rows
 set y_bottom [expr {$previous_bottom - $channel_margin - [llength $previous_sds] * $bus_pitch - $channel_margin}]
 
 
