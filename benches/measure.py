@@ -11,6 +11,7 @@ from design.prototype import Reference  # noqa: E402
 CLOCK_HZ = 2e6
 PERIOD_S = 1.0 / CLOCK_HZ
 SAMPLE_CLOCK = "v(p1e)"   # the next stage samples y on its falling edge
+REFERENCE = Reference(0.5, 40e3, CLOCK_HZ)   # the bilinear-mapped prototype
 
 GAIN_TONES_HZ = (10e3, 60e3, 120e3, 240e3)
 PASS_TONES_HZ = (60e3, 120e3, 240e3)
@@ -135,7 +136,7 @@ def free_modes(count):
     """
     k = np.arange(count)
     columns = []
-    for pole in Reference(0.5, 40e3, CLOCK_HZ).poles():
+    for pole in REFERENCE.poles():
         if pole.imag < -1e-12:
             continue
         for power in (0, 1):
@@ -191,7 +192,7 @@ def worst_abs(values):
 
 
 def reference_db(frequency):
-    return float(Reference(0.5, 40e3, CLOCK_HZ).gain_db(frequency))
+    return float(REFERENCE.gain_db(frequency))
 
 
 def gain_figures(measured_db, reference_db_by_tone):

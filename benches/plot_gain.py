@@ -8,10 +8,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 from scipy import signal  # noqa: E402
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-from design.prototype import Reference  # noqa: E402
 
 
 def main(source, target):
@@ -21,7 +19,7 @@ def main(source, target):
     instants = measure.falling_edges(time, clock, 0.5 * np.max(clock))
     inputs = measure.values_at(time, measure.differential(waves, "v(srcp)", "v(srcn)"), instants)
     outputs = measure.values_at(time, measure.differential(waves, "v(outp)", "v(outn)"), instants)
-    reference = Reference(0.5, 40e3, measure.CLOCK_HZ)
+    reference = measure.REFERENCE
     expected = signal.lfilter(reference.num_z, reference.den_z, inputs)
 
     record = measure.sampled_pair(waves, measure.GAIN_SETTLE_S, measure.GAIN_RECORD_S)
