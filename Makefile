@@ -14,14 +14,19 @@ design:
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 logic:
-	TMPDIR=/tmp yosys -q -s rtl/synth.ys
-	$(PYTHON) rtl/netlist_to_spice.py build/logic/bl_clkdiv_synth.v cells/bl_clkdiv.spice
+	TMPDIR=/tmp yosys -q -p 'tcl rtl/synth.tcl build/logic'
+	yosys -q -p 'tcl rtl/netlist_to_spice.tcl build/logic/bl_clkdiv_synth.v cells/bl_clkdiv.spice'
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s bl_clkdiv -o build/logic/bl_clkdiv.vvp \
 	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v build/logic/bl_clkdiv_synth.v
 
 # the committed netlist must be the one the RTL gives today
 logic-check: logic
 	git diff --exit-code cells/bl_clkdiv.spice
+
+# self-checking testbench and reset test, on the RTL and on the gate netlist
+.PHONY: logic-bench
+logic-bench:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -1,6 +1,6 @@
 /* Hand-written in the form Yosys writes with -noattr -noexpr */
 
-module small(a, b, en, y, q, zero, one);
+module small(a, b, en, y, q);
   input a;
   wire a;
   input b;
@@ -11,10 +11,6 @@ module small(a, b, en, y, q, zero, one);
   wire [1:0] y;
   output q;
   wire q;
-  output zero;
-  wire zero;
-  output one;
-  wire one;
   wire _0_;
   wire _1_;
   wire [1:0] stage;
@@ -31,7 +27,6 @@ module small(a, b, en, y, q, zero, one);
     .CLK_N(b),
     .D(_0_),
     .Q(stage[1]),
-    .Q_N(),
     .RESET_B(en),
     .SET_B(_1_)
   );
@@ -40,6 +35,4 @@ module small(a, b, en, y, q, zero, one);
   );
   assign y = stage;
   assign q = stage[1];
-  assign zero = 1'b0;
-  assign one = 1'h1;
 endmodule
