@@ -49,6 +49,12 @@ pending:
 
 test: design logic-check layout unit signoff pending
 
+# DIVIDER FLOW
+# bl_clkdiv through OpenROAD-flow-scripts, then its timing at both corners and its routing checks (build/flow)
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py
+
 sim:
 	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 0
 	$(PYTHON) benches/plot_gain.py $(SIMDIR)/gain.txt build/sim/gain_tt.png
