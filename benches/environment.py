@@ -20,6 +20,7 @@ KIT_PREFIX = "sky130_fd_pr__"
 
 SOURCE_OHM = 1e3          # filter input source, per side
 LOOP_PATH_OHM = 1e6
+LOOP_PATH_HENRY = 1e9
 DC_PATH_OHM = 1e9
 
 
@@ -103,6 +104,12 @@ NODE_COUNT = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "e": 4, "g": 4, "m
 def element(line):
     tokens = line.split()
     name = tokens[0].lower()
+    if name[0] == "a":
+        # an XSPICE instance: its connections, bracketed or not, then its model
+        if len(tokens) < 3:
+            raise BenchError("XSPICE instance without connections or model: %r" % line)
+        nodes = re.findall(r"[^\s\[\]]+", " ".join(tokens[1:-1]))
+        return Element(name, [node.lower() for node in nodes], tokens[-1].lower())
     if name[0] == "x":
         plain = []
         for token in tokens[1:]:
@@ -373,9 +380,10 @@ class Amplifier:
 class Filter:
     """The whole filter with its clocks held in one phase, every loop-break pair joined by a probe."""
 
-    def __init__(self, library, phase):
+    def __init__(self, library, phase, loop_path_henry=LOOP_PATH_HENRY):
         self.library = library
         self.phase = phase
+        self.loop_path_henry = loop_path_henry
         self.levels = phase_levels(phase)
         self.amplifiers = {}
         self.lines = []
@@ -474,8 +482,10 @@ class Filter:
             sense[flat.find(pins["cms"])] = amplifier
 
         self.add("* DC PATHS FOR THE BENCH ONLY")
-        # 1 MOhm keeps the switches' junction leakage at 125 C under a millivolt, and with 1 to 8 pF its pole sits
-        # over two decades below the crossovers. Each virtual ground returns to vcmi with the amplifier's
+        # 1 MOhm keeps the switches' junction leakage at 125 C under a millivolt. A 1 GH inductor in series opens
+        # the path above a few mHz: the resistor alone closed a unity loop around the termination amplifier in p2,
+        # whose capacitive feedback is only 72 fF, and set its loop gain up to about 1 MHz. Each virtual ground
+        # returns to vcmi with the amplifier's
         # differential output fed back, as the switched loop holds it at DC, sensed beyond the probe so that it
         # stays inside the loop the probe breaks. The switched CMFB settles where its sense node sits at vbn plus
         # the output common-mode error.
@@ -506,18 +516,26 @@ class Filter:
         sign = "-" if side == "p" else "+"
         self.add("b%s_g%s %s_g%sref 0 v=v(%s)%s0.5*(v(%s)-v(%s))" % (
             tag, side, tag, side, amplifier.vcmi, sign, outp, outn))
-        self.add("r%s_g%s %s %s_g%sref %g noisy=0" % (tag, side, net, tag, side, LOOP_PATH_OHM))
+        self.loop_path("r%s_g%s" % (tag, side), net, "%s_g%sref" % (tag, side))
 
     def sense_path(self, amplifier):
         tag = amplifier.name
         oap, oan = amplifier.pins
         self.add("b%s_cmref %s_cmref 0 v=v(%s)+0.5*(v(%s)+v(%s))-v(%s)" % (
             tag, tag, amplifier.vbn, oap, oan, amplifier.vcmo))
-        self.add("r%s_cmref %s %s_cmref %g noisy=0" % (tag, amplifier.cms, tag, LOOP_PATH_OHM))
+        self.loop_path("r%s_cmref" % tag, amplifier.cms, "%s_cmref" % tag)
+
+    def loop_path(self, name, net, reference):
+        # An inductor in series keeps the operating point and opens the path in the AC analyses.
+        if self.loop_path_henry > 0:
+            self.add("%s %s %s_l %g noisy=0" % (name, net, name, LOOP_PATH_OHM))
+            self.add("l%s %s_l %s %g" % (name[1:], name, reference, self.loop_path_henry))
+        else:
+            self.add("%s %s %s %g noisy=0" % (name, net, reference, LOOP_PATH_OHM))
 
 
-def bench_lines(settings, library, phase):
-    network = Filter(library, phase)
+def bench_lines(settings, library, phase, loop_path_henry=LOOP_PATH_HENRY):
+    network = Filter(library, phase, loop_path_henry)
     lines = library.include_lines(settings["SIGNOFF_HEADER"])
     lines.append("vdd VDD 0 {vdd}")
     return network, lines + network.lines
@@ -592,7 +610,8 @@ def nodesets(settings, library, phase, folder):
     the real run must then converge by Newton from there.
     """
     tag = "p%d" % phase
-    _, body = bench_lines(settings, library, phase)
+    # The seed run needs the DC paths to act within its 200 us, so they carry no inductance here.
+    _, body = bench_lines(settings, library, phase, loop_path_henry=0.0)
     lines = ["botladder seed: whole filter in p%d, switches held" % phase] + body
     lines += [".control", "set num_threads=1", "set filetype=ascii", "optran 1 1 1 100n 200u 0", "op",
               "write %s_seed.raw all" % tag, ".endc", ".end", ""]

@@ -162,15 +162,9 @@ def sweep_points():
     return int(round(points * np.log10(last / first))) + 1
 
 
-def main():
-    settings = corner()
-    result = design_result()
-    table = capacitor_table(result)
-    network = Network({name: row["ff"] for name, row in table.items()}, 1.0 / result["specification"]["fs"])
-    library = Library(settings["SIGNOFF_NETLIST"])
+def estimate(settings, library, network, folder):
+    """kT/C and OTA noise at y in Vrms for a network of capacitors in fF, printing each amplifier's share."""
     kelvin = settings["temp_c"] + KELVIN
-    folder = settings["SIGNOFF_DIR"]
-
     ktc, ktc_shares = output_noise(network, ktc_sources(network, FEMTO), kelvin, FEMTO)
 
     ota_variance = 0.0
@@ -198,10 +192,19 @@ def main():
             print("%s in p%d: %.1f uVrms at the %s from its OTA, %.1f uVrms at y"
                   % (name, phase, 1e6 * np.sqrt(sampled), {"out": "output", "vg": "virtual ground"}[observed],
                      1e6 * np.sqrt(at_output)))
+    return ktc, float(np.sqrt(ota_variance)), ktc_shares
+
+
+def main():
+    settings = corner()
+    result = design_result()
+    table = capacitor_table(result)
+    network = Network({name: row["ff"] for name, row in table.items()}, 1.0 / result["specification"]["fs"])
+    library = Library(settings["SIGNOFF_NETLIST"])
+    ktc, ota, ktc_shares = estimate(settings, library, network, settings["SIGNOFF_DIR"])
 
     for name, variance in ktc_shares.items():
         print("kT/C of %s: %.1f uVrms at y" % (name, 1e6 * np.sqrt(variance)))
-    ota = np.sqrt(ota_variance)
     print("estimate, not a measurement: kT/C of the switched capacitors through the network plus each OTA's .noise "
           "in the whole filter, sampled at the end of each phase, %.0f to %.0f Hz at %.1f C"
           % (NOISE_BAND[0], NOISE_BAND[1], settings["temp_c"]))

@@ -6,7 +6,6 @@ from scipy import optimize
 STATES = ("x1", "x2", "x3")
 OUTPUTS = ("y_p1", "y_p2", "x1", "x2", "x3")
 CHARGES = ("term_p1", "term_p2", "sec1", "sec2", "sec3")
-COLUMNS = STATES + ("vin_p1", "vin_p2") + CHARGES
 RATIO_NAMES = ("y_x1", "x2_x1", "x3_x2", "y_x2", "y_x3", "gin")
 
 
@@ -56,6 +55,9 @@ GROUPS = {
 class Network:
     """Charge equations of the network as wired, one side of the differential circuit."""
 
+    states = STATES
+    state_rows = (2, 3, 4)      # where each state's new value sits among the outputs
+
     def __init__(self, caps, period, branches=BRANCHES):
         self.caps = {branch.name: float(caps.get(branch.name, 0.0)) for branch in branches}
         self.branches = {branch.name: branch for branch in branches}
@@ -89,21 +91,25 @@ class Network:
 
         return np.array([y_p1, y_p2, x1_new, x2_new, x3_new])
 
+    def columns(self):
+        return self.states + ("vin_p1", "vin_p2") + CHARGES
+
     def matrix(self):
         # The step is linear, so its matrix is read off one unit input at a time.
         if self._matrix is None:
             columns = []
-            for column in COLUMNS:
-                inputs = dict.fromkeys(COLUMNS, 0.0)
+            for column in self.columns():
+                inputs = dict.fromkeys(self.columns(), 0.0)
                 inputs[column] = 1.0
-                state = [inputs[name] for name in STATES]
+                state = [inputs[name] for name in self.states]
                 charges = {name: inputs[name] for name in CHARGES}
                 columns.append(self.step(state, inputs["vin_p1"], inputs["vin_p2"], charges))
             self._matrix = np.column_stack(columns)
         return self._matrix
 
     def state_update(self):
-        return self.matrix()[2:, :3]
+        n = len(self.states)
+        return self.matrix()[list(self.state_rows), :n]
 
     def poles(self):
         return np.linalg.eigvals(self.state_update())
@@ -112,26 +118,29 @@ class Network:
         """Response of one output, sampled at the end of its phase, to an input tone or a per-period charge."""
         f = np.atleast_1d(np.asarray(f, dtype=float))
         m = self.matrix()
+        n = len(self.states)
+        rows = list(self.state_rows)
         row = OUTPUTS.index(output)
         z = np.exp(2j * np.pi * f * self.period)
+        vin = self.columns().index("vin_p1")
         if source == "vin":
             half = np.exp(1j * np.pi * f * self.period)
-            b = m[2:, 3][None, :] + m[2:, 4][None, :] * half[:, None]
-            d = m[row, 3] + m[row, 4] * half
+            b = m[rows, vin][None, :] + m[rows, vin + 1][None, :] * half[:, None]
+            d = m[row, vin] + m[row, vin + 1] * half
         else:
-            k = COLUMNS.index(source)
-            b = np.repeat(m[2:, k][None, :], f.size, axis=0)
+            k = self.columns().index(source)
+            b = np.repeat(m[rows, k][None, :], f.size, axis=0)
             d = np.full(f.size, m[row, k], dtype=complex)
-        resolvent = z[:, None, None] * np.eye(3)[None] - self.state_update()[None]
+        resolvent = z[:, None, None] * np.eye(n)[None] - self.state_update()[None]
         states = np.linalg.solve(resolvent, b[:, :, None])[:, :, 0]
-        return states @ m[row, :3] + d
+        return states @ m[row, :n] + d
 
     def simulate(self, vin_p1, vin_p2):
-        state = np.zeros(3)
+        state = np.zeros(len(self.states))
         out = np.zeros((len(vin_p1), len(OUTPUTS)))
         for n, (u1, u2) in enumerate(zip(vin_p1, vin_p2)):
             out[n] = self.step(state, u1, u2)
-            state = out[n, 2:]
+            state = out[n, list(self.state_rows)]
         return out
 
 

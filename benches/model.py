@@ -1,0 +1,431 @@
+import math
+import os
+import re
+import sys
+
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+import noise  # noqa: E402
+import pm  # noqa: E402
+from environment import (FIXTURE, KIT_PREFIX, ROOT, BenchError, Library, bench_lines, check_bias, corner,  # noqa: E402
+                         design_result, nodesets, read_raw, run_ngspice)
+from design.capacitors import FEMTO, mim_capacitance  # noqa: E402
+from design.errors import (AMPLIFIERS, INTEGRATORS, PASS_TONES_HZ, Amplifier, DelayedTermination,  # noqa: E402
+                           ErrorNetwork, ModelError, Operation, amplifier_from_loop_gains, breakdown,
+                           closed_loop_tau, deviation_db, dynamic_range_db, mismatch_yield, mldd_growth)
+from design.network import BRANCHES, GROUPS, Network  # noqa: E402
+
+SECTIONS = {"bl_term": "term", "bl_sec1": "sec1", "bl_sec2": "sec2", "bl_sec3": "sec3"}
+SIGNALS = {"in": "vin", "y": "y", "x1": "x1", "x2": "x2", "x3": "x3"}
+OWN_OUTPUT = {"term": "y", "sec1": "x1", "sec2": "x2", "sec3": "x3"}
+VIRTUAL_GROUNDS = ("vgp", "vgn")
+PHASE_OF_GATE = {"p1": 1, "p1e": 1, "p2": 2, "p2e": 2}
+MIM = KIT_PREFIX + "cap_mim_m3_1"
+TAIL_NET = "tails"
+STANDARD_CELLS = "sky130_fd_sc_hd__"          # bl_ota's tail source drain
+
+TONE_VOLTS = 25e-3          # per tone and side, as in the gain bench
+TONE_START_S = 8e-6
+SETTLE_S = 18e-6
+RECORD_S = 34e-6            # two periods of the lowest tone
+STOP_S = 52.5e-6
+FULL_SCALE_VPP = 0.6        # the THD row's tone
+RESPONSE_HZ = np.geomspace(1e3, 1e6, 61)
+
+
+# CAPACITORS AS SIMULATED
+
+def parameters(tokens):
+    values = {}
+    for token in tokens:
+        key, equals, value = token.partition("=")
+        if equals:
+            try:
+                values[key.lower()] = float(value)
+            except ValueError:
+                values[key.lower()] = value
+    return values
+
+
+def devices(library, cell, prefix="", mapping=None):
+    """Kit devices of a cell as used (schematic or extraction), flattened, with the amplifier left out."""
+    subckt = library.used.get(cell)
+    if subckt is None:
+        raise BenchError("the bench does not use %s" % cell)
+    mapping = mapping or {}
+    for item in subckt.elements:
+        if item.name[0] != "x":
+            continue
+        nodes = [mapping.get(node, prefix + node) for node in item.nodes]
+        if item.model.startswith(KIT_PREFIX):
+            yield item.model[len(KIT_PREFIX):], nodes, parameters(item.rest)
+        elif item.model != "bl_ota":
+            child = library.used.get(item.model)
+            if child is None:
+                raise BenchError("%s uses %s, which the bench does not define" % (cell, item.model))
+            yield from devices(library, item.model, prefix + item.name + ".", dict(zip(child.ports, nodes)))
+
+
+def signal(net):
+    """Network signal and side of a port net (x1p is x1 on side p), or None."""
+    stem, side = net[:-1], net[-1:]
+    if side in ("p", "n") and stem in SIGNALS:
+        return SIGNALS[stem], side
+    return None
+
+
+def classify(amplifier, top, bottom, links):
+    """Branch and side of a capacitor, or None when it is not one of the network's capacitors."""
+    def reach(net):
+        return [(net, 0)] + links.get(net, [])
+
+    grounds = [phase for net, phase in reach(top) if net in VIRTUAL_GROUNDS]
+    sources = [(signal(net), phase) for net, phase in reach(bottom) if signal(net)]
+    if len(grounds) != 1 or len(sources) != 1:
+        return None
+    transfer = grounds[0]
+    (source, side), charged = sources[0]
+    if source == OWN_OUTPUT[amplifier]:
+        if amplifier == "term":
+            if transfer == 1 and charged == 1:
+                return "term_a_f", side
+            if transfer == 2 and charged == 0:
+                return "hold", side
+        elif transfer == 0 and charged == 0:
+            return GROUPS[amplifier][0], side
+        raise BenchError("%s: a capacitor on its own output is wired in no known way" % amplifier)
+    group = "term" if amplifier == "term" else amplifier
+    found = [branch for branch in BRANCHES if branch.role == "input" and branch.source == source
+             and branch.amplifier == group and branch.phase == transfer]
+    if len(found) != 1:
+        raise BenchError("%s: %s into p%d matches %d branches" % (amplifier, source, transfer, len(found)))
+    branch = found[0]
+    if branch.sampled != (charged != transfer):
+        raise BenchError("%s: %s is wired %s, the branch table says otherwise"
+                         % (amplifier, branch.name, "sampled" if charged != transfer else "direct"))
+    return branch.name, side
+
+
+def network_capacitors(library):
+    """Each branch's capacitance in fF on each side, read from the netlists the bench simulates."""
+    sides = {"p": {}, "n": {}}
+    for cell, amplifier in SECTIONS.items():
+        links = {}
+        plates = []
+        for kind, nodes, values in devices(library, cell):
+            if kind.startswith("nfet"):
+                drain, gate, source = nodes[:3]
+                phase = PHASE_OF_GATE.get(gate)
+                if phase:
+                    links.setdefault(drain, []).append((source, phase))
+                    links.setdefault(source, []).append((drain, phase))
+            elif kind == MIM[len(KIT_PREFIX):]:
+                plates.append((nodes[0], nodes[1], values))
+        for top, bottom, values in plates:
+            found = classify(amplifier, top, bottom, links) or classify(amplifier, bottom, top, links)
+            if found is None:
+                continue
+            name, side = found
+            try:
+                count = float(values.get("m", 1))
+                value = count * mim_capacitance(float(values["w"]), float(values["l"]))
+            except (KeyError, TypeError, ValueError):
+                raise BenchError("%s: capacitor %s-%s has no numeric w, l and m" % (cell, top, bottom)) from None
+            sides[side][name] = sides[side].get(name, 0.0) + value
+    expected = {row["name"] for row in design_result()["capacitors"] if row["units"] > 0 and row["role"] != "load"}
+    expected = {"hold" if name == "term_b_f" else name for name in expected}
+    for side, found in sides.items():
+        if set(found) != expected:
+            raise BenchError("side %s: the netlist gives %s, the network needs %s"
+                             % (side, ", ".join(sorted(found)), ", ".join(sorted(expected))))
+    return sides
+
+
+# BLOCK SIMULATIONS: EACH AMPLIFIER IN ITS PHASE NETWORK
+
+OTA_INSTANCE = "xota"
+
+
+def tail_devices(library, amplifier):
+    """ngspice names of the transistors that feed an amplifier's input pair: gate on vbp, a terminal on tails.
+
+    An extracted cell is flat, keeps the amplifier's inner nets as xota_tails, and may swap drain and source.
+    """
+    elements = library.used[library.top_instances[amplifier.instance]].elements
+    if any(item.name == OTA_INSTANCE for item in elements):
+        owner, elements, net, gate = amplifier.instance + "." + OTA_INSTANCE, library.used["bl_ota"].elements, \
+            TAIL_NET, TAIL_GATE
+    else:
+        owner, net, gate = amplifier.instance, OTA_INSTANCE + "_" + TAIL_NET, TAIL_GATE
+    names = [item.name for item in elements if "pfet" in item.model and item.nodes[1] == gate
+             and net in (item.nodes[0], item.nodes[2])]
+    if not names:
+        raise BenchError("no tail transistor found in %s" % amplifier.instance)
+    return ["@m.%s.%s.m%s[id]" % (owner, name, KIT_PREFIX + "pfet_01v8_lvt") for name in names]
+
+
+def loop_deck(network, body, phase, start, tails):
+    text = pm.deck(network, body, phase, start)
+    # the tail currents join the operating point
+    return text.replace("write p%d_op.raw " % phase, "write p%d_op.raw %s " % (phase, " ".join(tails)), 1)
+
+
+def loop_measurements(settings, library, folder):
+    """DC loop gain, crossover and margin of each amplifier in each phase, and its tail current."""
+    measured = {}
+    tails = {}
+    for phase in (1, 2):
+        start = nodesets(settings, library, phase, folder)
+        network, body = bench_lines(settings, library, phase)
+        names = {name: tail_devices(library, amplifier) for name, amplifier in network.amplifiers.items()}
+        saved = [vector for group in names.values() for vector in group]
+        body = body + [".save " + " ".join(saved)]
+        run_ngspice(loop_deck(network, body, phase, start, saved), folder, "loop_p%d" % phase)
+        op = read_raw(os.path.join(folder, "p%d_op.raw" % phase), plot="Operating Point")
+        for name, amplifier in network.amplifiers.items():
+            check_bias(op, network, amplifier, settings["vdd"])
+            try:
+                tails[name] = sum(abs(float(np.real(op["i(%s)" % vector.lower()][0]))) for vector in names[name])
+            except KeyError as missing:
+                raise BenchError("operating point lacks %s" % missing) from None
+            data = {run: read_raw(os.path.join(folder, "p%d_%s_%s.raw" % (phase, name, run)), plot="AC Analysis",
+                                  points=pm.sweep_points()) for run in pm.RUNS}
+            frequency = np.real(data["dm_v"]["frequency"])
+            loop, _ = pm.loop_gains(data, amplifier)
+            margin, crossing = pm.phase_margin(frequency, loop)
+            measured[(name, phase)] = {"dc": float(np.abs(loop[0])), "at_hz": float(frequency[0]),
+                                       "crossing_hz": crossing, "margin_deg": margin}
+    return measured, tails
+
+
+def operation_from(measured, caps, hold, settle):
+    amplifiers = {}
+    for name in AMPLIFIERS:
+        if name == "term":
+            own, inputs = caps["term_a_f"], sum(caps.get(branch, 0.0) for branch in GROUPS["term_a"][1])
+            gain, parasitic = amplifier_from_loop_gains(own, inputs, measured[(name, 1)]["dc"],
+                                                        measured[(name, 2)]["dc"], hold)
+        else:
+            active = INTEGRATORS[name]
+            own, inputs = caps[GROUPS[name][0]], sum(caps.get(branch, 0.0) for branch in GROUPS[name][1])
+            gain, parasitic = amplifier_from_loop_gains(own, inputs, measured[(name, active)]["dc"],
+                                                        measured[(name, 3 - active)]["dc"])
+        tau = tuple(closed_loop_tau(measured[(name, phase)]["crossing_hz"]) for phase in (1, 2))
+        amplifiers[name] = Amplifier(gain, parasitic, tau)
+    return Operation(amplifiers, settle, hold)
+
+
+# WHOLE FILTER ON TRANSISTORS, FOR COMPARISON
+
+def kit_cells(folder):
+    """The kit's standard cells that the fixture uses, copied out of the kit's netlist for this run."""
+    with open(FIXTURE) as handle:
+        wanted = set(re.findall(r"\b(%s\w+)" % STANDARD_CELLS, handle.read().lower()))
+    kit = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
+                       "sky130_fd_sc_hd.spice")
+    if not os.path.isfile(kit):
+        raise BenchError("the kit's standard-cell netlist is missing: %s" % kit)
+    kept, inside = [], False
+    with open(kit) as handle:
+        for line in handle:
+            tokens = line.split()
+            if tokens[:1] == [".subckt"] and len(tokens) > 1:
+                inside = tokens[1].lower() in wanted
+            if inside:
+                kept.append(line)
+            if tokens[:1] == [".ends"]:
+                inside = False
+    found = set(re.findall(r"^\.subckt\s+(\S+)", "".join(kept).lower(), re.M))
+    if found != wanted:
+        raise BenchError("the kit lacks %s" % ", ".join(sorted(wanted - found)))
+    path = os.path.join(folder, "kit_cells.spice")
+    with open(path, "w") as handle:
+        handle.writelines(kept)
+    return path
+
+
+def transient_deck(settings, library):
+    missing = [cell for cell in ("bl_clkdiv", "bl_clkgen") if cell not in library.netlist]
+    if missing:
+        raise BenchError("the sign-off netlist lacks %s: list it in the bench's cells" % ", ".join(missing))
+    lines = ["botladder model: passband tones through 1 kohm, whole filter on transistors"]
+    lines += [".include %s" % settings["SIGNOFF_HEADER"], ".include %s" % settings["SIGNOFF_NETLIST"]]
+    for cell in ("bl_term", "bl_sec1", "bl_sec2", "bl_sec3", "bl_ota", "bl_bias", "bl_tg", "bl_swn", "botladder"):
+        if cell not in library.netlist:
+            lines.append(".include %s" % os.path.join(ROOT, "cells", cell + ".spice"))
+    lines.append(".include %s" % FIXTURE)
+    lines.append(".include %s" % kit_cells(settings["SIGNOFF_DIR"]))
+    vvp = os.path.join(ROOT, "build", "logic", "bl_clkdiv.vvp")
+    if not os.path.isfile(vvp):
+        raise BenchError("%s is missing: run make logic" % vvp)
+    lines.append('.model bl_clkdiv_logic d_cosim simulation="ivlng" sim_args=["%s"]' % vvp)
+    lines += ["vdd VDD 0 {vdd}", "vcm cm 0 {vdd/2}"]
+    chain = {"p": ["srcp"], "n": ["srcn"]}
+    for side, sign in (("p", ""), ("n", "-")):
+        for index, tone in enumerate(PASS_TONES_HZ):
+            node = "cm" if index == len(PASS_TONES_HZ) - 1 else "s%d%s" % (index, side)
+            lines.append("v%d%s %s %s sin(0 %s%g %g %g)" % (index, side, chain[side][-1], node, sign, TONE_VOLTS,
+                                                            tone, TONE_START_S))
+            chain[side].append(node)
+    lines += ["xfix VDD outp outn p1 p1b p2 p2b p1e p2e clk_ref en bl_fixture",
+              "xdut VDD 0 inp inn outp outn p1 p1b p2 p2b p1e p2e clk_ref en botladder",
+              "rsp srcp inp 1k", "rsn srcn inn 1k",
+              ".tran 10n %g" % STOP_S, ".options klu",
+              ".save v(srcp) v(srcn) v(outp) v(outn) v(p1) v(p2) v(p1e) v(p2e)",
+              ".control", "set num_threads=1", "set xtrtol=7", "run", "rusage time",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata model_tran.txt v(srcp) v(srcn) v(outp) v(outn) v(p1) v(p2) v(p1e) v(p2e)",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def rising_edges(time, clock, threshold):
+    return measure.falling_edges(time, -clock, -threshold)
+
+
+def settle_windows(waves, vdd, count=20):
+    """Time from each phase's start (the later of its two rises) to its early phase's fall, the sampling edge,
+    as the median of the last periods of the run."""
+    time = measure.column(waves, "time")
+    windows = []
+    for main, early in (("v(p1)", "v(p1e)"), ("v(p2)", "v(p2e)")):
+        rises = [rising_edges(time, measure.column(waves, name), vdd / 2) for name in (main, early)]
+        ends = measure.falling_edges(time, measure.column(waves, early), vdd / 2)
+        if min(len(rises[0]), len(rises[1]), len(ends)) < count + 1 or len(rises[0]) != len(rises[1]):
+            raise BenchError("clock phases %s and %s of the transient can't be read" % (main, early))
+        starts = np.maximum(rises[0], rises[1])
+        widths = [ends[ends > begin][0] - begin for begin in starts if np.any(ends > begin)][-count:]
+        if len(widths) < count or min(widths) <= 0 or max(widths) > 0.5 / measure.CLOCK_HZ:
+            raise BenchError("phase %s of the transient has no sensible width" % main)
+        windows.append(float(np.median(widths)))
+    return tuple(windows)
+
+
+def transistor_gains(folder, vdd):
+    try:
+        waves = measure.read_wrdata(os.path.join(folder, "model_tran.txt"))
+        instants, inputs, outputs = measure.sampled_pair(waves, SETTLE_S, RECORD_S)
+        gains, share = measure.gains_db(instants, inputs, outputs, PASS_TONES_HZ)
+    except measure.MeasureError as error:
+        raise BenchError("transient: %s" % error) from None
+    return gains, share, settle_windows(waves, vdd)
+
+
+# MODEL
+
+def slew_check(network, operation, loads, tails, period):
+    """Largest slope each moving amplifier needs at the start of its phase, against its tail current's slew."""
+    count = int(round((TONE_START_S + SETTLE_S + RECORD_S) / period))
+    time = np.arange(count) * period
+    tone = sum(2 * TONE_VOLTS * np.sin(2 * np.pi * f * time) for f in PASS_TONES_HZ)
+    out = network.simulate(tone, tone)
+    steps = {"term": np.abs(out[:, 0] - np.roll(out[:, 1], 1))[1:],
+             "sec1": np.abs(np.diff(out[:, 2])), "sec3": np.abs(np.diff(out[:, 4])), "sec2": np.abs(np.diff(out[:, 3]))}
+    ratios = {}
+    for name, step in steps.items():
+        phase = 2 if name == "sec2" else 1
+        tau = operation.amplifiers[name].tau[phase - 1]
+        needed = float(np.max(step)) / tau
+        available = tails[name] / loads[(name, phase)]
+        ratios[name] = (needed, available)
+    return ratios
+
+
+def main():
+    settings = corner()
+    folder = settings["SIGNOFF_DIR"]
+    library = Library(settings["SIGNOFF_NETLIST"])
+    result = design_result()
+    period = 1.0 / result["specification"]["fs"]
+    reference = measure.REFERENCE
+
+    # CAPACITORS
+    sides = network_capacitors(library)
+    mean = {name: 0.5 * (sides["p"][name] + sides["n"][name]) for name in sides["p"]}
+    hold = mean.pop("hold")
+    print("capacitors from the simulated netlists, fF per side (p / n):")
+    for name in sorted(sides["p"]):
+        print("  %-10s %9.1f / %9.1f" % (name, sides["p"][name], sides["n"][name]))
+
+    # BLOCKS
+    measured, tails = loop_measurements(settings, library, folder)
+    for (name, phase), row in sorted(measured.items()):
+        print("%s in p%d: loop gain %.1f dB at %.0f Hz, crossover %.3g MHz, margin %.1f deg"
+              % (name, phase, 20 * math.log10(row["dc"]), row["at_hz"], row["crossing_hz"] / 1e6,
+                 row["margin_deg"]))
+
+    # TRANSISTORS
+    run_ngspice(transient_deck(settings, library), folder, "model_tran")
+    gains, share, settle = transistor_gains(folder, settings["vdd"])
+    print("transient: p1 settles for %.1f ns and p2 for %.1f ns before the sampling edges; fit leaves %.2f%%"
+          % (1e9 * settle[0], 1e9 * settle[1], 100 * share))
+
+    # MODEL
+    operation = operation_from(measured, mean, hold, settle)
+    for name, amp in operation.amplifiers.items():
+        print("%s: open-loop gain %.1f dB, %.0f fF at the virtual ground, tau %.1f / %.1f ns in p1 / p2"
+              % (name, 20 * math.log10(amp.gain), amp.parasitic, 1e9 * amp.tau[0], 1e9 * amp.tau[1]))
+    model = ErrorNetwork(mean, period, operation)
+    model_db = 20 * np.log10(np.abs(model.transfer(np.array(PASS_TONES_HZ))))
+    errors = {tone: float(model_db[index] - gains[tone]) for index, tone in enumerate(PASS_TONES_HZ)}
+
+    print("deviation from the reference, dB, at %s kHz:" % " / ".join("%g" % (tone / 1e3) for tone in PASS_TONES_HZ))
+    for label, step, total in breakdown(mean, period, operation, reference):
+        print("  %-45s %s   (model total %s)" % (label, " ".join("%+.4f" % value for value in step),
+                                                 " ".join("%+.4f" % value for value in total)))
+    measured_dev = [gains[tone] - reference.gain_db(tone) for tone in PASS_TONES_HZ]
+    print("  %-45s %s" % ("transistors", " ".join("%+.4f" % value for value in measured_dev)))
+
+    loads = {(row["amplifier"], row["phase"]): row["load_f"] for row in result["loads"]}
+    for name, (needed, available) in slew_check(model, operation, loads, tails, period).items():
+        print("%s: needs %.2f V/us at the start of its phase, slews at %.1f V/us (tail %.1f uA)%s"
+              % (name, needed / 1e6, available / 1e6, 1e6 * tails[name],
+                 "; slewing applies" if needed > available else ""))
+
+    # NOISE AND DYNAMIC RANGE
+    noise_caps = dict(mean, term_b_f=hold)
+    ktc, ota, _ = noise.estimate(settings, library, Network(noise_caps, period), folder)
+    total_noise = math.hypot(ktc, ota)
+    dynamic_range = dynamic_range_db(FULL_SCALE_VPP, total_noise)
+
+    # RESPONSE, YIELD AND COMPARISONS
+    response = 20 * np.log10(np.abs(model.transfer(RESPONSE_HZ)))
+    with open(os.path.join(folder, "model_response.csv"), "w") as handle:
+        handle.write("frequency_hz,model_db,reference_db\n")
+        for f, value in zip(RESPONSE_HZ, response):
+            handle.write("%.6g,%.6f,%.6f\n" % (f, value, reference.gain_db(f)))
+    yield_pct, worst = mismatch_yield(mean, period, operation, reference)
+    delayed = deviation_db(DelayedTermination(mean, period), reference)
+    ours = deviation_db(Network(mean, period), reference)
+    radius, growth = mldd_growth(reference)
+    print("delay-free termination, ideal amplifiers: %s dB; delayed source termination: %s dB"
+          % (" / ".join("%+.3f" % value for value in ours), " / ".join("%+.3f" % value for value in delayed)))
+    print("MLDD ladder at this clock ratio: pole at |z| = %.1f with its best termination phasing, "
+          "growing %.1f dB per clock period" % (radius, growth))
+
+    print("model_60k_db = %.4f" % model_db[0])
+    print("model_120k_db = %.4f" % model_db[1])
+    print("model_240k_db = %.4f" % model_db[2])
+    print("err_60k_db = %.4f" % errors[60e3])
+    print("err_120k_db = %.4f" % errors[120e3])
+    print("err_240k_db = %.4f" % errors[240e3])
+    print("yield_pct = %.2f" % yield_pct)
+    print("yield_worst_db = %.4f" % worst)
+    print("noise_uvrms = %.1f" % (1e6 * total_noise))
+    print("dynamic_range_db = %.2f" % dynamic_range)
+    print("delayed_worst_db = %.4f" % float(np.max(np.abs(delayed))))
+    print("mldd_pole = %.2f" % radius)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ModelError) as error:
+        print("model: %s" % error, file=sys.stderr)
+        sys.exit(1)
