@@ -4,7 +4,7 @@ CONFIG := signoff/botladder.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIMDIR := build/signoff/botladder.sim.gain/spec/gain/tt
 
-.PHONY: all test unit design logic logic-check layout layout-png sim signoff pending crossings clean
+.PHONY: all test unit design logic logic-check layout layout-png sim signoff pending crossings model-corners plots clean
 
 all: design logic layout
 
@@ -50,7 +50,7 @@ signoff: logic layout
 
 pending:
 	@echo "signoff/pending:"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "  no open row"; fi
 
 test: design logic-check layout unit signoff pending
 
@@ -69,6 +69,14 @@ crossings: logic
 	-$(SIGNOFF) run crossings/crossing_blocks.toml -v | tee build/crossing_blocks.txt
 	-$(SIGNOFF) run crossings/crossing_thd.toml -v | tee build/crossing_thd.txt
 	-$(SIGNOFF) run crossings/overload.toml -v | tee build/overload.txt
+
+# outside CI: the error model at every corner, for its corner spread
+model-corners: logic layout
+	$(SIGNOFF) sim $(CONFIG) model
+
+# the datasheet's plots, from the run that make signoff leaves in build/signoff/botladder
+plots:
+	$(PYTHON) benches/plots.py build/signoff/botladder doc
 
 clean:
 	rm -rf build

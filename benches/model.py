@@ -26,8 +26,9 @@ OWN_OUTPUT = {"term": "y", "sec1": "x1", "sec2": "x2", "sec3": "x3"}
 VIRTUAL_GROUNDS = ("vgp", "vgn")
 PHASE_OF_GATE = {"p1": 1, "p1e": 1, "p2": 2, "p2e": 2}
 MIM = KIT_PREFIX + "cap_mim_m3_1"
-TAIL_NET = "tails"
-STANDARD_CELLS = "sky130_fd_sc_hd__"          # bl_ota's tail source drain
+TAIL_NET = "tails"          # the tail source's drain in bl_ota
+TAIL_GATE = "vbp"
+STANDARD_CELLS = "sky130_fd_sc_hd__"
 
 TONE_VOLTS = 25e-3          # per tone and side, as in the gain bench
 TONE_START_S = 8e-6
