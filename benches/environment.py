@@ -580,7 +580,8 @@ def check_bias(op, network, amplifier, vdd):
 # NGSPICE
 
 FAILURE_PATTERNS = re.compile(r"(error|aborted|singular matrix|timestep too small|iteration limit|"
-                              r"no such vector|not found|non-existent|unknown subckt|cannot|fatal)", re.I)
+                              r"no such vector|not found|non-existent|unknown subckt|cannot|fatal|"
+                              r"unable to open|mismatched xspice)", re.I)
 # A failed operating point falls back to a transient one, which is accepted only in the seed run.
 OP_FAILURE = re.compile(r"(source stepping failed|transient op)", re.I)
 

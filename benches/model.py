@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shutil
 import sys
 
 os.environ.setdefault("OMP_NUM_THREADS", "1")
@@ -29,6 +30,7 @@ MIM = KIT_PREFIX + "cap_mim_m3_1"
 TAIL_NET = "tails"          # the tail source's drain in bl_ota
 TAIL_GATE = "vbp"
 STANDARD_CELLS = "sky130_fd_sc_hd__"
+COSIM_FILE = "bl_clkdiv.vvp"
 
 TONE_VOLTS = 25e-3          # per tone and side, as in the gain bench
 TONE_START_S = 8e-6
@@ -264,7 +266,10 @@ def transient_deck(settings, library):
     vvp = os.path.join(ROOT, "build", "logic", "bl_clkdiv.vvp")
     if not os.path.isfile(vvp):
         raise BenchError("%s is missing: run make logic" % vvp)
-    lines.append('.model bl_clkdiv_logic d_cosim simulation="ivlng" sim_args=["%s"]' % vvp)
+    # ngspice lowers the case of sim_args, so the compiled divider is copied beside the deck under a
+    # lower-case name
+    shutil.copyfile(vvp, os.path.join(settings["SIGNOFF_DIR"], COSIM_FILE))
+    lines.append('.model bl_clkdiv_logic d_cosim simulation="ivlng" sim_args=["./%s"]' % COSIM_FILE)
     lines += ["vdd VDD 0 {vdd}", "vcm cm 0 {vdd/2}"]
     chain = {"p": ["srcp"], "n": ["srcn"]}
     for side, sign in (("p", ""), ("n", "-")):
@@ -417,6 +422,8 @@ def main():
     print("err_240k_db = %.4f" % errors[240e3])
     print("yield_pct = %.2f" % yield_pct)
     print("yield_worst_db = %.4f" % worst)
+    print("noise_ktc_uvrms = %.1f" % (1e6 * ktc))
+    print("noise_ota_uvrms = %.1f" % (1e6 * ota))
     print("noise_uvrms = %.1f" % (1e6 * total_noise))
     print("dynamic_range_db = %.2f" % dynamic_range)
     print("delayed_worst_db = %.4f" % float(np.max(np.abs(delayed))))
