@@ -70,9 +70,13 @@ crossings: logic
 	-$(SIGNOFF) run crossings/crossing_thd.toml -v | tee build/crossing_thd.txt
 	-$(SIGNOFF) run crossings/overload.toml -v | tee build/overload.txt
 
-# outside CI: the error model at every corner, for its corner spread
+# outside CI: the error model at every corner, for its corner spread; each corner's report is kept
 model-corners: logic layout
-	$(SIGNOFF) sim $(CONFIG) model
+	@mkdir -p build/model_corners
+	@for corner in tt ss_hot ss_cold ff_cold; do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner || exit 1; \
+	  cp build/signoff/botladder.sim.model/spec/model/$$corner/command.log build/model_corners/$$corner.log; \
+	done
 
 # the datasheet's plots, from the run that make signoff leaves in build/signoff/botladder
 plots:

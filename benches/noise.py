@@ -125,6 +125,9 @@ def ota_devices(library, path):
     cell = library.top_instances[owner]
     if cell not in library.netlist:
         return [path]
+    # a schematic given through the sign-off netlist keeps the amplifier's instance
+    if any(item.name == inner.split(".")[0] for item in library.used[cell].elements):
+        return [path]
     marker = inner.replace(".", "_") + "_"
     found = ["%s.%s" % (owner, item.name) for item in library.used[cell].elements
              if "fet" in item.model and any(node.startswith(marker) for node in item.nodes)]

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the
 plan and were asked to break it with worked cases. Findings R1 to R10 come from that review and its second
 round on the revised plan. The design script then found that the fitted network needs no termination input
-in p2, and that change went through the same kind of review (R11 and R12). Each row names what in this
-project covers the finding today.
+in p2, and that change went through the same kind of review (R11 and R12). R13 to R23 come from the same
+kind of review of the first circuit and its benches, and R24 was found while the error model was built.
+Each row names what in this project covers the finding today.
 
 .. list-table::
    :header-rows: 1
@@ -169,3 +170,13 @@ project covers the finding today.
        after the tones.
      - ``.ci/run`` prints each configuration's time; the gain and thd benches print their CPU time; every
        measurement checks each sampling period.
+   * - R24
+     - The held-phase benches closed the termination amplifier's p2 loop through their 1 MOhm DC path,
+       not through its 72 fF hold capacitor: 22 dB too much loop gain at 1 kHz and a phase dip that read
+       61 to 64 degrees of margin where the circuit has 90.
+     - moderate
+     - Each DC path has 1 GH in series, a short for the operating point and open in the AC analyses; the
+       seed run keeps the plain resistor. Found when the error model needed each amplifier's DC loop gain
+       in both phases.
+     - The model bench prints every loop gain and crossover; the pm bench at every corner
+       (``doc/failures/dc_path_set_term_loop_in_p2.md``).

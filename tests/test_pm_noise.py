@@ -481,6 +481,13 @@ def test_ota_devices_in_a_schematic_and_an_extracted_cell():
     assert noise.ota_density(data, ["xsec1.x7", "xsec1.x8"]) == pytest.approx(np.ones(2))
 
 
+def test_ota_devices_in_a_schematic_given_as_the_sign_off_netlist():
+    library = _Library(True)
+    library.netlist["bl_sec1"] = library.used["bl_sec1"] = _Cell(
+        ["xota VDD VSS vgp vgn x1p x1n vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b cms cmc bl_ota k=1"])
+    assert noise.ota_devices(library, "xsec1.xota") == ["xsec1.xota"]
+
+
 def test_ota_devices_missing_in_an_extracted_cell_fails():
     library = _Library(True)
     library.used["bl_sec1"] = _Cell(["X6 vcmo p2 byp VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15"])

@@ -42,47 +42,53 @@ half-clock delay in the loop. That amplifier is the core of the design.
 
 ## Results
 
-The figures below were made by `signoff run` in `.ci/run` on a clean clone of commit e37cdf1 (the earlier clean-clone runs of 3169749 and 11f9e0b gave the same
-nominal figures), with an
-empty HOME and ../shared beside it (CI time 1,957 s).
-The whole-filter rows (gain, thd, power) and the pm bench run with bl_sec1 drawn and extracted (capacitance
-only); everything else is the schematic with junction areas and estimated wire loads. Noise is an estimate
-from .noise plus kT/C. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, passives high), ss_cold (1.62 V,
--40 C, passives high), ff_cold (1.98 V, -40 C, passives low).
+The figures below were made by `signoff run` in `.ci/run` on a clean clone of commit 7f98006, with an
+empty HOME and ../shared beside it (CI time 2,018 s). The whole-filter rows (gain, thd, power), the pm
+bench and the error model run with bl_sec1 drawn and extracted (capacitance only); everything else is the
+schematic with junction areas and estimated wire loads. Noise is an estimate from .noise plus kT/C.
+Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, passives high), ss_cold (1.62 V, -40 C, passives high),
+ff_cold (1.98 V, -40 C, passives low).
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | source | status |
 |---|---|---|---|---|---|---|---|
-| gain minus reference at 60 kHz (dB) | +-0.5 | -0.020 | -0.047 | -0.060 | -0.020 | extracted section | met |
-| gain minus reference at 120 kHz (dB) | +-0.5 | -0.063 | -0.147 | -0.240 | -0.046 | extracted section | met |
-| gain minus reference at 240 kHz (dB) | +-0.5 | -0.089 | -0.199 | -0.321 | -0.061 | extracted section | met |
-| passband deviation, 10 mismatch runs at tt (dB) | +-0.5 | -0.106 to -0.015 | | | | extracted section | met |
-| attenuation at 10 kHz re measured passband (dB) | 34 min, tt | 38.44 | | | | extracted section | met |
-| phase margin, termination amplifier, DM / CM (deg) | 55 min | 62.1 / 85.3 | 61.9 / 84.5 | 63.8 / 82.4 | 61.1 / 85.7 | schematic | met |
-| phase margin, sections, worst DM / CM (deg) | 55 min | 87.2 / 86.2 | 87.9 / 86.0 | 88.2 / 84.6 | 86.4 / 86.0 | sec1 extracted | met |
-| phase margin, drawn section alone, DM (deg) | 55 min | | | | 87.97 worst | extracted | met |
-| THD, 0.6 Vpp at 100 kHz (dBc) | -50 max | -85.1 | -76.5 | -59.3 | -96.2 | extracted section | met |
-| output noise 1 kHz to 1 MHz, estimate (uVrms) | 300 max | 211.8 | 240.3 | 183.9 | 193.2 | schematic | met |
-| of which kT/C / OTAs (uVrms) | | 145.1 / 154.3 | 167.1 / 172.7 | 127.8 / 132.2 | 127.8 / 144.9 | schematic | |
-| supply power (mW) | 2.5 max, tt | 1.91 | | | | extracted section | met |
+| gain minus reference at 60 kHz (dB) | +-0.5 | -0.020 | -0.047 | -0.060 | -0.020 | extracted | met |
+| gain minus reference at 120 kHz (dB) | +-0.5 | -0.063 | -0.147 | -0.240 | -0.046 | extracted | met |
+| gain minus reference at 240 kHz (dB) | +-0.5 | -0.089 | -0.199 | -0.321 | -0.061 | extracted | met |
+| passband deviation, 10 mismatch runs at tt (dB) | +-0.5 | -0.106 to -0.015 | | | | extracted | met |
+| attenuation at 10 kHz re measured passband (dB) | 34 min, tt | 38.44 | | | | extracted | met |
+| phase margin, termination amplifier, DM / CM (deg) | 55 min | 90.1 / 86.8 | 90.1 / 85.9 | 90.1 / 84.0 | 90.2 / 87.2 | schematic | met |
+| phase margin, sections, worst DM / CM (deg) | 55 min | 87.3 / 87.6 | 87.9 / 87.5 | 88.3 / 86.1 | 86.5 / 87.4 | sec1 extracted | met |
+| phase margin, drawn section alone, DM (deg) | 55 min | | | | 88.27 worst | extracted | met |
+| THD, 0.6 Vpp at 100 kHz (dBc) | -50 max | -85.1 | -76.5 | -59.3 | -96.2 | extracted | met |
+| output noise 1 kHz to 1 MHz, estimate (uVrms) | 300 max | 212.2 | 240.7 | 184.3 | 193.6 | schematic | met |
+| supply power (mW) | 2.5 max, tt | 1.91 | | | | extracted | met |
+| model minus transistors at 60 / 120 / 240 kHz (dB) | +-0.3, tt | -0.003 / +0.028 / +0.039 | | | | model against extracted | met |
+| model passband yield, 0.2% capacitor mismatch (%), stretch | 99 min | 100.0 | | | | model | met |
+| divider bench: failed checks / unknown outputs | 0 / 0 | 0 / 0 | | | | RTL and gate netlist | met |
+| divider flow: slack slow / fast, 5% derate (ns); violations | 0 min; 0 | 0.598 / 0.145; 0 | | | | routed layout | met |
 | bias reference current after 1 us and 1 ms ramps (uA) | 1 min | 9.85 | 10.31 | 6.83 | 9.46 | schematic | met |
 | smallest non-overlap gap / early lead (ns) | 3 / 2 min, own rows | 4.39 / 3.95 | 5.60 / 6.13 | 7.13 / 6.04 | 3.32 / 2.63 | schematic | met |
-| passband deviation, worst corner (dB), stretch | 0.2 max | | | 0.321 | | extracted section | missed, gates nothing |
-| model agreement, yield | 0.3 dB | not built | | | | | pending |
+| passband deviation, worst corner (dB), stretch | 0.2 max | | | 0.321 | | extracted | missed, gates nothing |
 
 The largest deviation is at ss, -40 C, where the deviation grows with frequency: the termination amplifier
 and the transmission gates are slowest there. It meets the specification's 0.5 dB with 0.18 dB to spare and
-the plan's 0.35 dB budget, but it misses the 0.2 dB stretch row. The error model (not built yet) is meant to
-split it term by term. Every OTA output common mode in the pm bench is within 6.1 mV of vcmo. The blocks
-configuration also holds every bias line and both common-mode references in a window after both ramps, and
-the start-up leg off (at most 2.4e-12 uA). The drawn section is 110,765 um^2 (doc/bl_sec1_layout.png) and
-passes DRC in KLayout and Magic and LVS in netgen.
+the plan's 0.35 dB budget, but it misses the 0.2 dB stretch row. The error model explains the deviation at
+tt term by term (doc/datasheet.md): mostly the amplifiers' finite gain, with 0.03 to 0.04 dB at 120 and
+240 kHz left unexplained. All four planted faults are caught in that run: a start-up pull-up on the wrong
+enable (bias_startup), the divider's enable without its synchroniser (logic_bench), a wrong length in the
+NMOS cascode bias (model_120k) and a via at a crossing in the drawn section (LVS). signoff/pending, which CI
+prints, has no open row.
 
-One whole-filter gain transient took 445 CPU seconds at ss_hot in that run, with the extracted section
-(1,156 s at ff_cold, the slowest corner). The crossings of the ranges that CI does not run, both ends of the input common mode and a recorded
-overload are in doc/crossings.md. doc/gain_tt.png is the typical-corner gain record of that run, plotted by
-benches/plot_gain.py, and doc/bl_sec1_layout.png is drawn from the built GDS by layout/snapshot.py
-(`make layout-png`). doc/datasheet.md has the rest of the figures. Rows not yet met or not yet
-built are listed in signoff/pending, which CI prints.
+The termination amplifier's margins read 61 to 64 degrees before this run. The held-phase benches' DC path
+had closed its p2 loop through 1 MOhm; with an inductor in series the path now opens in the AC analyses
+(doc/failures/dc_path_set_term_loop_in_p2.md).
+
+One whole-filter gain transient took 426 CPU seconds at ss_hot in that run, with the extracted section
+(1,034 s at ff_cold, the slowest corner). The crossings of the ranges that CI does not run, both ends of
+the input common mode and a recorded overload are in doc/crossings.md. doc/response.png, doc/thd_spectrum.png
+and doc/noise_breakdown.png are drawn from that run by benches/plots.py (`make plots`), and
+doc/bl_sec1_layout.png from the built GDS by layout/snapshot.py (`make layout-png`). doc/datasheet.md has
+the rest of the figures.
 
 ## Divider layout flow
 
@@ -180,13 +186,16 @@ make logic    # synthesise bl_clkdiv, write cells/bl_clkdiv.spice and compile it
 make logic-bench  # the divider's self-checking testbench and reset test, on the RTL and the gate netlist
 make layout   # draw bl_sec1 with Magic (build/layout/bl_sec1.gds); make layout-png renews doc/bl_sec1_layout.png
 make crossings  # outside CI: the short benches at the crossings of the ranges, and the overload run
+make flow     # the divider through the OpenROAD flow, timed at its slow and fast corners
+make model-corners  # outside CI: the error model at every corner
+make plots    # the datasheet's plots from the run that make test leaves in build/signoff/botladder
 ```
 
 The tested load on each exported phase is the next stage's switches plus wire, about 0.1 pF.
 
-The project needs ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout and the `signoff` command on the
-path, the sky130A kit under $PDK_ROOT, and Python 3 with numpy, scipy, matplotlib and pytest (`.ci/run`
-installs the Python packages).
+The project needs ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout, OpenROAD and the `signoff`
+command on the path, the sky130A kit under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME, and Python 3
+with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages and checks the rest).
 `signoff` is the project's sign-off tool: it runs the benches at the corners of the locked limits and judges
 every row. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
@@ -198,7 +207,7 @@ every row. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 | rtl/ | bl_clkdiv.sv and the Yosys scripts for synthesis and the SPICE netlist |
 | tb/ | the divider's testbenches and reference model |
 | flow/ | the divider's OpenROAD flow configuration, its constraints and the timing and routing scripts run after it |
-| design/ | the design script: prototype, network, capacitors, noise, MLDD check |
+| design/ | the design script: prototype, network, capacitors, noise, MLDD check, and the error model |
 | benches/ | ngspice decks and their measurement scripts |
 | layout/ | the Magic script of bl_sec1 and the generator of its picture |
 | signoff/ | the sign-off configurations (botladder, bl_sec1, blocks), the copies of the locked limits, and the pending list |

@@ -4,19 +4,21 @@ The sign-off corners take slow transistors with high passives hot and cold and f
 cold. The ranges also allow the crossings below, which CI does not run. We ran the shortest bench of each
 block once at each of them with `make crossings` (signoff run of crossings/crossing_blocks.toml and
 crossings/crossing_thd.toml on commit d867de1, schematic, the drawn section extracted where the bench takes
-it). The rows are the limits of the sign-off rows and of the blocks configuration.
+it). The blocks configuration was run again on commit 7f98006, after the held-phase benches' DC path was
+opened for AC (doc/failures/dc_path_set_term_loop_in_p2.md). The table's rows are from that run, except
+THD below, which is from the first; the bias and clock rows came out the same in both. The rows are the limits of the sign-off rows and of the blocks configuration.
 
 | figure | limit | ff, 1.62 V, 125 C | ff, 1.98 V, -40 C, passives high | ss, 1.62 V, 125 C, passives low | ss, 1.62 V, -40 C, passives low |
 |---|---|---|---|---|---|
-| phase margin, termination amplifier, DM (deg) | 55 min | 57.46 | 61.88 | 61.36 | 63.3 |
-| phase margin, termination amplifier, CM (deg) | 55 min | 85.42 | 85.12 | 84.51 | 82.42 |
-| phase margin, sec1, DM (deg) | 55 min | 88.47 | 88.25 | 88.98 | 89.05 |
-| phase margin, sec1, CM (deg) | 55 min | 86.47 | 86.14 | 86.16 | 84.48 |
-| phase margin, sec2, DM (deg) | 55 min | 87.23 | 87.28 | 87.22 | 87.64 |
-| phase margin, sec2, CM (deg) | 55 min | 86.22 | 85.94 | 85.93 | 84.31 |
-| phase margin, sec3, DM (deg) | 55 min | 88.35 | 87.67 | 89.93 | 91.52 |
-| phase margin, sec3, CM (deg) | 55 min | 86.29 | 85.9 | 85.89 | 84.18 |
-| output noise, estimate (uVrms) | 300 max | 248.3 | 178.4 | 263.3 | 202.7 |
+| phase margin, termination amplifier, DM (deg) | 55 min | 90.5 | 89.95 | 90.44 | 90.36 |
+| phase margin, termination amplifier, CM (deg) | 55 min | 87.06 | 86.71 | 85.96 | 83.93 |
+| phase margin, sec1, DM (deg) | 55 min | 88.79 | 88.58 | 89.22 | 89.32 |
+| phase margin, sec1, CM (deg) | 55 min | 88.4 | 88.0 | 87.87 | 86.21 |
+| phase margin, sec2, DM (deg) | 55 min | 87.33 | 87.37 | 87.3 | 87.72 |
+| phase margin, sec2, CM (deg) | 55 min | 88.09 | 87.79 | 87.54 | 85.94 |
+| phase margin, sec3, DM (deg) | 55 min | 88.45 | 87.77 | 90.0 | 91.59 |
+| phase margin, sec3, CM (deg) | 55 min | 87.86 | 87.45 | 87.25 | 85.56 |
+| output noise, estimate (uVrms) | 300 max | 248.7 | 178.7 | 263.8 | 203.1 |
 | reference current after both ramps (uA) | 1 min | 10.33 | 6.226 | 17.02 | 10.52 |
 | start-up leg current after settling (uA) | 0.1 max | 4.0e-11 | 4.2e-20 | 5.4e-13 | 3.0e-22 |
 | smallest non-overlap gap (ns) | 3 min | 4.367 | 5.415 | 3.716 | 4.707 |
@@ -27,13 +29,12 @@ it). The rows are the limits of the sign-off rows and of the blocks configuratio
 THD of a 0.6 Vpp 100 kHz tone at ss, 1.62 V, -40 C with the passives low, the corner with the least output
 swing: -66.8 dBc (limit -50 dBc).
 
-Every figure is met, so no crossing case was added as a row of a configuration of our own. The closest is
-the termination amplifier's differential phase margin at ff, 1.62 V, 125 C (57.5 degrees), where the fast
-amplifier with nominal passives sees the highest crossover against its output pole. That meets the
-specification's 55 degrees but misses the 60 degrees we aim for; at the four sign-off corners the same margin
-is 61.1 degrees or more. The noise estimate is
-highest at ss, 125 C with the passives low (263.3 uVrms), where the constant-gm current is largest and the
-capacitors are smallest.
+Every figure is met, so no crossing case was added as a row of a configuration of our own. The first run
+read the termination amplifier's differential margin at ff, 1.62 V, 125 C as 57.5 degrees, under the 60
+degrees we aim for; that dip came from the bench's DC path, and the second run reads 90.5 degrees there and
+89.95 at worst. The lowest margin is now the termination amplifier's common-mode loop at ss, 1.62 V, -40 C
+(83.9 degrees). The noise estimate is highest at ss, 125 C with the passives low (263.8 uVrms), where the
+constant-gm current is largest and the capacitors are smallest.
 
 ## Input common mode
 

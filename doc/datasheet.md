@@ -44,57 +44,15 @@ With the rounded units the ideal network follows the reference within 0.022 dB f
 largest pole is at |z| = 0.9662, and the kT/C estimate at 398 K is 167.0 uVrms (design script run). The
 total is 47.7 pF per side.
 
-## Performance
+## Operating conditions
 
-Every figure was made by `signoff run` in `.ci/run` on a clean clone of commit e37cdf1 (the earlier clean-clone runs of 3169749 and 11f9e0b gave the same
-nominal figures), except where the
-table names another run. Source: "extracted" means bl_sec1 was drawn and extracted (capacitance only) and the
-rest of the filter simulated as schematic with junction areas and estimated wire loads; "schematic" means no
-block was extracted. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, passives high), ss_cold (1.62 V,
--40 C, passives high), ff_cold (1.98 V, -40 C, passives low).
-
-| figure | limit | tt | ss_hot | ss_cold | ff_cold | source |
-|---|---|---|---|---|---|---|
-| gain minus reference at 60 kHz (dB) | +-0.5 | -0.020 | -0.047 | -0.060 | -0.020 | extracted |
-| gain minus reference at 120 kHz (dB) | +-0.5 | -0.063 | -0.147 | -0.240 | -0.046 | extracted |
-| gain minus reference at 240 kHz (dB) | +-0.5 | -0.089 | -0.199 | -0.321 | -0.061 | extracted |
-| passband deviation, 10 mismatch runs at tt (dB) | +-0.5 | -0.106 to -0.015 | | | | extracted |
-| 10 kHz gain (dB) | 20 min below nominal | -38.77 | -38.57 | -38.01 | -38.79 | extracted |
-| attenuation at 10 kHz re measured passband (dB) | 34 min, tt | 38.44 | | | | extracted |
-| phase margin, term DM / CM (deg) | 55 min | 62.1 / 85.3 | 61.9 / 84.5 | 63.8 / 82.4 | 61.1 / 85.7 | schematic |
-| phase margin, sec1 DM / CM (deg) | 55 min | 88.4 / 86.4 | 89.1 / 86.2 | 89.3 / 84.7 | 88.0 / 86.4 | extracted |
-| phase margin, sec2 DM / CM (deg) | 55 min | 87.2 / 86.2 | 87.9 / 86.0 | 88.2 / 84.6 | 86.4 / 86.1 | schematic |
-| phase margin, sec3 DM / CM (deg) | 55 min | 88.2 / 86.2 | 90.0 / 86.0 | 91.4 / 84.6 | 86.8 / 86.0 | schematic |
-| THD, 0.6 Vpp at 100 kHz (dBc) | -50 max | -85.1 | -76.5 | -59.3 | -96.2 | extracted |
-| output noise 1 kHz to 1 MHz, estimate (uVrms) | 300 max | 211.8 | 240.3 | 183.9 | 193.2 | schematic |
-| of which kT/C / OTAs (uVrms) | | 145.1 / 154.3 | 167.1 / 172.7 | 127.8 / 132.2 | 127.8 / 144.9 | schematic |
-| supply power (mW) | 2.5 max, tt | 1.91 | | | | extracted |
-| bias reference current, 1 us and 1 ms ramps (uA) | 1 min | 9.85 | 10.31 | 6.83 | 9.46 | schematic |
-| smallest non-overlap gap (ns) | 3 to 15 | 4.39 | 5.60 | 7.13 | 3.32 | schematic |
-| early lead of p1e and p2e (ns) | 2 min | 3.95 | 6.13 | 6.04 | 2.63 | schematic |
-| model agreement, yield | 0.3 dB | not built | | | | |
-
-The passband deviation is largest at ss, -40 C and grows with frequency (0.321 dB at 240 kHz). It meets the
-specification's 0.5 dB but misses the 0.2 dB stretch row there; the other corners are within 0.2 dB. The
-noise is an estimate: each OTA's .noise in its held phase network, sampled once a period and carried through
-the network's noise transfer, plus the kT/C of every switched capacitor. The gap and lead rows and the bias
-windows are the project's own (the blocks configuration); the locked rows are the specification's.
-
-At the crossings of the ranges that CI does not run, at both ends of the input common mode and after an
-overload of three times full scale, every figure holds (doc/crossings.md). The lowest is the termination
-amplifier's phase margin at ff, 1.62 V, 125 C: 57.5 degrees, under the 60 degrees we aim for.
-
-## Area
-
-bl_sec1 is drawn: 110,765 um^2 (signoff's bl_sec1.area_um2 in the same run), with 7.8 pF of extracted
-wiring capacitance. It holds 15.5 pF of network and load capacitance in 2.85 um units, in two common-centroid
-arrays with dummy rings, above its amplifier's rows.
-
-The rest is not drawn, so its area is an estimate only. Scaled by capacitance from the drawn section
-(7,146 um^2 per pF with its amplifier and wiring), the other three amplifiers, their 79.8 pF and the bias and
-clock blocks come to about 0.57 mm^2, so about 0.68 mm^2 for the filter. The drawn section's floorplan leaves
-space beside its narrow rows, so a denser floorplan would cut this. The bare MIM area of the whole network
-is 0.048 mm^2 (95.3 pF at 2 fF/um^2).
+| condition | range |
+|---|---|
+| supply VDD | 1.62 to 1.98 V |
+| temperature | -40 to 125 C |
+| reference clock clk_ref | 4 MHz, CMOS levels (2 MHz filter clock) |
+| input | 0.6 Vpp differential full scale, common mode 0.7 to 1.1 V, source up to 1 kOhm per side |
+| load | a switched-capacitor stage of up to 2 pF per side that samples y on the fall of p1e and resets in p2 |
 
 ## Ports
 
@@ -109,3 +67,170 @@ is 0.048 mm^2 (95.3 pF at 2 fF/um^2).
 | p2e | out | early phase 2, falls at least 2 ns before p2 |
 | clk_ref | in | 4 MHz CMOS reference |
 | en | in | high runs; low powers down the bias and holds the divider in reset |
+
+## Performance
+
+Every figure in the table was made by `signoff run` in `.ci/run` on a clean clone of commit 7f98006, with an
+empty HOME and ../shared beside it, except where the run column names another. Source: "extracted" means that
+bl_sec1 was drawn and extracted (capacitance only) and the rest of the filter simulated as schematic with
+junction areas and estimated wire loads; "schematic" means that no block was extracted; "model" means the
+error model below, with its parameters from block simulations of that run. Runs: CI is that clean-clone
+run; corners is the model bench at each corner on the same commit, outside CI (`make model-corners`); crossings is `make crossings`
+(doc/crossings.md). Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, passives high), ss_cold (1.62 V,
+-40 C, passives high), ff_cold (1.98 V, -40 C, passives low).
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | source | run |
+|---|---|---|---|---|---|---|---|
+| gain minus reference at 60 kHz (dB) | +-0.5 | -0.020 | -0.047 | -0.060 | -0.020 | extracted | CI |
+| gain minus reference at 120 kHz (dB) | +-0.5 | -0.063 | -0.147 | -0.240 | -0.046 | extracted | CI |
+| gain minus reference at 240 kHz (dB) | +-0.5 | -0.089 | -0.199 | -0.321 | -0.061 | extracted | CI |
+| passband deviation, 10 mismatch runs at tt (dB) | +-0.5 | -0.106 to -0.015 | | | | extracted | CI |
+| worst passband deviation, stretch (dB) | 0.2 max | 0.089 | 0.199 | 0.321 | 0.061 | extracted | CI, missed at ss_cold |
+| 10 kHz gain (dB) | | -38.77 | -38.57 | -38.01 | -38.79 | extracted | CI |
+| attenuation at 10 kHz re measured passband (dB) | 34 min, tt | 38.44 | | | | extracted | CI |
+| phase margin, term DM / CM (deg) | 55 min | 90.1 / 86.8 | 90.1 / 85.9 | 90.1 / 84.0 | 90.2 / 87.2 | schematic | CI |
+| phase margin, sec1 DM / CM (deg) | 55 min | 88.7 / 88.2 | 89.3 / 87.9 | 89.6 / 86.5 | 88.3 / 88.1 | extracted | CI |
+| phase margin, sec2 DM / CM (deg) | 55 min | 87.3 / 87.9 | 87.9 / 87.7 | 88.3 / 86.4 | 86.5 / 87.8 | schematic | CI |
+| phase margin, sec3 DM / CM (deg) | 55 min | 88.3 / 87.6 | 90.1 / 87.5 | 91.5 / 86.1 | 86.9 / 87.4 | schematic | CI |
+| phase margin, drawn section alone, DM (deg) | 55 min | | | | 88.27 worst | extracted | CI |
+| THD, 0.6 Vpp at 100 kHz (dBc) | -50 max | -85.1 | -76.5 | -59.3 | -96.2 | extracted | CI |
+| output noise 1 kHz to 1 MHz, estimate (uVrms) | 300 max | 212.2 | 240.7 | 184.3 | 193.6 | schematic | CI |
+| of which kT/C / OTAs (uVrms) | | 145.1 / 154.8 | 167.1 / 173.3 | 127.8 / 132.7 | 127.8 / 145.4 | schematic | CI |
+| supply power (mW) | 2.5 max, tt | 1.91 | | | | extracted | CI |
+| model minus transistors at 60 kHz (dB) | +-0.3, tt | -0.003 | +0.040 | +0.055 | -0.011 | model, extracted | CI; corners |
+| model minus transistors at 120 kHz (dB) | +-0.3, tt | +0.028 | +0.131 | +0.221 | +0.000 | model, extracted | CI; corners |
+| model minus transistors at 240 kHz (dB) | +-0.3, tt | +0.039 | +0.154 | +0.260 | +0.004 | model, extracted | CI; corners |
+| passband yield, 0.2% capacitor mismatch, 2,000 samples, stretch (%) | 99 min | 100.0 | | | | model | CI |
+| dynamic range, 0.6 Vpp against the noise estimate (dB) | | 60.2 | 59.0 | 61.4 | 61.0 | model | CI; corners |
+| bias reference current, 1 us and 1 ms ramps (uA) | 1 min | 9.85 | 10.31 | 6.83 | 9.46 | schematic | CI |
+| smallest non-overlap gap (ns) | 3 to 15, own row | 4.39 | 5.60 | 7.13 | 3.32 | schematic | CI |
+| early lead of p1e and p2e (ns) | 2 min, own row | 3.95 | 6.13 | 6.04 | 2.63 | schematic | CI |
+| divider bench: failed checks / unknown outputs | 0 / 0 | 0 / 0 | | | | RTL and gate netlist | CI |
+| divider flow: worst slack at slow / fast corner, 5% derate (ns) | 0 min | 0.598 / 0.145 | | | | routed layout | CI |
+| divider flow: violations | 0 | 0 | | | | routed layout | CI |
+
+The passband deviation is largest at ss, -40 C and grows with frequency (0.321 dB at 240 kHz). It meets
+the specification's 0.5 dB but misses the 0.2 dB stretch row there; the other corners are within 0.2 dB.
+The noise is an estimate: each OTA's .noise in its held phase network, sampled once a period and carried
+through the network's noise transfer, plus the kT/C of every switched capacitor (doc/noise_breakdown.png).
+The gap and lead rows and the bias windows are the project's own (the blocks configuration); the locked
+rows are the specification's. THD is far below its limit everywhere but at ss, -40 C, where the third
+harmonic dominates (doc/thd_spectrum.png).
+
+At the crossings of the ranges that CI does not run, at both ends of the input common mode and after an
+overload of three times full scale, every figure holds (doc/crossings.md).
+
+![Response on transistors at every corner against the error model and the reference](response.png)
+
+## Error model
+
+The error model (design/errors.py) runs the network's charge equations for one side, as wired in cells/,
+with what the transistors add:
+
+- Finite gain and virtual-ground capacitance. At the end of a phase each virtual ground sits at -v/A, and
+  every capacitor on it holds that charge too. An integrator then leaks by (C + S_off/A) / (C + S_on/A) a
+  period, where S is the capacitance on its virtual ground while it holds and while it integrates.
+- Settling. Each amplifier approaches its charge-balance value with one pole, tau = 1/(2 pi f_c) from its
+  loop crossover, from the start of its phase to the fall of its early phase. x1 and x3 chase a y that is
+  still settling.
+- Slewing is checked, not modelled: the slope each amplifier needs at the start of its phase is set
+  against its tail current over its load, and at tt every amplifier needs less than a fifth of what it
+  can slew (term 1.35 V/us of 14.0, sec3 2.92 of 16.0).
+- Capacitor ratios come from the sizes in the netlists that are simulated (the extracted bl_sec1 and the
+  schematic of the rest), read branch by branch from the wiring.
+- Noise is the noise bench's estimate on those capacitors: kT/C of every switched capacitor and each
+  OTA's .noise, carried through the network.
+
+Its parameters come from block simulations that the command bench `model` (benches/model.py) makes at the
+same corner: each amplifier's loop gain in both phases, in the whole filter with the switches held and the
+next stage as load. Two DC loop gains give the open-loop gain and the virtual-ground capacitance, since
+T = A C_own / S. The bench also runs its own whole-filter transient with the three passband tones, reads
+the settling windows from its clocks (242.2 ns in both phases at tt), and compares.
+
+| amplifier (tt) | loop gain p1 / p2 (dB) | crossover p1 / p2 (MHz) | open-loop gain (dB) | virtual-ground C (fF) | tau p1 / p2 (ns) |
+|---|---|---|---|---|---|
+| term | 45.0 / 34.6 | 3.93 / 3.24 | 56.9 | 860 | 40.5 / 49.1 |
+| sec1 | 51.3 / 53.2 | 6.15 / 5.96 | 55.9 | 967 | 25.9 / 26.7 |
+| sec2 | 55.6 / 54.7 | 7.86 / 11.1 | 56.9 | 455 | 20.3 / 14.4 |
+| sec3 | 54.0 / 55.8 | 12.4 / 10.6 | 56.9 | 420 | 12.9 / 15.1 |
+
+Term by term at tt, in dB from the reference at 60 / 120 / 240 kHz:
+
+| term | 60 kHz | 120 kHz | 240 kHz |
+|---|---|---|---|
+| capacitor ratios as built | +0.003 | +0.001 | -0.001 |
+| finite gain and virtual-ground capacitance | -0.034 | -0.046 | -0.054 |
+| settling to the sampling edge | +0.008 | +0.010 | +0.004 |
+| model | -0.023 | -0.035 | -0.050 |
+| transistors | -0.020 | -0.063 | -0.089 |
+
+The model explains the deviation at 60 kHz and about half of it at 120 and 240 kHz, where it leaves
+0.028 and 0.039 dB unexplained. Finite gain is the main term: each amplifier's loop gain is 45 to 56 dB,
+and the lossless integrators turn its 1/T into a lower Q of the ladder's resonance. Settling adds little,
+because every phase gives 6 or more time constants. We have not shown what makes the remainder, which
+grows with frequency. It is not the fall of the amplifiers' gain with output swing, because it does not
+change with the signal level (below). Among the linear terms that the model leaves out are the charge kicks
+at the start of p1, when the next stage and the sections' y capacitors join y from vcmo, the closed loop's
+departure from one pole, and the coupling capacitance that the extraction adds.
+
+The same model with every capacitor drawn from a 0.2% Gaussian on each side (2,000 samples, fixed seed)
+keeps all three passband tones within 0.5 dB of the prototype in every sample; the worst tone moves 0.114
+dB. The dynamic range, 0.6 Vpp (the THD row's full scale, where THD is at most -59.3 dBc at every corner)
+against the noise estimate, is 60.2 dB at tt. The tone at which THD reaches -50 dBc was not swept.
+
+Across the corners (`signoff sim signoff/botladder.toml model --corner CORNER` on commit 7f98006, one run
+a corner, as `make model-corners` runs them):
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| model minus reference at 60 / 120 / 240 kHz (dB) | -0.023 / -0.035 / -0.050 | -0.004 / -0.013 / -0.042 | -0.002 / -0.013 / -0.054 | -0.031 / -0.045 / -0.057 |
+| transistors minus reference, the bench's own transient (dB) | -0.020 / -0.063 / -0.089 | -0.044 / -0.144 / -0.196 | -0.057 / -0.234 / -0.314 | -0.020 / -0.045 / -0.061 |
+| model minus transistors (dB) | -0.003 / +0.028 / +0.039 | +0.040 / +0.131 / +0.154 | +0.055 / +0.221 / +0.260 | -0.011 / +0.000 / +0.004 |
+| open-loop gain, term / sections (dB) | 56.9 / 55.9 to 56.9 | 56.8 / 55.9 to 57.0 | 54.3 / 53.4 to 54.4 | 56.3 / 55.2 to 56.3 |
+| closed-loop tau of term in p1 (ns) | 40.5 | 50.1 | 54.6 | 32.8 |
+| settling window in p1 (ns) | 242.2 | 238.5 | 238.0 | 243.8 |
+| noise estimate, kT/C / OTAs (uVrms) | 145.1 / 149.6 | 167.1 / 167.9 | 127.8 / 129.0 | 127.8 / 140.0 |
+| dynamic range (dB) | 60.2 | 59.0 | 61.4 | 61.0 |
+| passband yield, 0.2% mismatch (%) | 100 | 100 | 100 | 100 |
+
+The model's own transient reads the transistors within 0.007 dB of the gain bench at every corner. The
+part that the model does not explain is largest at ss, -40 C (0.26 dB at 240 kHz), smallest at ff, -40 C,
+and follows the slow corners, so the missing term slows with the transistors. Two checks narrow it down.
+It is linear: at tt the transient gave the same deviation within 0.0005 dB with 12.5, 25 and 50 mV per
+tone (the bench's deck run by hand at each amplitude). And the extracted section accounts for about
+0.01 dB of it: with bl_sec1 as schematic (`signoff sim ... model --corner tt --schematic`) the model leaves
+-0.001, +0.014 and +0.029 dB. The model's noise takes the OTA of the extracted section, so its OTA share
+differs slightly from the noise bench's, which takes the schematic amplifier.
+
+## Delay-free termination against a delayed one and MLDD
+
+The same capacitors with a conventional delayed source termination (y formed in p2 from the held states and
+integrated in the next p1, half a period late) stray from the prototype by +1.315, +0.292 and -0.021 dB at
+60, 120 and 240 kHz, with ideal amplifiers. With the delay-free termination they stray +0.003, +0.001 and
+-0.001 dB. An MLDD ladder at fs/fp = 50 needs section gains of 9.9 and 14.4, and with its best termination
+phasing keeps a pole at |z| = 287: it grows by 49 dB every clock period, so it can't be built at this clock
+ratio at all (design script and model bench, CI run).
+
+## Plots
+
+Generated by `make plots` (benches/plots.py) from the CI run's folder, and by `make layout-png`
+(layout/snapshot.py) from the built GDS.
+
+- doc/response.png: the response on transistors at every corner against the error model at tt and the
+  reference.
+- doc/thd_spectrum.png: harmonics 2 to 5 of the 0.6 Vpp 100 kHz tone at every corner.
+- doc/noise_breakdown.png: each kT/C and OTA contribution at y, at every corner.
+- doc/bl_sec1_layout.png: the drawn section.
+
+## Area
+
+bl_sec1 is drawn: 110,765 um^2 (signoff's bl_sec1.area_um2 in the same run), with 7.8 pF of extracted
+wiring capacitance. It holds 15.5 pF of network and load capacitance in 2.85 um units, in two common-centroid
+arrays with dummy rings, above its amplifier's rows.
+
+The rest is not drawn, so its area is an estimate only. Scaled by capacitance from the drawn section
+(7,146 um^2 per pF with its amplifier and wiring), the other three amplifiers, their 79.8 pF and the bias and
+clock blocks come to about 0.57 mm^2, so about 0.68 mm^2 for the filter. The drawn section's floorplan leaves
+space beside its narrow rows, so a denser floorplan would cut this. The bare MIM area of the whole network
+is 0.048 mm^2 (95.3 pF at 2 fF/um^2).
+
