@@ -1,5 +1,5 @@
 botladder gain: tones of 10, 60, 120 and 240 kHz through 1 kohm, whole filter on transistors
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/bl_swn.spice
 .include cells/bl_tg.spice
 .include cells/bl_ota.spice

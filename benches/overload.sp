@@ -1,5 +1,5 @@
 botladder overload: 1.8 Vpp differential 100 kHz for 20 us, then 0.6 Vpp, whole filter on transistors
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/bl_swn.spice
 .include cells/bl_tg.spice
 .include cells/bl_ota.spice

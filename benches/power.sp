@@ -1,5 +1,5 @@
 botladder power: supply current of the clocked filter with its input at common mode
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/bl_swn.spice
 .include cells/bl_tg.spice
 .include cells/bl_ota.spice
