@@ -485,9 +485,8 @@ class Filter:
         # 1 MOhm keeps the switches' junction leakage at 125 C under a millivolt. A 1 GH inductor in series opens
         # the path above a few mHz: the resistor alone closed a unity loop around the termination amplifier in p2,
         # whose capacitive feedback is only 72 fF, and set its loop gain up to about 1 MHz. Each virtual ground
-        # returns to vcmi with the amplifier's
-        # differential output fed back, as the switched loop holds it at DC, sensed beyond the probe so that it
-        # stays inside the loop the probe breaks. The switched CMFB settles where its sense node sits at vbn plus
+        # returns to vcmi with the amplifier's differential output fed back, as the switched loop holds it at DC,
+        # sensed beyond the probe so that it stays inside the loop the probe breaks. The switched CMFB settles where its sense node sits at vbn plus
         # the output common-mode error.
         self.floating = []
         for group in flat.floating():

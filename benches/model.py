@@ -13,8 +13,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import noise  # noqa: E402
 import pm  # noqa: E402
-from environment import (FIXTURE, KIT_PREFIX, ROOT, BenchError, Library, bench_lines, check_bias, corner,  # noqa: E402
-                         design_result, nodesets, read_raw, run_ngspice)
+from environment import (FIXTURE, KIT_PREFIX, ROOT, TOP, BenchError, Library, bench_lines,  # noqa: E402
+                         check_bias, corner, design_result, nodesets, read_raw, run_ngspice)
 from design.capacitors import FEMTO, mim_capacitance  # noqa: E402
 from design.errors import (AMPLIFIERS, INTEGRATORS, PASS_TONES_HZ, Amplifier, DelayedTermination,  # noqa: E402
                            ErrorNetwork, ModelError, Operation, amplifier_from_loop_gains, breakdown,
@@ -114,8 +114,9 @@ def classify(amplifier, top, bottom, links):
     return branch.name, side
 
 
-def network_capacitors(library):
-    """Each branch's capacitance in fF on each side, read from the netlists the bench simulates."""
+def network_capacitors(library, result):
+    """Each branch's capacitance in fF on each side, read from the netlists the bench simulates; result is the
+    design script's, which names the capacitors the network needs."""
     sides = {"p": {}, "n": {}}
     for cell, amplifier in SECTIONS.items():
         links = {}
@@ -140,7 +141,7 @@ def network_capacitors(library):
             except (KeyError, TypeError, ValueError):
                 raise BenchError("%s: capacitor %s-%s has no numeric w, l and m" % (cell, top, bottom)) from None
             sides[side][name] = sides[side].get(name, 0.0) + value
-    expected = {row["name"] for row in design_result()["capacitors"] if row["units"] > 0 and row["role"] != "load"}
+    expected = {row["name"] for row in result["capacitors"] if row["units"] > 0 and row["role"] != "load"}
     expected = {"hold" if name == "term_b_f" else name for name in expected}
     for side, found in sides.items():
         if set(found) != expected:
@@ -172,12 +173,6 @@ def tail_devices(library, amplifier):
     return ["@m.%s.%s.m%s[id]" % (owner, name, KIT_PREFIX + "pfet_01v8_lvt") for name in names]
 
 
-def loop_deck(network, body, phase, start, tails):
-    text = pm.deck(network, body, phase, start)
-    # the tail currents join the operating point
-    return text.replace("write p%d_op.raw " % phase, "write p%d_op.raw %s " % (phase, " ".join(tails)), 1)
-
-
 def loop_measurements(settings, library, folder):
     """DC loop gain, crossover and margin of each amplifier in each phase, and its tail current."""
     measured = {}
@@ -187,8 +182,7 @@ def loop_measurements(settings, library, folder):
         network, body = bench_lines(settings, library, phase)
         names = {name: tail_devices(library, amplifier) for name, amplifier in network.amplifiers.items()}
         saved = [vector for group in names.values() for vector in group]
-        body = body + [".save " + " ".join(saved)]
-        run_ngspice(loop_deck(network, body, phase, start, saved), folder, "loop_p%d" % phase)
+        run_ngspice(pm.deck(network, body, phase, start, op_extra=saved), folder, "loop_p%d" % phase)
         op = read_raw(os.path.join(folder, "p%d_op.raw" % phase), plot="Operating Point")
         for name, amplifier in network.amplifiers.items():
             check_bias(op, network, amplifier, settings["vdd"])
@@ -257,11 +251,11 @@ def transient_deck(settings, library):
     if missing:
         raise BenchError("the sign-off netlist lacks %s: list it in the bench's cells" % ", ".join(missing))
     lines = ["botladder model: passband tones through 1 kohm, whole filter on transistors"]
-    lines += [".include %s" % settings["SIGNOFF_HEADER"], ".include %s" % settings["SIGNOFF_NETLIST"]]
-    for cell in ("bl_term", "bl_sec1", "bl_sec2", "bl_sec3", "bl_ota", "bl_bias", "bl_tg", "bl_swn", "botladder"):
-        if cell not in library.netlist:
-            lines.append(".include %s" % os.path.join(ROOT, "cells", cell + ".spice"))
-    lines.append(".include %s" % FIXTURE)
+    # the library's includes carry every cell under the top level; the top level and the fixture are added
+    lines += library.include_lines(settings["SIGNOFF_HEADER"])
+    lines.append(".include %s" % library.schematic_path(TOP))
+    if ".include %s" % FIXTURE not in lines:
+        lines.append(".include %s" % FIXTURE)
     lines.append(".include %s" % kit_cells(settings["SIGNOFF_DIR"]))
     vvp = os.path.join(ROOT, "build", "logic", "bl_clkdiv.vvp")
     if not os.path.isfile(vvp):
@@ -351,7 +345,7 @@ def main():
     reference = measure.REFERENCE
 
     # CAPACITORS
-    sides = network_capacitors(library)
+    sides = network_capacitors(library, result)
     mean = {name: 0.5 * (sides["p"][name] + sides["n"][name]) for name in sides["p"]}
     hold = mean.pop("hold")
     print("capacitors from the simulated netlists, fF per side (p / n):")

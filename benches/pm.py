@@ -85,15 +85,16 @@ def sources(run, tag):
             "cm_v": ["v%s_cm" % tag], "cm_i": ["i%s_cm" % tag]}[run]
 
 
-def deck(network, body, phase, start):
+def deck(network, body, phase, start, op_extra=()):
     lines = ["botladder pm: whole filter in p%d, switches held, Tian probes at every amplifier" % phase]
     lines += body + start
-    saved = set(op_vectors(network))
+    op_saved = op_vectors(network) + list(op_extra)
+    saved = set(op_saved)
     for amplifier in network.amplifiers.values():
         saved.update(probe_vectors(amplifier))
     lines.append(".save " + " ".join(sorted(saved)))
     lines += [".control", "set num_threads=1", "set filetype=ascii", "op",
-              "write p%d_op.raw %s" % (phase, " ".join(op_vectors(network)))]
+              "write p%d_op.raw %s" % (phase, " ".join(op_saved))]
     points, first, last = SWEEP
     for amplifier in network.amplifiers.values():
         for run in RUNS:

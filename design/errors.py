@@ -4,7 +4,7 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 from .mldd import mldd_stability
-from .network import GROUPS, Network
+from .network import CHARGES, GROUPS, Network
 
 AMPLIFIERS = ("term", "sec1", "sec2", "sec3")
 INTEGRATORS = {"sec1": 1, "sec2": 2, "sec3": 1}     # phase in which each section integrates
@@ -13,7 +13,6 @@ PASS_LIMIT_DB = 0.5
 MISMATCH_SIGMA = 0.002
 YIELD_SAMPLES = 2000
 YIELD_SEED = 1
-BOLTZMANN = 1.380649e-23
 
 
 class ModelError(Exception):
@@ -130,7 +129,7 @@ class ErrorNetwork(Network):
                 + weight * (y_start - y_target) * chained(driver_tau, tau, time))
 
     def step(self, state, vin_p1, vin_p2, charges=None):
-        q = dict.fromkeys(("term_p1", "term_p2", "sec1", "sec2", "sec3"), 0.0)
+        q = dict.fromkeys(CHARGES, 0.0)
         q.update(charges or {})
         c = self.signed
         x1, x2, x3, y_hold = state
@@ -167,7 +166,7 @@ class DelayedTermination(Network):
     state_rows = (2, 3, 4, 1)
 
     def step(self, state, vin_p1, vin_p2, charges=None):
-        q = dict.fromkeys(("term_p1", "term_p2", "sec1", "sec2", "sec3"), 0.0)
+        q = dict.fromkeys(CHARGES, 0.0)
         q.update(charges or {})
         c = self.signed
         x1, x2, x3, y_last = state
@@ -248,10 +247,3 @@ def mldd_growth(reference):
     """The MLDD ladder's largest pole radius with its best termination phasing, and its growth in dB per period."""
     best = min(mldd_stability(reference.g, reference.fp, reference.fs)["worst_by_phasing"].values())
     return best, 20 * math.log10(best)
-
-
-def ktc_noise(caps, period, temperature, unit):
-    """kT/C of every switched capacitor through the network, in Vrms at y, as the noise bench estimates it."""
-    from .noise import ktc_sources, output_noise
-    network = Network(caps, period)
-    return output_noise(network, ktc_sources(network, unit), temperature, unit)

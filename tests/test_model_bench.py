@@ -21,7 +21,7 @@ def library_of(folder, tmp_path):
 # CAPACITORS AS WIRED
 
 def test_capacitors_read_from_the_cells_are_the_design(tmp_path):
-    sides = model.network_capacitors(library_of(os.path.join(ROOT, "cells"), tmp_path))
+    sides = model.network_capacitors(library_of(os.path.join(ROOT, "cells"), tmp_path), model.design_result())
     design = {row["name"]: row["ff"] for row in model.design_result()["capacitors"]
               if row["units"] > 0 and row["role"] != "load"}
     design["hold"] = design.pop("term_b_f")
@@ -46,7 +46,7 @@ def test_a_direct_branch_wired_as_sampled_fails(tmp_path):
                                                                            "xsypr vcmo byp p1 p1b")
     path.write_text(text)
     with pytest.raises(BenchError, match="sec1_y"):
-        model.network_capacitors(library_of(folder, tmp_path))
+        model.network_capacitors(library_of(folder, tmp_path), model.design_result())
 
 
 def test_a_missing_capacitor_fails(tmp_path):
@@ -55,7 +55,7 @@ def test_a_missing_capacitor_fails(tmp_path):
     lines = [line for line in path.read_text().splitlines() if not line.lower().startswith("xcyn ")]
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(BenchError, match="side n"):
-        model.network_capacitors(library_of(folder, tmp_path))
+        model.network_capacitors(library_of(folder, tmp_path), model.design_result())
 
 
 # CLOCK WINDOWS AND THE TRANSIENT
