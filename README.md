@@ -42,8 +42,8 @@ half-clock delay in the loop. That amplifier is the core of the design.
 
 ## Results
 
-The figures below were made by `signoff run` in `.ci/run` on a clean clone of commit bf18510, with an
-empty HOME and ../shared beside it (CI time 2,073 s). The whole-filter rows (gain, thd, power), the pm
+The figures below were made by `signoff run` in `.ci/run` on a clean clone of commit 80c7054, with an
+empty HOME and ../shared beside it (CI time 1,928 s). The whole-filter rows (gain, thd, power), the pm
 bench and the error model run with bl_sec1 drawn and extracted (capacitance only); everything else is the
 schematic with junction areas and estimated wire loads. Noise is an estimate from .noise plus kT/C.
 Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, passives high), ss_cold (1.62 V, -40 C, passives high),
@@ -83,8 +83,8 @@ The termination amplifier's margins read 61 to 64 degrees before this run. The h
 had closed its p2 loop through 1 MOhm; with an inductor in series the path now opens in the AC analyses
 (doc/failures/dc_path_set_term_loop_in_p2.md).
 
-One whole-filter gain transient took 412 CPU seconds at ss_hot in that run, with the extracted section
-(1,166 s at ff_cold, the slowest corner). The crossings of the ranges that CI does not run, both ends of
+One whole-filter gain transient took 411 CPU seconds at ss_hot in that run, with the extracted section
+(1,061 s at ff_cold, the slowest corner). The crossings of the ranges that CI does not run, both ends of
 the input common mode and a recorded overload are in doc/crossings.md. doc/response.png, doc/thd_spectrum.png
 and doc/noise_breakdown.png are drawn from that run by benches/plots.py (`make plots`), and
 doc/bl_sec1_layout.png from the built GDS by layout/snapshot.py (`make layout-png`). doc/datasheet.md has

@@ -70,13 +70,13 @@ total is 47.7 pF per side.
 
 ## Performance
 
-Every figure in the table was made by `signoff run` in `.ci/run` on a clean clone of commit bf18510, with an
+Every figure in the table was made by `signoff run` in `.ci/run` on a clean clone of commit 80c7054, with an
 empty HOME and ../shared beside it, except where the run column names another. Source: "extracted" means that
 bl_sec1 was drawn and extracted (capacitance only) and the rest of the filter simulated as schematic with
 junction areas and estimated wire loads; "schematic" means that no block was extracted; "model" means the
 error model below, with its parameters from block simulations of that run. Runs: CI is that clean-clone run;
-corners is the model bench at each corner on commit 7f98006, whose error model and model bench are those of
-bf18510, outside CI (`make model-corners`); crossings is `make crossings` (doc/crossings.md). Corners: tt
+corners is the model bench at each corner on commit 7f98006, outside CI (`make model-corners`), whose figures
+at tt are those of the CI run; crossings is `make crossings` (doc/crossings.md). Corners: tt
 (1.8 V, 27 C), ss_hot (1.62 V, 125 C, passives high), ss_cold (1.62 V, -40 C, passives high), ff_cold
 (1.98 V, -40 C, passives low).
 
