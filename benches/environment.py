@@ -1,3 +1,4 @@
+import ast
 import os
 import re
 import subprocess
@@ -125,12 +126,49 @@ def element(line):
     return Element(name, [token.lower() for token in tokens[1:count + 1]], "", tokens[count + 1:])
 
 
+def assignments(tokens):
+    """name=value pairs of an instance or .subckt line, as written, keyed by lower-case name."""
+    found = {}
+    for token in " ".join(tokens).replace(" = ", "=").split():
+        if token.lower() == "params:":
+            continue
+        name, equals, value = token.partition("=")
+        if not equals or not name:
+            raise BenchError("not a parameter: %r" % token)
+        found[name.lower()] = value
+    return found
+
+
+ARITHMETIC = (ast.Expression, ast.BinOp, ast.UnaryOp, ast.Constant, ast.Name, ast.Load, ast.Add, ast.Sub,
+              ast.Mult, ast.Div, ast.Pow, ast.USub, ast.UAdd)
+
+
+def parameter_value(text, names):
+    """A number, or a braced arithmetic expression of the given parameters."""
+    expression = text.strip()
+    if expression.startswith("{") and expression.endswith("}"):
+        expression = expression[1:-1]
+    try:
+        tree = ast.parse(expression.lower(), mode="eval")
+    except SyntaxError:
+        raise BenchError("parameter value not understood: %r" % text) from None
+    for node in ast.walk(tree):
+        if not isinstance(node, ARITHMETIC):
+            raise BenchError("parameter value not understood: %r" % text)
+        if isinstance(node, ast.Constant) and not isinstance(node.value, (int, float)):
+            raise BenchError("parameter value not understood: %r" % text)
+        if isinstance(node, ast.Name) and node.id not in names:
+            raise BenchError("parameter value %r names the unknown %s" % (text, node.id))
+    return float(eval(compile(tree, "<parameter>", "eval"), {"__builtins__": {}}, dict(names)))
+
+
 @dataclass
 class Subckt:
     name: str
     ports: list
     elements: list
     origin: str
+    params: dict = field(default_factory=dict)
 
     def nets(self):
         return {node for item in self.elements for node in item.nodes} | set(self.ports)
@@ -150,7 +188,7 @@ def subcircuits(text, origin):
                 if "=" in token or token.lower() == "params:":
                     break
                 ports.append(token.lower())
-            current = Subckt(tokens[1].lower(), ports, [], origin)
+            current = Subckt(tokens[1].lower(), ports, [], origin, assignments(tokens[2 + len(ports):]))
         elif key == ".ends":
             if current is None:
                 raise BenchError("%s: .ends without .subckt" % origin)

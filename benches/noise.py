@@ -7,8 +7,9 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from environment import (BenchError, Library, bench_lines, capacitor_table, check_bias, corner,  # noqa: E402
-                         design_result, nodesets, op_vectors, read_raw, run_ngspice)
+from environment import (KIT_PREFIX, BenchError, Library, assignments, bench_lines, capacitor_table,  # noqa: E402
+                         check_bias, corner, design_result, nodesets, op_vectors, parameter_value, read_raw,
+                         run_ngspice)
 from design.capacitors import FEMTO  # noqa: E402
 from design.network import AMPLIFIER_OF_OUTPUT, BRANCHES, GROUPS, Network  # noqa: E402
 from design.noise import NOISE_BAND, charge_target, ktc_sources, output_noise  # noqa: E402
@@ -103,37 +104,119 @@ def integrate_density(frequency, density):
 
 def ota_density(data, instances):
     """Output noise density of the devices under one instance (or several), each device summed over its own
-    generators."""
+    generators. Every instance must have a contribution."""
     if isinstance(instances, str):
         instances = [instances]
     names = [name for name in data if name.startswith("onoise")]
-    devices = [name for name in names if any((".%s." % instance) in name for instance in instances)
-               and any(other.startswith(name + ".") or other.startswith(name + "_") for other in names)]
-    if not devices:
-        raise BenchError("no noise contribution of %s in the .noise output" % ", ".join(instances))
+    totals = [name for name in names
+              if any(other.startswith(name + ".") or other.startswith(name + "_") for other in names)]
+    devices = []
+    silent = []
+    for instance in instances:
+        own = [name for name in totals if (".%s." % instance) in name]
+        devices += own
+        if not own:
+            silent.append(instance)
+    if silent:
+        raise BenchError("no noise contribution of %s in the .noise output" % ", ".join(silent))
     return np.sqrt(sum(np.abs(data[name]) ** 2 for name in devices))
 
 
+TRANSISTOR = ("nfet", "pfet")
+
+
+def transistor_widths(elements, name_of, size_of):
+    """Total width per transistor kind and connection: (model, l, gate, body, drain and source) -> width."""
+    widths = {}
+    for item in elements:
+        device = item.model[len(KIT_PREFIX):] if item.model.startswith(KIT_PREFIX) else ""
+        if not device.startswith(TRANSISTOR):
+            continue
+        if len(item.nodes) != 4:
+            raise BenchError("transistor %s has %d nodes" % (item.name, len(item.nodes)))
+        drain, gate, source, body = (name_of(node) for node in item.nodes)
+        width, length = size_of(item)
+        key = (item.model, round(length, 4), gate, body, tuple(sorted((drain, source))))
+        widths[key] = widths.get(key, 0.0) + width
+    return widths
+
+
+def schematic_widths(library, cell, instance):
+    """The amplifier's transistors as the schematic has them, in the net names of the cell above it."""
+    above = library.schematics[cell]
+    placed = next((item for item in above.elements if item.name == instance), None)
+    if placed is None or placed.model not in library.schematics:
+        raise BenchError("the schematic of %s has no amplifier instance %s" % (cell, instance))
+    ota = library.schematics[placed.model]
+    names = {name: parameter_value(value, {}) for name, value in ota.params.items()}
+    names.update({name: parameter_value(value, names) for name, value in assignments(placed.rest).items()})
+    port_net = dict(zip(ota.ports, placed.nodes))
+
+    def name_of(node):
+        return port_net.get(node, "%s_%s" % (instance, node))
+
+    def size_of(item):
+        given = assignments(item.rest)
+        return parameter_value(given["w"], names), parameter_value(given["l"], names)
+
+    count = sum(1 for item in ota.elements if item.model[len(KIT_PREFIX):].startswith(TRANSISTOR))
+    return transistor_widths(ota.elements, name_of, size_of), count
+
+
+def extracted_widths(items):
+    def size_of(item):
+        given = assignments(item.rest)
+        if "w" not in given or "l" not in given:
+            raise BenchError("extracted transistor %s has no w or l" % item.name)
+        return parameter_value(given["w"], {}), parameter_value(given["l"], {})
+
+    return transistor_widths(items, lambda node: node, size_of)
+
+
+def check_extracted_ota(library, cell, instance, items):
+    """The transistors picked out of the extracted cell must be exactly the schematic amplifier's, fingers
+    summed: the same kinds, lengths and connections and the same total width on each."""
+    expected, count = schematic_widths(library, cell, instance)
+    found = extracted_widths(items)
+    wrong = []
+    for key in sorted(set(expected) | set(found), key=str):
+        want, have = expected.get(key, 0.0), found.get(key, 0.0)
+        if abs(want - have) > 1e-6 * max(want, have):
+            model, length, gate, body, (drain, source) = key
+            wrong.append("%s l=%g g=%s b=%s d/s=%s,%s: %g um drawn, %g in the schematic"
+                         % (model[len(KIT_PREFIX):], length, gate, body, drain, source, have, want))
+    if wrong:
+        raise BenchError("the transistors on the amplifier's own nets in the extracted %s are not its schematic's: %s"
+                         % (cell, "; ".join(wrong)))
+    return len(items), count
+
+
 def ota_devices(library, path):
-    """Where the amplifier's own devices sit, as paths that .noise names them by.
+    """Where the amplifier's own devices sit, as paths that .noise names them by, with their count and the
+    schematic's.
 
     In a schematic that is the amplifier's instance. An extracted cell is flat and renumbers its devices, so
     there the amplifier's devices are the transistors with a terminal on one of its own inner nets, which
-    keep the schematic's path joined by underscores (xota_tail).
+    keep the schematic's path joined by underscores (xota_tail). They are checked against the schematic.
     """
     owner, inner = path.split(".", 1)
     cell = library.top_instances[owner]
     if cell not in library.netlist:
-        return [path]
+        return [path], None
     # a schematic given through the sign-off netlist keeps the amplifier's instance
     if any(item.name == inner.split(".")[0] for item in library.used[cell].elements):
-        return [path]
-    marker = inner.replace(".", "_") + "_"
-    found = ["%s.%s" % (owner, item.name) for item in library.used[cell].elements
-             if "fet" in item.model and any(node.startswith(marker) for node in item.nodes)]
-    if not found:
+        return [path], None
+    if "." in inner:
+        raise BenchError("%s: only an amplifier placed directly in the extracted cell can be picked out" % path)
+    marker = inner + "_"
+    items = [item for item in library.used[cell].elements if item.model[len(KIT_PREFIX):].startswith(TRANSISTOR)
+             and any(node.startswith(marker) for node in item.nodes)]
+    # row-end dummies have every terminal on one net, carry no current and are not in the schematic
+    active = [item for item in items if len(set(item.nodes)) > 1]
+    if not active:
         raise BenchError("no transistor of %s on a net named %s* in the extracted %s" % (path, marker, cell))
-    return found
+    counts = check_extracted_ota(library, cell, inner, active) + (len(items) - len(active),)
+    return ["%s.%s" % (owner, item.name) for item in active], counts
 
 
 # DECK
@@ -189,7 +272,11 @@ def estimate(settings, library, network, folder):
             # every device's contribution makes the file about 13 MB, and only this sum is kept
             os.remove(path)
             frequency = np.real(data["frequency"])
-            sampled = integrate_density(frequency, ota_density(data, ota_devices(library, amplifier.ota)))
+            devices, counts = ota_devices(library, amplifier.ota)
+            if counts:
+                print("%s in p%d: %d extracted transistors (fingers) stand for the schematic amplifier's %d, with "
+                      "equal width on every kind and connection; %d dummies left out" % ((name, phase) + counts))
+            sampled = integrate_density(frequency, ota_density(data, devices))
             at_output = injected_variance(network, paths, sampled)
             ota_variance += at_output
             print("%s in p%d: %.1f uVrms at the %s from its OTA, %.1f uVrms at y"

@@ -470,22 +470,26 @@ class _Library:
         self.used = {"bl_sec1": flat}
 
 
-def test_ota_devices_in_a_schematic_and_an_extracted_cell():
-    assert noise.ota_devices(_Library(False), "xsec1.xota") == ["xsec1.xota"]
-    assert noise.ota_devices(_Library(True), "xsec1.xota") == ["xsec1.x7", "xsec1.x8"]
-    assert noise.ota_devices(_Library(True), "xterm.xota") == ["xterm.xota"]
+def test_ota_devices_in_a_schematic_cell():
+    assert noise.ota_devices(_Library(False), "xsec1.xota") == (["xsec1.xota"], None)
+    assert noise.ota_devices(_Library(True), "xterm.xota") == (["xterm.xota"], None)
+
+
+def test_ota_density_needs_every_device():
     data = {"onoise.m.xsec1.x7.msky130_fd_pr__pfet_01v8_lvt": np.ones(2),
             "onoise.m.xsec1.x7.msky130_fd_pr__pfet_01v8_lvt.id": np.ones(2),
             "onoise.m.xsec1.x6.msky130_fd_pr__nfet_01v8_lvt": 3 * np.ones(2),
             "onoise.m.xsec1.x6.msky130_fd_pr__nfet_01v8_lvt.id": 3 * np.ones(2)}
-    assert noise.ota_density(data, ["xsec1.x7", "xsec1.x8"]) == pytest.approx(np.ones(2))
+    assert noise.ota_density(data, ["xsec1.x7"]) == pytest.approx(np.ones(2))
+    with pytest.raises(BenchError, match="xsec1.x8"):
+        noise.ota_density(data, ["xsec1.x7", "xsec1.x8"])
 
 
 def test_ota_devices_in_a_schematic_given_as_the_sign_off_netlist():
     library = _Library(True)
     library.netlist["bl_sec1"] = library.used["bl_sec1"] = _Cell(
         ["xota VDD VSS vgp vgn x1p x1n vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b cms cmc bl_ota k=1"])
-    assert noise.ota_devices(library, "xsec1.xota") == ["xsec1.xota"]
+    assert noise.ota_devices(library, "xsec1.xota") == (["xsec1.xota"], None)
 
 
 def test_ota_devices_missing_in_an_extracted_cell_fails():
@@ -493,3 +497,73 @@ def test_ota_devices_missing_in_an_extracted_cell_fails():
     library.used["bl_sec1"] = _Cell(["X6 vcmo p2 byp VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15"])
     with pytest.raises(environment.BenchError):
         noise.ota_devices(library, "xsec1.xota")
+
+
+# AMPLIFIER PICKED OUT OF A FLAT SECTION
+
+def fingered_section(fingers=2, change=None):
+    """bl_sec1 as an extraction gives it: the schematic amplifier's transistors cut into fingers, every other
+    one with drain and source swapped, a row-end dummy on the tail and a switch of the section itself."""
+    schematics = environment.read_subcircuits(os.path.join(CELLS, "bl_sec1.spice"))
+    schematics.update(environment.read_subcircuits(os.path.join(CELLS, "bl_ota.spice")))
+    section, ota = schematics["bl_sec1"], schematics["bl_ota"]
+    placed = next(item for item in section.elements if item.name == "xota")
+    port_net = dict(zip(ota.ports, placed.nodes))
+    lines = []
+    for item in ota.elements:
+        if "fet" not in item.model:
+            continue
+        nodes = [port_net.get(node, "xota_" + node) for node in item.nodes]
+        given = environment.assignments(item.rest)
+        width = environment.parameter_value(given["w"], {"k": 1.0})
+        length = environment.parameter_value(given["l"], {"k": 1.0})
+        for finger in range(fingers):
+            drain, gate, source, body = nodes
+            if finger % 2:
+                drain, source = source, drain
+            lines.append("X%d %s %s %s %s %s ad=1 pd=1 as=1 ps=1 w=%g l=%g" % (
+                len(lines), drain, gate, source, body, item.model, width / fingers, length))
+    count = len(lines)
+    lines += ["X%d xota_tail xota_tail xota_tail xota_tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5" % count,
+              "X%d vcmo p2 byp VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15" % (count + 1)]
+    if change:
+        lines = change(lines)
+    text = ".subckt bl_sec1 %s\n%s\n.ends\n" % (" ".join(section.ports), "\n".join(lines))
+    return text, sum(1 for item in ota.elements if "fet" in item.model)
+
+
+def flat_library(tmp_path, text):
+    library = environment.Library(netlist_of(tmp_path, ["bl_ota", "bl_tg", "bl_swn"], text))
+    library.top_instances = {"xsec1": "bl_sec1", "xterm": "bl_term"}
+    return library
+
+
+def test_flat_section_yields_exactly_the_amplifier(tmp_path):
+    text, count = fingered_section(fingers=4)
+    devices, counts = noise.ota_devices(flat_library(tmp_path, text), "xsec1.xota")
+    assert counts == (4 * count, count, 1)
+    assert devices == ["xsec1.x%d" % index for index in range(4 * count)]
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: lines[1:],
+    lambda lines: [lines[0].replace("w=", "w=1")] + lines[1:],
+    lambda lines: [line[:-1] + "1" if line.endswith(" l=2") else line for line in lines],
+    lambda lines: [line.replace(" vbpc ", " vbp ") for line in lines],
+    lambda lines: lines + ["X999 xota_foldp vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=4"],
+], ids=["finger missing", "wider", "shorter", "wrong gate", "extra device"])
+def test_flat_section_unlike_the_schematic_fails(tmp_path, change):
+    text, _ = fingered_section(change=change)
+    with pytest.raises(BenchError, match="not its schematic"):
+        noise.ota_devices(flat_library(tmp_path, text), "xsec1.xota")
+
+
+def test_parameter_values():
+    assert environment.parameter_value("{192*k}", {"k": 2.0}) == 384.0
+    assert environment.parameter_value("0.5", {}) == 0.5
+    for text in ("{__import__('os')}", "{m*2}", "{'a'}"):
+        with pytest.raises(BenchError):
+            environment.parameter_value(text, {"k": 1.0})
+    assert environment.assignments(["w={40*k}", "l=0.5"]) == {"w": "{40*k}", "l": "0.5"}
+    cells = environment.subcircuits(".subckt cell a b params: k=1\nr1 a b 1k\n.ends\n", "test")
+    assert cells["cell"].params == {"k": "1"}
