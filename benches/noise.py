@@ -125,8 +125,9 @@ def ota_density(data, instances):
 TRANSISTOR = ("nfet", "pfet")
 
 
-def transistor_widths(elements, name_of, size_of):
-    """Total width per transistor kind and connection: (model, l, gate, body, drain and source) -> width."""
+def transistor_widths(elements, name_of, size_of, keys=None):
+    """Total width per transistor kind and connection: (model, l, gate, body, drain and source) -> width.
+    keys, when given, gets each transistor's own kind and connection by its name."""
     widths = {}
     for item in elements:
         device = item.model[len(KIT_PREFIX):] if item.model.startswith(KIT_PREFIX) else ""
@@ -138,10 +139,12 @@ def transistor_widths(elements, name_of, size_of):
         width, length = size_of(item)
         key = (item.model, round(length, 4), gate, body, tuple(sorted((drain, source))))
         widths[key] = widths.get(key, 0.0) + width
+        if keys is not None:
+            keys[item.name] = key
     return widths
 
 
-def schematic_widths(library, cell, instance):
+def schematic_widths(library, cell, instance, keys=None):
     """The amplifier's transistors as the schematic has them, in the net names of the cell above it."""
     above = library.schematics[cell]
     placed = next((item for item in above.elements if item.name == instance), None)
@@ -160,17 +163,17 @@ def schematic_widths(library, cell, instance):
         return parameter_value(given["w"], names), parameter_value(given["l"], names)
 
     count = sum(1 for item in ota.elements if item.model[len(KIT_PREFIX):].startswith(TRANSISTOR))
-    return transistor_widths(ota.elements, name_of, size_of), count
+    return transistor_widths(ota.elements, name_of, size_of, keys), count
 
 
-def extracted_widths(items):
+def extracted_widths(items, keys=None):
     def size_of(item):
         given = assignments(item.rest)
         if "w" not in given or "l" not in given:
             raise BenchError("extracted transistor %s has no w or l" % item.name)
         return parameter_value(given["w"], {}), parameter_value(given["l"], {})
 
-    return transistor_widths(items, lambda node: node, size_of)
+    return transistor_widths(items, lambda node: node, size_of, keys)
 
 
 def check_extracted_ota(library, cell, instance, items):
