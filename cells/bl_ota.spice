@@ -3,7 +3,7 @@
 * INPUT PAIR
 * Bodies are tied to the tail, so the pair keeps its headroom at ss and -40 C.
 Xtail tails vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w={192*k} l=2 ad={55.68*k} as={55.68*k} pd={384*k+0.58} ps={384*k+0.58} $ 8 PMOS units, 80 uA per k
-Xtailc tail vbpc tails VDD sky130_fd_pr__pfet_01v8_lvt w={40*k} l=0.5 ad={11.6*k} as={11.6*k} pd={80*k+0.58} ps={80*k+0.58} $ short, only has to hold the tail drain
+Xtailc tail vbpc tails VDD sky130_fd_pr__pfet_01v8_lvt w={160*k} l=0.5 ad={46.4*k} as={46.4*k} pd={320*k+0.58} ps={320*k+0.58} $ the PMOS cascodes' current per square, so tails sits low enough for Xtail
 Xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w={320*k} l=0.5 ad={92.8*k} as={92.8*k} pd={640*k+0.58} ps={640*k+0.58} $ gm/Id 14.5 at 125 C, 16.5 at 27 C
 Xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w={320*k} l=0.5 ad={92.8*k} as={92.8*k} pd={640*k+0.58} ps={640*k+0.58} $ 16 fingers of 20 um per k
 

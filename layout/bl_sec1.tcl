@@ -36,7 +36,7 @@ set amplifier_capacitors {
 # name, model, total width, length, drain, gate, source
 set devices {
     {tail   pfet_01v8_lvt 192   2    tails vbp  VDD}
-    {tailc  pfet_01v8_lvt 40    0.5  tail  vbpc tails}
+    {tailc  pfet_01v8_lvt 160   0.5  tail  vbpc tails}
     {inp    pfet_01v8_lvt 320   0.5  foldn vgp  tail}
     {inn    pfet_01v8_lvt 320   0.5  foldp vgn  tail}
     {psp    pfet_01v8_lvt 144   2    srcp  vbp  VDD}
@@ -101,7 +101,7 @@ set devices {
 # well net, end dummies, then groups of finger width (0: the whole device), fingers per unit and devices;
 # the devices of a group are interdigitated in a common-centroid order
 set rows {
-    {VDD  1 {12 2 tail} {10 1 tailc}}
+    {VDD  1 {12 2 tail} {10 2 tailc}}
     {tail 1 {10 2 inp inn}}
     {VDD  1 {12 2 psp psn} {12 2 pcp pcn}}
     {VSS  1 {10 2 ncp ncn} {12.5 1 sinkp sinkn cmp cmn}}
