@@ -4,7 +4,7 @@ CONFIG := signoff/botladder.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIMDIR := build/signoff/botladder.sim.gain/spec/gain/tt
 
-.PHONY: all test unit design logic logic-check layout layout-png sim signoff pending crossings model-corners plots clean
+.PHONY: all test unit design logic logic-check layout layout-png wire-loads wire-loads-check sim signoff pending crossings model-corners plots clean
 
 all: design logic layout
 
@@ -34,6 +34,15 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 layout:
 	$(MAGIC) layout/bl_sec1.tcl </dev/null
 
+# the undrawn blocks' wire loads, from a capacitance-only extraction of the drawn section
+wire-loads: layout
+	CELL=bl_sec1 $(MAGIC) layout/extract.tcl </dev/null >build/layout/extract_bl_sec1.log
+	$(PYTHON) cells/wire_loads.py build/layout/bl_sec1_extracted.spice
+
+# the committed wire loads must be the ones the drawn section gives today
+wire-loads-check: wire-loads
+	git diff --exit-code cells/bl_term.spice cells/bl_sec2.spice cells/bl_sec3.spice
+
 layout-png: layout
 	$(PYTHON) layout/snapshot.py build/layout/bl_sec1.gds doc/bl_sec1_layout.png --width 800
 
@@ -52,7 +61,7 @@ pending:
 	@echo "signoff/pending:"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "  no open row"; fi
 
-test: design logic-check layout unit signoff pending
+test: design logic-check layout wire-loads-check unit signoff pending
 
 # DIVIDER FLOW
 # bl_clkdiv through OpenROAD-flow-scripts, then its timing at both corners and its routing checks (build/flow)
@@ -60,7 +69,7 @@ test: design logic-check layout unit signoff pending
 flow:
 	$(PYTHON) benches/flow.py
 
-sim:
+sim: logic layout
 	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 0
 	$(PYTHON) benches/plot_gain.py $(SIMDIR)/gain.txt build/sim/gain_tt.png
 

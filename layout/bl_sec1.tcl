@@ -757,6 +757,16 @@ foreach net $ports {
     port make [incr port_index]
 }
 
+# INNER NET LABELS
+# Labels without ports, so that an extraction of the flattened cell keeps the schematic's net names.
+foreach net $spine_nets {
+    if {[lsearch $ports $net] >= 0} continue
+    set y [lindex [lsort -real $spans($net)] 0]
+    set x $spine_x($net)
+    box values [snapped [expr {$x - 0.15}]]um [snapped [expr {$y - 0.15}]]um [snapped [expr {$x + 0.15}]]um [snapped [expr {$y + 0.15}]]um
+    label $net c metal3
+}
+
 
 # OUTPUT
 select top cell
