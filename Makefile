@@ -78,6 +78,8 @@ crossings: logic
 	-$(SIGNOFF) run crossings/crossing_blocks.toml -v | tee build/crossing_blocks.txt
 	-$(SIGNOFF) run crossings/crossing_thd.toml -v | tee build/crossing_thd.txt
 	-$(SIGNOFF) run crossings/overload.toml -v | tee build/overload.txt
+	-$(SIGNOFF) run crossings/thd_edge.toml -v | tee build/thd_edge.txt
+	-$(SIGNOFF) run crossings/ota_margin.toml -v | tee build/ota_margin.txt
 
 # outside CI: the error model at every corner, for its corner spread; each corner's report is kept
 model-corners: logic layout

@@ -23,6 +23,13 @@ THD_SETTLE_S = 18e-6
 THD_RECORD_S = 50e-6
 THD_HARMONICS = (2, 3, 4, 5)
 
+# Near the passband edge, where x3 swings most. The slowest pole rings at about 36 kHz, beside this tone, and
+# a distortion mixes its ring with the tone into products the fit does not hold: the record starts 50 us after
+# the tone, where that error is under 0.1 dB (30 us: 0.6 dB).
+THD_EDGE_TONE_HZ = 40e3
+THD_EDGE_SETTLE_S = 58e-6
+THD_EDGE_RECORD_S = 50e-6
+
 OVERLOAD_SETTLE_S = 48e-6   # the overload ends at 28 us
 OVERLOAD_RECORD_S = 50e-6
 
@@ -258,6 +265,12 @@ def run_thd(path):
     return {"thd_db": thd, "fit_residual_pct": 100 * share}
 
 
+def run_thd_edge(path):
+    instants, _, outputs = sampled_pair(read_wrdata(path), THD_EDGE_SETTLE_S, THD_EDGE_RECORD_S)
+    thd, share = thd_db(instants, outputs, THD_EDGE_TONE_HZ)
+    return {"thd_db": thd, "fit_residual_pct": 100 * share}
+
+
 def run_overload(path):
     """THD and gain at the tone, 20 us after an overload of three times full scale has ended."""
     instants, inputs, outputs = sampled_pair(read_wrdata(path), OVERLOAD_SETTLE_S, OVERLOAD_RECORD_S)
@@ -284,7 +297,7 @@ def analysis_seconds(path):
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in RUNS:
-        print("usage: measure.py gain|thd|overload  (reads $SIGNOFF_DIR/<bench>.txt)", file=sys.stderr)
+        print("usage: measure.py gain|thd|thd40|overload  (reads $SIGNOFF_DIR/<bench>.txt)", file=sys.stderr)
         return 2
     bench = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -300,7 +313,7 @@ def main(argv):
     return 0
 
 
-RUNS = {"gain": run_gain, "thd": run_thd, "overload": run_overload}
+RUNS = {"gain": run_gain, "thd": run_thd, "thd40": run_thd_edge, "overload": run_overload}
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

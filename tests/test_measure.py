@@ -191,6 +191,26 @@ def test_thd_known_answer_inside_the_ring(tmp_path):
     assert measure.run_thd(str(doubled))["thd_db"] == pytest.approx(expected + 6.0, abs=0.2)
 
 
+def test_thd_at_the_passband_edge_known_answer(tmp_path):
+    path = tmp_path / "thd40.txt"
+    synthetic_run(path, (measure.THD_EDGE_TONE_HZ,), 110e-6, amplitude=0.3, distortion=0.2)
+    figures = measure.run_thd_edge(str(path))
+    level = 10 ** (REFERENCE.gain_db(measure.THD_EDGE_TONE_HZ) / 20) * 0.3
+    expected = 20 * math.log10(0.2 * level ** 2 / 4 / (1 + 0.75 * 0.2 * level ** 2))
+    assert figures["thd_db"] == pytest.approx(expected, abs=0.1)
+    clean = tmp_path / "clean40.txt"
+    synthetic_run(clean, (measure.THD_EDGE_TONE_HZ,), 110e-6, amplitude=0.3)
+    assert measure.run_thd_edge(str(clean))["thd_db"] < expected - 40
+
+
+@pytest.mark.parametrize("tone, settle, record", [
+    (measure.THD_TONE_HZ, measure.THD_SETTLE_S, measure.THD_RECORD_S),
+    (measure.THD_EDGE_TONE_HZ, measure.THD_EDGE_SETTLE_S, measure.THD_EDGE_RECORD_S)])
+def test_thd_records_hold_whole_periods(tone, settle, record):
+    assert tone * record == pytest.approx(round(tone * record)) and round(tone * record) >= 2
+    assert record / measure.PERIOD_S == pytest.approx(round(record / measure.PERIOD_S))
+
+
 def test_harmonic_above_nyquist_fails():
     instants = np.arange(100) * measure.PERIOD_S
     with pytest.raises(measure.MeasureError):
