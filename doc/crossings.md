@@ -36,6 +36,29 @@ degrees we aim for; that dip came from the bench's DC path, and the second run r
 (83.9 degrees). The noise estimate is highest at ss, 125 C with the passives low (263.8 uVrms), where the
 constant-gm current is largest and the capacitors are smallest.
 
+## THD at the largest state swing
+
+The design script's swing check puts the largest swing of every state near the passband edge, with x3 at
+0.58 V differential at 39.9 kHz. We ran a 0.6 Vpp differential 40 kHz tone through 1 kOhm per side
+(benches/thd40.sp, 109 us, the 50 us record of two whole periods starting 50 us after the tone) at ss_cold
+and at ss, 1.62 V, 125 C with the passives low, where bl_ota keeps the least gain at full swing
+(`signoff sim crossings/thd_edge.toml thd40 --corner C -j 1` on commit 99582ba, bl_sec1 drawn and extracted,
+also run by `make crossings`). The harmonics are those of the same fit, in dBc.
+
+| figure | limit | ss, 1.62 V, -40 C, passives high | ss, 1.62 V, 125 C, passives low |
+|---|---|---|---|
+| THD, harmonics 2 to 5 (dBc) | -50 max | -48.1 | -66.3 |
+| second / third / fourth / fifth harmonic (dBc) | | -80.8 / -52.9 / -80.5 / -49.9 | -113.4 / -66.7 / -102.2 / -77.1 |
+| gain at 40 kHz (dB), reference -0.50 | | +0.61 | -0.38 |
+| ngspice CPU time (s) | | 1,092 | 983 |
+
+The row misses at ss, -40 C. Hot with the passives low, where the amplifiers' gain at full swing is lowest,
+it is met with 16 dB to spare, so the miss is not bl_ota running out of gain. At ss, -40 C the gain at 40 kHz
+reads 1.1 dB above the reference, which makes every state about 1.1 dB larger than the design script
+allows, and the distortion is odd and mostly fifth order. A conduction gap of the transmission gates near
+mid-supply at ss, -40 C would give that shape. The passband rows do not show the rise, because their tones
+are at 60 kHz and above. The row is open, and its cause is not found yet.
+
 ## Input common mode
 
 The port takes an input common mode of 0.7 to 1.1 V. The gain bench at tt with the common mode at both ends
