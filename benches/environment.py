@@ -259,16 +259,24 @@ class Library:
 
 # STATIC PHASES
 
-def phase_levels(phase):
-    """Clock nets held in one phase: on is VDD, off is ground."""
+def phase_levels(phase, early=True):
+    """Clock nets held in one phase: on is VDD, off is ground.
+
+    Without early, the phase's early line has already fallen: the end of the phase, after the next stage sampled.
+    """
     if phase not in (1, 2):
         raise BenchError("no phase %r" % phase)
     levels = {}
     for number in (1, 2):
         on = number == phase
-        for suffix, high in (("", on), ("b", not on), ("e", on), ("eb", not on)):
+        for suffix, high in (("", on), ("b", not on), ("e", on and early), ("eb", not (on and early))):
             levels["p%d%s" % (number, suffix)] = "vdd" if high else "0"
     return levels
+
+
+def configuration(phase, early=True):
+    """Name of a held configuration: p1, p2, or p1end for p1 after the fall of p1e."""
+    return "p%d" % phase if early else "p%dend" % phase
 
 
 # CONNECTIVITY
@@ -380,11 +388,11 @@ class Amplifier:
 class Filter:
     """The whole filter with its clocks held in one phase, every loop-break pair joined by a probe."""
 
-    def __init__(self, library, phase, loop_path_henry=LOOP_PATH_HENRY):
+    def __init__(self, library, phase, loop_path_henry=LOOP_PATH_HENRY, early=True):
         self.library = library
         self.phase = phase
         self.loop_path_henry = loop_path_henry
-        self.levels = phase_levels(phase)
+        self.levels = phase_levels(phase, early)
         self.amplifiers = {}
         self.lines = []
         self.elements = []
@@ -399,7 +407,7 @@ class Filter:
                 if node not in driven and node not in rename and node not in top.ports:
                     rename[node] = "0"
 
-        self.add("* WHOLE FILTER IN P%d" % phase)
+        self.add("* WHOLE FILTER IN %s" % configuration(phase, early).upper())
         for item in kept:
             nodes = [rename.get(node, node) for node in item.nodes]
             if len(set(nodes)) == 1:
@@ -533,8 +541,8 @@ class Filter:
             self.add("%s %s %s %g noisy=0" % (name, net, reference, LOOP_PATH_OHM))
 
 
-def bench_lines(settings, library, phase, loop_path_henry=LOOP_PATH_HENRY):
-    network = Filter(library, phase, loop_path_henry)
+def bench_lines(settings, library, phase, loop_path_henry=LOOP_PATH_HENRY, early=True):
+    network = Filter(library, phase, loop_path_henry, early)
     lines = library.include_lines(settings["SIGNOFF_HEADER"])
     lines.append("vdd VDD 0 {vdd}")
     return network, lines + network.lines
@@ -602,17 +610,17 @@ def run_ngspice(deck_text, folder, name, transient_op=False):
     return text
 
 
-def nodesets(settings, library, phase, folder):
+def nodesets(settings, library, phase, folder, early=True):
     """Every node's voltage from a first run of the same circuit, as .nodeset lines for the real run.
 
     Held at the cold corners, Newton from ngspice's own starting point fails or succeeds by chance. The first run
     lets the operating point fall back to a 200 us transient, long against every time constant of the bench, and
     the real run must then converge by Newton from there.
     """
-    tag = "p%d" % phase
+    tag = configuration(phase, early)
     # The seed run needs the DC paths to act within its 200 us, so they carry no inductance here.
-    _, body = bench_lines(settings, library, phase, loop_path_henry=0.0)
-    lines = ["botladder seed: whole filter in p%d, switches held" % phase] + body
+    _, body = bench_lines(settings, library, phase, loop_path_henry=0.0, early=early)
+    lines = ["botladder seed: whole filter in %s, switches held" % tag] + body
     lines += [".control", "set num_threads=1", "set filetype=ascii", "optran 1 1 1 100n 200u 0", "op",
               "write %s_seed.raw all" % tag, ".endc", ".end", ""]
     run_ngspice("\n".join(lines), folder, "seed_" + tag, transient_op=True)
@@ -620,7 +628,7 @@ def nodesets(settings, library, phase, folder):
     values = ["v(%s)=%.6g" % (name[2:-1], np.real(value[0])) for name, value in sorted(op.items())
               if name.startswith("v(") and "#" not in name]
     if not values:
-        raise BenchError("seed operating point of p%d has no node voltages" % phase)
+        raise BenchError("seed operating point of %s has no node voltages" % tag)
     return [".nodeset " + " ".join(values[index:index + 6]) for index in range(0, len(values), 6)]
 
 

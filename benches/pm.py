@@ -7,13 +7,15 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from environment import (BenchError, Library, bench_lines, check_bias, corner, nodesets,  # noqa: E402
-                         op_vectors, read_raw, run_ngspice)
+from environment import (BenchError, Library, bench_lines, check_bias, configuration, corner,  # noqa: E402
+                         nodesets, op_vectors, read_raw, run_ngspice)
 
 SWEEP = (30, 1e3, 10e9)     # points per decade, start, stop
 VOCM_LIMIT_MV = 50.0
 RUNS = ("dm_v", "dm_i", "cm_v", "cm_i")
-PHASES = (1, 2)
+# p1 and p2 held, and the end of p1, where p1e has fallen and the termination amplifier is closed by its
+# feedback capacitor alone until p1 falls
+CONFIGURATIONS = ((1, True), (2, True), (1, False))
 
 
 # LOOP GAIN
@@ -58,18 +60,18 @@ def phase_margin(frequency, loop):
     return min(margins)
 
 
-def worst(by_phase):
-    """Smallest margin over the phases."""
-    if not by_phase:
-        raise BenchError("no phase to judge")
-    return min(by_phase.values())
+def worst(by_configuration):
+    """Smallest margin over the configurations."""
+    if not by_configuration:
+        raise BenchError("no configuration to judge")
+    return min(by_configuration.values())
 
 
-def worst_offset(by_phase):
-    """Offset of largest size over the phases, with its sign."""
-    if not by_phase:
-        raise BenchError("no phase to judge")
-    return max(by_phase.values(), key=abs)
+def worst_offset(by_configuration):
+    """Offset of largest size over the configurations, with its sign."""
+    if not by_configuration:
+        raise BenchError("no configuration to judge")
+    return max(by_configuration.values(), key=abs)
 
 
 # DECK
@@ -85,8 +87,9 @@ def sources(run, tag):
             "cm_v": ["v%s_cm" % tag], "cm_i": ["i%s_cm" % tag]}[run]
 
 
-def deck(network, body, phase, start, op_extra=()):
-    lines = ["botladder pm: whole filter in p%d, switches held, Tian probes at every amplifier" % phase]
+def deck(network, body, phase, start, op_extra=(), early=True):
+    tag = configuration(phase, early)
+    lines = ["botladder pm: whole filter in %s, switches held, Tian probes at every amplifier" % tag]
     lines += body + start
     op_saved = op_vectors(network) + list(op_extra)
     saved = set(op_saved)
@@ -94,14 +97,13 @@ def deck(network, body, phase, start, op_extra=()):
         saved.update(probe_vectors(amplifier))
     lines.append(".save " + " ".join(sorted(saved)))
     lines += [".control", "set num_threads=1", "set filetype=ascii", "op",
-              "write p%d_op.raw %s" % (phase, " ".join(op_saved))]
+              "write %s_op.raw %s" % (tag, " ".join(op_saved))]
     points, first, last = SWEEP
     for amplifier in network.amplifiers.values():
         for run in RUNS:
             lines += ["alter %s acmag=1" % source for source in sources(run, amplifier.name)]
             lines.append("ac dec %d %g %g" % (points, first, last))
-            lines.append("write p%d_%s_%s.raw %s" % (phase, amplifier.name, run,
-                                                     " ".join(probe_vectors(amplifier))))
+            lines.append("write %s_%s_%s.raw %s" % (tag, amplifier.name, run, " ".join(probe_vectors(amplifier))))
             lines += ["alter %s acmag=0" % source for source in sources(run, amplifier.name)]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -133,17 +135,18 @@ def main():
     margins = {}
     offsets = {}
     errors = []
-    for phase in PHASES:
-        start = nodesets(settings, library, phase, folder)
-        network, body = bench_lines(settings, library, phase)
-        run_ngspice(deck(network, body, phase, start), folder, "pm_p%d" % phase)
-        op = read_raw(os.path.join(folder, "p%d_op.raw" % phase), plot="Operating Point")
+    for phase, early in CONFIGURATIONS:
+        tag = configuration(phase, early)
+        start = nodesets(settings, library, phase, folder, early)
+        network, body = bench_lines(settings, library, phase, early=early)
+        run_ngspice(deck(network, body, phase, start, early=early), folder, "pm_" + tag)
+        op = read_raw(os.path.join(folder, "%s_op.raw" % tag), plot="Operating Point")
         for name, amplifier in network.amplifiers.items():
             offset = 1e3 * check_bias(op, network, amplifier, settings["vdd"])
-            offsets.setdefault(name, {})[phase] = offset
-            print("%s in p%d: output common mode %+.1f mV from vcmo" % (name, phase, offset))
+            offsets.setdefault(name, {})[tag] = offset
+            print("%s in %s: output common mode %+.1f mV from vcmo" % (name, tag, offset))
         for name, amplifier in network.amplifiers.items():
-            data = {run: read_raw(os.path.join(folder, "p%d_%s_%s.raw" % (phase, name, run)), plot="AC Analysis",
+            data = {run: read_raw(os.path.join(folder, "%s_%s_%s.raw" % (tag, name, run)), plot="AC Analysis",
                                   points=sweep_points()) for run in RUNS}
             frequency = np.real(data["dm_v"]["frequency"])
             dm, cm = loop_gains(data, amplifier)
@@ -151,12 +154,12 @@ def main():
                 dm_margin, dm_crossing = phase_margin(frequency, dm)
                 cm_margin, cm_crossing = phase_margin(frequency, cm)
             except BenchError as error:
-                errors.append("%s in p%d: %s" % (name, phase, error))
+                errors.append("%s in %s: %s" % (name, tag, error))
                 continue
-            margins.setdefault((name, "dm"), {})[phase] = dm_margin
-            margins.setdefault((name, "cm"), {})[phase] = cm_margin
-            print("%s in p%d: differential %.1f deg at %.3g MHz, common mode %.1f deg at %.3g MHz" % (
-                name, phase, dm_margin, dm_crossing / 1e6, cm_margin, cm_crossing / 1e6))
+            margins.setdefault((name, "dm"), {})[tag] = dm_margin
+            margins.setdefault((name, "cm"), {})[tag] = cm_margin
+            print("%s in %s: differential %.1f deg at %.3g MHz, common mode %.1f deg at %.3g MHz" % (
+                name, tag, dm_margin, dm_crossing / 1e6, cm_margin, cm_crossing / 1e6))
 
     railed = ["%s (%+.1f mV)" % (name, worst_offset(by_phase)) for name, by_phase in sorted(offsets.items())
               if abs(worst_offset(by_phase)) > VOCM_LIMIT_MV]

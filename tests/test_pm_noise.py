@@ -78,14 +78,21 @@ def test_tian_gives_the_return_ratio_of_a_loaded_loop():
 
 # WORST OVER PHASES
 
-@pytest.mark.parametrize("margins", [{1: 61.0, 2: 54.0}, {1: 54.0, 2: 61.0}])
+@pytest.mark.parametrize("margins", [{"p1": 61.0, "p2": 54.0, "p1end": 70.0}, {"p1": 54.0, "p2": 61.0, "p1end": 70.0},
+                                     {"p1": 61.0, "p2": 70.0, "p1end": 54.0}])
 def test_worst_margin(margins):
     assert pm.worst(margins) == 54.0
 
 
-@pytest.mark.parametrize("offsets", [{1: 3.0, 2: -12.0}, {1: -12.0, 2: 3.0}])
+@pytest.mark.parametrize("offsets", [{"p1": 3.0, "p2": -12.0}, {"p1": -12.0, "p2": 3.0},
+                                     {"p1": 3.0, "p2": 1.0, "p1end": -12.0}])
 def test_worst_offset_keeps_sign(offsets):
     assert pm.worst_offset(offsets) == -12.0
+
+
+def test_every_configuration_is_judged():
+    assert pm.CONFIGURATIONS == ((1, True), (2, True), (1, False))
+    assert [environment.configuration(*item) for item in pm.CONFIGURATIONS] == ["p1", "p2", "p1end"]
 
 
 def test_worst_of_nothing_fails():
@@ -302,6 +309,14 @@ def test_phase_levels():
         environment.phase_levels(3)
 
 
+def test_end_of_p1_differs_only_in_the_early_line():
+    end = environment.phase_levels(1, early=False)
+    assert (end["p1"], end["p1b"], end["p1e"], end["p1eb"]) == ("vdd", "0", "0", "vdd")
+    assert (end["p2"], end["p2b"], end["p2e"], end["p2eb"]) == ("0", "vdd", "0", "vdd")
+    one = environment.phase_levels(1)
+    assert {net for net in one if one[net] != end[net]} == {"p1e", "p1eb"}
+
+
 # CONNECTIVITY
 
 def small_library(tmp_path, body):
@@ -354,9 +369,9 @@ def library(tmp_path):
     return environment.Library(netlist_of(tmp_path, ["bl_ota", "bl_tg", "bl_swn"]))
 
 
-@pytest.mark.parametrize("phase", [1, 2])
-def test_every_amplifier_gets_its_probes_and_paths(library, phase):
-    network = environment.Filter(library, phase)
+@pytest.mark.parametrize("phase, early", [(1, True), (2, True), (1, False)])
+def test_every_amplifier_gets_its_probes_and_paths(library, phase, early):
+    network = environment.Filter(library, phase, early=early)
     assert sorted(network.amplifiers) == ["sec1", "sec2", "sec3", "term"]
     text = "\n".join(network.lines)
     for name, amplifier in network.amplifiers.items():
@@ -375,6 +390,18 @@ def test_every_amplifier_gets_its_probes_and_paths(library, phase):
 def test_shorted_input_plates_float_only_in_p2(library):
     assert environment.Filter(library, 1).floating == []
     assert environment.Filter(library, 2).floating == [["xterm.bin", "xterm.bip"]]
+
+
+def test_end_of_p1_leaves_the_input_top_plates_open(library):
+    network = environment.Filter(library, 1, early=False)
+    floating = sorted(group[0] for group in network.floating)
+    for plate in ("xterm.tip", "xterm.tin", "xterm.t1p", "xterm.t2n", "xterm.t3p"):
+        assert plate in floating
+    # the feedback capacitor stays across the amplifier until p1 falls
+    assert "xterm.tfap" not in floating
+    # p1 p1b p2 p2b p1e p2e
+    xterm = next(line for line in network.lines if line.startswith("xterm "))
+    assert xterm.split()[-7:] == ["vdd", "0", "0", "vdd", "0", "0", "bl_term"]
 
 
 def test_cells_come_from_the_netlist_first(library):
