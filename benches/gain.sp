@@ -43,7 +43,7 @@ rsn srcn inn 1k
 .tran 10n 119u
 * KLU runs this circuit about a fifth faster than the default solver.
 .options klu
-.save v(srcp) v(srcn) v(outp) v(outn) v(p1e)
+.save v(srcp) v(srcn) v(outp) v(outn) v(p1e) v(vdd)
 .control
 set num_threads=1
 * XSPICE would lower trtol to 1 for the whole circuit, which doubles the run. The divider's events need no
@@ -53,6 +53,6 @@ run
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata gain.txt v(srcp) v(srcn) v(outp) v(outn) v(p1e)
+wrdata gain.txt v(srcp) v(srcn) v(outp) v(outn) v(p1e) v(vdd)
 .endc
 .end

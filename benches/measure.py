@@ -125,6 +125,14 @@ def sampled_pair(waves, settle, record):
     return instants, inputs, outputs
 
 
+def sampled_common_mode(waves, instants):
+    """Mean of y's common mode at the sampling instants, less half the supply (vcmo by design), in volts."""
+    time = column(waves, "time")
+    common = 0.5 * (column(waves, "v(outp)") + column(waves, "v(outn)"))
+    half_supply = 0.5 * column(waves, "v(vdd)")
+    return float(np.mean(values_at(time, common, instants) - values_at(time, half_supply, instants)))
+
+
 # FIT
 
 def free_modes(count):
@@ -245,10 +253,12 @@ def thd_db(instants, outputs, fundamental, harmonics=THD_HARMONICS):
 
 
 def run_gain(path):
-    instants, inputs, outputs = sampled_pair(read_wrdata(path), GAIN_SETTLE_S, GAIN_RECORD_S)
+    waves = read_wrdata(path)
+    instants, inputs, outputs = sampled_pair(waves, GAIN_SETTLE_S, GAIN_RECORD_S)
     measured, share = gains_db(instants, inputs, outputs, GAIN_TONES_HZ)
     figures = gain_figures(measured, {tone: reference_db(tone) for tone in GAIN_TONES_HZ})
     figures["fit_residual_pct"] = 100 * share
+    figures["vocm_sample_mv"] = 1e3 * sampled_common_mode(waves, instants)
     return figures
 
 

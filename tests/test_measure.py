@@ -40,10 +40,11 @@ def response_db(num, den, frequency):
 
 
 def synthetic_run(path, tones, stop, num=None, den=None, amplitude=0.05, distortion=0.0, garbage=0.3,
-                  period=measure.PERIOD_S):
+                  period=measure.PERIOD_S, common=0.0):
     """A filter whose output holds its sample around each p1e fall and reads garbage elsewhere.
 
-    The tones start at TONE_START_S and the filter starts from rest, so the record carries its ring.
+    The tones start at TONE_START_S and the filter starts from rest, so the record carries its ring. Around
+    each sample the output common mode sits common above half the supply, and 0.1 V above it elsewhere.
     """
     num = REFERENCE.num_z if num is None else num
     den = REFERENCE.den_z if den is None else den
@@ -58,17 +59,20 @@ def synthetic_run(path, tones, stop, num=None, den=None, amplitude=0.05, distort
     samples = signal.lfilter(num, den, source(edges))
     samples = samples + distortion * samples ** 3
     output = np.full(steps, garbage)
+    offset = np.full(steps, 0.1)
     clock = np.zeros(steps)
     for edge, value in zip(edges, samples):
         clock[(time >= edge - 0.4 * period) & (time < edge)] = VDD
         output[(time >= edge - 100e-9) & (time < edge + 30e-9)] = value
+        offset[(time >= edge - 100e-9) & (time < edge + 30e-9)] = common
     write_waves(path, {
         "time": time,
         "v(p1e)": clock,
         "v(srcp)": 0.9 + source(time) / 2,
         "v(srcn)": 0.9 - source(time) / 2,
-        "v(outp)": 0.9 + output / 2,
-        "v(outn)": 0.9 - output / 2,
+        "v(outp)": VDD / 2 + offset + output / 2,
+        "v(outn)": VDD / 2 + offset - output / 2,
+        "v(vdd)": np.full(steps, VDD),
     })
 
 
@@ -93,6 +97,23 @@ def test_reference_filter_reads_zero_deviation(reference_run):
     assert figures["atten_10k_db"] == pytest.approx(passband - REFERENCE.gain_db(10e3), abs=0.02)
     assert figures["fn_stop_db"] == pytest.approx(-REFERENCE.gain_db(10e3), abs=0.02)
     assert figures["fit_residual_pct"] < 0.1
+
+
+@pytest.mark.parametrize("common", [0.012, -0.03])
+def test_output_common_mode_is_read_at_the_sampling_edge(tmp_path, common):
+    path = tmp_path / "gain.txt"
+    synthetic_run(path, measure.GAIN_TONES_HZ, GAIN_STOP_S, common=common)
+    assert measure.run_gain(str(path))["vocm_sample_mv"] == pytest.approx(1e3 * common, abs=1e-3)
+
+
+def test_output_common_mode_needs_the_supply(tmp_path):
+    path = tmp_path / "gain.txt"
+    synthetic_run(path, measure.GAIN_TONES_HZ, GAIN_STOP_S)
+    waves = measure.read_wrdata(str(path))
+    del waves["v(vdd)"]
+    write_waves(path, waves)
+    with pytest.raises(measure.MeasureError, match="v\\(vdd\\)"):
+        measure.run_gain(str(path))
 
 
 def test_twice_the_gain_reads_six_decibels(tmp_path):
