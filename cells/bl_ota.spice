@@ -1,11 +1,12 @@
-.subckt bl_ota VDD VSS inp inn outp outn vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b cms cmc params: k=1
+.subckt bl_ota VDD VSS inp inn outp outn vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b cms cmc params: k=1 load={110*k} wpair={320*k} lpair=0.5
 
 * INPUT PAIR
-* Bodies are tied to the tail, so the pair keeps its headroom at ss and -40 C.
+* Bodies are tied to the tail, so the pair keeps its headroom at ss and -40 C. wpair and lpair size the pair
+* apart from k (320 um per k at L=0.5 unless given), and load sets the output load units on each side.
 Xtail tails vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w={192*k} l=2 ad={55.68*k} as={55.68*k} pd={384*k+0.58} ps={384*k+0.58} $ 8 PMOS units, 80 uA per k
 Xtailc tail vbpc tails VDD sky130_fd_pr__pfet_01v8_lvt w={40*k} l=0.5 ad={11.6*k} as={11.6*k} pd={80*k+0.58} ps={80*k+0.58} $ short, only has to hold the tail drain
-Xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w={320*k} l=0.5 ad={92.8*k} as={92.8*k} pd={640*k+0.58} ps={640*k+0.58} $ gm/Id 14.5 at 125 C, 16.5 at 27 C
-Xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w={320*k} l=0.5 ad={92.8*k} as={92.8*k} pd={640*k+0.58} ps={640*k+0.58} $ 16 fingers of 20 um per k
+Xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w={wpair} l={lpair} ad={0.29*wpair} as={0.29*wpair} pd={2*wpair+0.58} ps={2*wpair+0.58} $ gm/Id 14.5 at 125 C, 16.5 at 27 C
+Xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w={wpair} l={lpair} ad={0.29*wpair} as={0.29*wpair} pd={2*wpair+0.58} ps={2*wpair+0.58} $ 16 fingers of 20 um per k
 
 * FOLDING SINKS
 * 100 uA per side and k, 1.25 times the tail, so the cascodes keep 20 uA under full steering. The sinks are
@@ -27,11 +28,11 @@ Xpcp outp vbpc srcp VDD sky130_fd_pr__pfet_01v8_lvt w={240*k} l=1 ad={69.6*k} as
 Xpcn outn vbpc srcn VDD sky130_fd_pr__pfet_01v8_lvt w={240*k} l=1 ad={69.6*k} as={69.6*k} pd={480*k+0.58} ps={480*k+0.58} $ L=1 for output resistance
 
 * OUTPUT LOAD
-* 110 units of 18 fF per k on each output, the network's unit, placed in the amplifier so that every user
-* sees it. Without it the switches in series with the network capacitors leave the output node bare above
-* about 100 MHz, and the amplifier's noise there sets the node's noise.
-Xclp VSS outp sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m={110*k} mult={110*k}
-Xcln VSS outn sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m={110*k} mult={110*k}
+* By default 110 units of 18 fF per k on each output, the network's unit, placed in the amplifier so that
+* every user sees it. Without it the switches in series with the network capacitors leave the output node
+* bare above about 100 MHz, and the amplifier's noise there sets the node's noise.
+Xclp VSS outp sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m={load} mult={load}
+Xcln VSS outn sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 m={load} mult={load}
 
 * CMFB SENSE CAPACITORS
 * cms is the sense node and cmc the gate of the controlled sinks. The parent ties them together; they are two

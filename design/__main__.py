@@ -30,7 +30,15 @@ HOLD_UNITS = 4          # term_b_f, the p2 hold capacitor, when nothing reads y 
 SECTION_LOAD_FF = {"sec1": 2160.0, "sec2": 3600.0, "sec3": 2160.0}
 OTA_LOAD_UNITS = 110    # per k, inside bl_ota on each output
 OTA_LOAD_SIDE_UM = 2.85
-OTA_SIZE = {"term": 2, "sec1": 1, "sec2": 1, "sec3": 1}
+OTA_SIZE = {"term": 3.5, "sec1": 1, "sec2": 1, "sec3": 1}
+# The termination amplifier's output already carries the next stage, its wiring and the feedback capacitor's
+# bottom plate, and its settling sets the gain, so its own load is one unit, the least the cell takes.
+OTA_LOAD_GIVEN = {"term": 1}
+
+
+def ota_load_units(amplifier):
+    """Output load units on each side of an amplifier."""
+    return OTA_LOAD_GIVEN.get(amplifier, int(round(OTA_LOAD_UNITS * OTA_SIZE[amplifier])))
 
 
 class SpecificationError(Exception):
@@ -123,7 +131,7 @@ def design(args):
         })
 
     ota_unit = Unit(OTA_LOAD_SIDE_UM, OTA_LOAD_SIDE_UM)
-    fixed_loads = {amplifier: size * OTA_LOAD_UNITS * ota_unit.ff * FEMTO for amplifier, size in OTA_SIZE.items()}
+    fixed_loads = {amplifier: ota_load_units(amplifier) * ota_unit.ff * FEMTO for amplifier in OTA_SIZE}
     for row in table:
         if row["role"] == "load":
             fixed_loads[row["amplifier"]] += row["ff"] * FEMTO
@@ -145,9 +153,11 @@ def design(args):
         "unit": {"w_um": unit.w, "l_um": unit.l, "ff": unit.ff},
         "capacitors": table,
         "ota_load": {"units_per_k": OTA_LOAD_UNITS, "w_um": OTA_LOAD_SIDE_UM, "l_um": OTA_LOAD_SIDE_UM,
-                     "ff_per_k": OTA_LOAD_UNITS * ota_unit.ff, "size": OTA_SIZE},
+                     "ff_per_k": OTA_LOAD_UNITS * ota_unit.ff, "size": OTA_SIZE,
+                     "units": {amplifier: ota_load_units(amplifier) for amplifier in OTA_SIZE},
+                     "given": OTA_LOAD_GIVEN},
         "total_pf_per_side": (sum(row["ff"] for row in table)
-                              + sum(OTA_SIZE.values()) * OTA_LOAD_UNITS * ota_unit.ff) / 1000,
+                              + sum(ota_load_units(amplifier) for amplifier in OTA_SIZE) * ota_unit.ff) / 1000,
         "rounded": {"poles": [complex(p) for p in network.poles()],
                     "error_db": float(np.max(np.abs(rounded_error))),
                     "attenuation_fstop_db": float(-20 * np.log10(abs(network.transfer(args.fstop)[0])))},
@@ -237,7 +247,11 @@ def report(result):
     add("")
     ota = result["ota_load"]
     add("AMPLIFIER LOADS per side (capacitors only, no parasitics; bl_ota carries %d units of %.2f x %.2f um = "
-        "%.2f pF per k on each output)" % (ota["units_per_k"], ota["w_um"], ota["l_um"], ota["ff_per_k"] / 1000))
+        "%.2f pF per k on each output unless its load is given)" % (ota["units_per_k"], ota["w_um"], ota["l_um"],
+                                                                   ota["ff_per_k"] / 1000))
+    add("  own loads: " + ", ".join("%s k=%g, %d unit%s" % (name, ota["size"][name], ota["units"][name],
+                                                          "" if ota["units"][name] == 1 else "s")
+                                   for name in ota["size"]))
     for row in result["loads"]:
         add("  %-5s p%d %-8s beta %.3f  load %.3f pF  (%s)" %
             (row["amplifier"], row["phase"], "moving" if row["moving"] else "holding", row["beta"],

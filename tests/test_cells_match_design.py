@@ -83,6 +83,15 @@ def test_every_capacitor_has_the_design_size(design):
             assert int(item["params"]["mult"]) == design[name]["units"], (cell, stem, side)
 
 
+def subckt_defaults(name, folder=os.path.join(ROOT, "cells")):
+    with open(os.path.join(folder, f"{name}.spice")) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields[:2] == [".subckt", name]:
+                return dict(field.split("=", 1) for field in fields[2:] if "=" in field)
+    raise AssertionError(f"{name}: no .subckt line")
+
+
 def test_ota_output_load_has_the_design_size(result):
     load = result["ota_load"]
     for side in "pn":
@@ -90,19 +99,35 @@ def test_ota_output_load_has_the_design_size(result):
         assert item["nodes"][:2] == ["VSS", "out" + side]
         assert float(item["params"]["w"]) == pytest.approx(load["w_um"], abs=1e-6)
         assert float(item["params"]["l"]) == pytest.approx(load["l_um"], abs=1e-6)
-        # scaled with the amplifier's size parameter, as its devices are
-        assert item["params"]["m"] == item["params"]["mult"] == "{%d*k}" % load["units_per_k"]
+        assert item["params"]["m"] == item["params"]["mult"] == "{load}"
+    # scaled with the amplifier's size parameter, as its devices are, unless the instance gives it
+    assert subckt_defaults("bl_ota")["load"] == "{%d*k}" % load["units_per_k"]
     # one unit capacitor for the whole drawn section
     assert (load["w_um"], load["l_um"]) == (result["unit"]["w_um"], result["unit"]["l_um"])
 
 
+def ota_instances():
+    found = {}
+    for cell in ("bl_term", "bl_sec1", "bl_sec2", "bl_sec3"):
+        items = [item for item in parse_cell(cell) if item["model"] == "bl_ota"]
+        assert len(items) == 1, cell
+        found[cell[3:]] = items[0]
+    return found
+
+
 def test_ota_sizes_in_the_cells_follow_the_design(result):
-    sizes = {"bl_term": result["ota_load"]["size"]["term"]}
-    for cell in ("bl_sec1", "bl_sec2", "bl_sec3"):
-        sizes[cell] = result["ota_load"]["size"][cell[3:]]
-    for cell, size in sizes.items():
-        found = [item for item in parse_cell(cell) if item["model"] == "bl_ota"]
-        assert len(found) == 1 and int(found[0]["params"]["k"]) == size, cell
+    for amplifier, item in ota_instances().items():
+        assert float(item["params"]["k"]) == result["ota_load"]["size"][amplifier], amplifier
+
+
+def test_ota_loads_in_the_cells_follow_the_design(result):
+    ota = result["ota_load"]
+    for amplifier, item in ota_instances().items():
+        if amplifier in ota["given"]:
+            assert int(item["params"]["load"]) == ota["units"][amplifier] == ota["given"][amplifier], amplifier
+        else:
+            assert "load" not in item["params"], amplifier
+            assert ota["units"][amplifier] == round(ota["units_per_k"] * ota["size"][amplifier]), amplifier
 
 
 def test_no_capacitor_beyond_the_design(design):

@@ -175,7 +175,7 @@ def test_reported_loads_carry_the_ota_and_section_loads(result):
     bare = {(row["amplifier"], row["phase"]): row["load_f"] for row in
             amplifier_loads(Network({name: row["ff"] for name, row in table.items()}, 0.5e-6), unit=1e-15)}
     for row in result["loads"]:
-        extra = ota["size"][row["amplifier"]] * ota["ff_per_k"]
+        extra = ota["units"][row["amplifier"]] * ota["ff_per_k"] / ota["units_per_k"]
         if row["amplifier"] != "term":
             extra += table[row["amplifier"] + "_load"]["ff"]
         assert row["load_f"] - bare[(row["amplifier"], row["phase"])] == pytest.approx(extra * 1e-15, rel=1e-9)
