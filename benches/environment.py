@@ -131,6 +131,7 @@ class Subckt:
     ports: list
     elements: list
     origin: str
+    defaults: dict = field(default_factory=dict)     # parameter texts in the order written
 
     def nets(self):
         return {node for item in self.elements for node in item.nodes} | set(self.ports)
@@ -150,7 +151,8 @@ def subcircuits(text, origin):
                 if "=" in token or token.lower() == "params:":
                     break
                 ports.append(token.lower())
-            current = Subckt(tokens[1].lower(), ports, [], origin)
+            defaults = dict(token.lower().split("=", 1) for token in tokens[2 + len(ports):] if "=" in token)
+            current = Subckt(tokens[1].lower(), ports, [], origin, defaults)
         elif key == ".ends":
             if current is None:
                 raise BenchError("%s: .ends without .subckt" % origin)

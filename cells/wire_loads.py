@@ -54,16 +54,21 @@ def twin(net):
 
 
 def ota_load_units(library, instance):
-    """Units of the amplifier's own output capacitor, from bl_ota's m expression and the instance's k."""
-    k = 1.0
-    for token in instance.rest:
-        key, _, value = token.partition("=")
-        if key.lower() == "k":
-            k = float(value)
+    """Units of the amplifier's own output capacitor, from bl_ota's m expression, its parameter defaults and
+    the instance's parameters."""
+    given = dict(token.lower().split("=", 1) for token in instance.rest if "=" in token)
+    values = {}
+
+    def number(text):
+        return float(eval(text.strip("{}"), {"__builtins__": {}}, dict(values)))
+
+    # in the order written, so that a default may use the parameters before it
+    for key, text in library[OTA].defaults.items():
+        values[key] = number(given.get(key, text))
     for item in library[OTA].elements:
         if item.model == MIM and item.nodes[0] == "vss":
             expression = dict(token.split("=", 1) for token in item.rest if "=" in token)["m"]
-            return float(eval(expression.strip("{}"), {"__builtins__": {}}, {"k": k}))
+            return number(expression)
     raise BenchError("%s has no output capacitor" % OTA)
 
 

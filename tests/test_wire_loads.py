@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(ROOT, "cells"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import wire_loads  # noqa: E402
-from environment import BenchError, read_subcircuits  # noqa: E402
+from environment import BenchError, element, read_subcircuits  # noqa: E402
 
 
 def library():
@@ -53,11 +53,21 @@ def test_drawn_section_roles():
 
 def test_termination_amplifier_roles():
     found = wire_loads.roles("bl_term", library())
+    # the amplifier's output carries the load its instance gives, not 110 units per k
+    assert found["oap"][:2] == ("state line", 1)
     assert found["tfap"][0] == "top plate"
     assert found["bfap"][0] == "bottom plate"
     assert found["yp"][0] == "state line"
     # every top plate that reaches vgp is one node with it
     assert found["tip"][2] == found["vgp"][2]
+
+
+def test_ota_load_follows_the_instance():
+    cells = library()
+    instance = lambda rest: element("xota a b bl_ota " + rest)
+    assert wire_loads.ota_load_units(cells, instance("k=2")) == 220
+    assert wire_loads.ota_load_units(cells, instance("k=3.5 load=7")) == 7
+    assert wire_loads.ota_load_units(cells, instance("")) == 110
 
 
 # SCALING
