@@ -50,33 +50,45 @@ is the widest single device that the kit's models take.
 ## Fix
 bl_term's amplifier is k=3.5 with one unit of output load and a 1000 um, L=0.35 input pair; bl_ota takes the
 load and the pair's width and length as parameters whose defaults keep the sections (and the drawn bl_sec1)
-exactly as they were. bl_swn takes a width, 1.5 um by default; in bl_term every switch that joins a branch to
-the virtual ground in p1 is 6 um and every p1 bottom-plate gate is n=3.
+exactly as they were, and the drawn section's LVS still matches. bl_swn takes a width, 1.5 um by default; in
+bl_term every switch that joins a branch to the virtual ground in p1 is 6 um and every p1 bottom-plate gate is
+n=3.
 
-Step bench on the fix (`signoff sim signoff/blocks.toml step --corner X`):
+The wire loads follow the units on each net, and the amplifier's output net now carries one unit instead of
+220, so `make wire-loads` gives it 49 fF to ground and 20 fF to its twin in place of 724 and 304 fF
+(commit 5554c51). Step bench on the fix (`signoff sim signoff/blocks.toml step --corner X`), before and
+after that regeneration:
 
 | step | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 50 mV, unsettled at 238 ns (%) | 0.18 | 0.52 | 0.73 | 0.08 |
-| 0.6 V, unsettled at 238 ns (%) | 0.19 | 0.54 | 0.79 | 0.08 |
-| 0.6 V, unsettled at 200 ns (%) | 0.48 | 1.15 | 1.59 | 0.23 |
+| 50 mV at 238 ns (%), output wiring as for 220 units | 0.18 | 0.52 | 0.73 | 0.08 |
+| 50 mV at 238 ns (%) | 0.13 | 0.39 | 0.57 | 0.05 |
+| 0.6 V at 238 ns (%) | 0.14 | 0.41 | 0.61 | 0.05 |
+| 0.6 V at 200 ns (%) | 0.34 | 0.89 | 1.24 | 0.16 |
 
-The supply power at tt is 2.434 mW (`signoff sim signoff/botladder.toml power --corner tt`, limit 2.5). The
-termination amplifier's worst margin is now at the end of p1, where only its feedback capacitor closes the
-loop: 78.2, 73.5, 71.2 and 80.7 degrees differential at tt, ss_hot, ss_cold and ff_cold, 83.4 degrees
-common mode at worst (pm bench, all four corners). The sections' margins did not move by more than 1.5 degrees.
+The supply power at tt is 2.434 mW (`signoff sim signoff/botladder.toml power --corner tt`, limit 2.5).
 
-The wider switches load the phases a little more: the clock bench's smallest gap is 3.24 ns and its
-smallest early lead 2.62 ns, both at ff_cold (limits 3 and 2), the widest gap 7.53 ns at ss_cold (limit 15),
-with no change to bl_clkgen (`signoff sim signoff/blocks.toml clocks`, all four corners). The noise estimate
-at ss_hot, with the wire loads and this amplifier, is 260.5 uVrms (limit 300), of which the termination
-amplifier's OTA gives 176.7 uVrms at y (`signoff sim signoff/botladder.toml noise --corner ss_hot`).
+The termination amplifier's worst margin is now at the end of p1, where only its feedback capacitor closes
+the loop: 77.4, 73.0, 71.9 and 79.7 degrees differential at tt, ss_hot, ss_cold and ff_cold, and 80.5
+degrees common mode at worst (pm bench, all four corners, after the regeneration). The sections' margins
+moved by less than 1.5 degrees.
+
+The wider switches load the phases a little more. The clock bench's smallest gap is 3.24 ns and its
+smallest early lead 2.62 ns, both at ff_cold (limits 3 and 2), and the widest gap is 7.53 ns at ss_cold
+(limit 15), with no change to bl_clkgen (`signoff sim signoff/blocks.toml clocks`, all four corners).
+
+The noise estimate at ss_hot, with the wire loads and this amplifier, is 260.5 uVrms (limit 300), of which
+the termination amplifier's OTA gives 176.7 uVrms at y (`signoff sim signoff/botladder.toml noise --corner
+ss_hot`).
 
 The whole-filter gain bench at ss_cold (`signoff sim signoff/botladder.toml gain --corner ss_cold
---samples 0`, drawn section extracted) reads -0.041, -0.078 and -0.100 dB at 60, 120 and 240 kHz, against
--0.060, -0.240 and -0.321 dB on 80c7054 without the wire loads, so the stretch row of 0.2 dB at the worst
-corner is met there. The output common mode at the sampling edges is 15.7 mV below half the supply.
+--samples 0`, drawn section extracted, output wiring as for 220 units) reads -0.041, -0.078 and -0.100 dB at
+60, 120 and 240 kHz, against -0.060, -0.240 and -0.321 dB on 80c7054 without the wire loads, so the stretch
+row of 0.2 dB at the worst corner is met there. The output common mode at the sampling edges is 15.7 mV
+below half the supply. THD at 0.6 Vpp and 100 kHz at ss_cold is -60.4 dBc (limit -50, -59.3 dBc on
+80c7054), also run before the regeneration.
 
-The 50 mV row (0.5% at most) is still missed at ss_cold and, by 0.015 points, at ss_hot. About a quarter of
-what is left at ss_cold is x2: the held section amplifier gives back the charge that the virtual ground's
-first jump draws through the x2 capacitor, and y follows it through 232/281.
+The 50 mV row (0.5% at most) is still missed at ss_cold, at 0.57%. About a quarter of what is left there is
+x2: the held section amplifier gives back the charge that the virtual ground's first jump draws through the
+x2 capacitor, and y follows it through 232/281. More k is not open, because k=3.5 already takes the supply
+power to 2.434 mW of 2.5.
