@@ -151,8 +151,11 @@ def schematic_widths(library, cell, instance, keys=None):
     if placed is None or placed.model not in library.schematics:
         raise BenchError("the schematic of %s has no amplifier instance %s" % (cell, instance))
     ota = library.schematics[placed.model]
-    names = {name: parameter_value(value, {}) for name, value in ota.params.items()}
-    names.update({name: parameter_value(value, names) for name, value in assignments(placed.rest).items()})
+    # defaults in the order written, so that one may use the parameters before it
+    given = assignments(placed.rest)
+    names = {}
+    for name, value in ota.params.items():
+        names[name] = parameter_value(given.get(name, value), names)
     port_net = dict(zip(ota.ports, placed.nodes))
 
     def name_of(node):
