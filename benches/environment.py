@@ -131,6 +131,7 @@ class Subckt:
     ports: list
     elements: list
     origin: str
+    defaults: dict = field(default_factory=dict)    # parameters and their values on the .subckt line
 
     def nets(self):
         return {node for item in self.elements for node in item.nodes} | set(self.ports)
@@ -146,11 +147,14 @@ def subcircuits(text, origin):
             if current is not None or len(tokens) < 2:
                 raise BenchError("%s: .subckt inside %s" % (origin, current.name if current else "nothing"))
             ports = []
+            defaults = {}
             for token in tokens[2:]:
-                if "=" in token or token.lower() == "params:":
-                    break
-                ports.append(token.lower())
-            current = Subckt(tokens[1].lower(), ports, [], origin)
+                key, equals, value = token.partition("=")
+                if equals:
+                    defaults[key.lower()] = value
+                elif token.lower() != "params:" and not defaults:
+                    ports.append(token.lower())
+            current = Subckt(tokens[1].lower(), ports, [], origin, defaults)
         elif key == ".ends":
             if current is None:
                 raise BenchError("%s: .ends without .subckt" % origin)

@@ -13,12 +13,15 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import noise  # noqa: E402
 import pm  # noqa: E402
-from environment import (FIXTURE, KIT_PREFIX, ROOT, TOP, BenchError, Library, bench_lines,  # noqa: E402
-                         check_bias, corner, design_result, nodesets, read_raw, run_ngspice)
+from step import SAMPLE_DELAY_S, held_step  # noqa: E402
+from environment import (FIXTURE, KIT_PREFIX, NEXT_STAGE, REMOVED, ROOT, TOP, BenchError, Library,  # noqa: E402
+                         bench_lines, check_bias, corner, design_result, element, nodesets, read_raw, run_ngspice)
 from design.capacitors import FEMTO, mim_capacitance  # noqa: E402
+from design.__main__ import OFFSET, SWING_LIMIT  # noqa: E402
 from design.errors import (AMPLIFIERS, INTEGRATORS, PASS_TONES_HZ, Amplifier, DelayedTermination,  # noqa: E402
                            ErrorNetwork, ModelError, Operation, amplifier_from_loop_gains, breakdown,
-                           closed_loop_tau, deviation_db, dynamic_range_db, mismatch_yield, mldd_growth)
+                           charge_shared_start, closed_loop_tau, deviation_db, dynamic_range_db, mismatch_yield,
+                           mldd_growth, settling_from_step, swing_limited_vpp)
 from design.network import BRANCHES, GROUPS, Network  # noqa: E402
 
 SECTIONS = {"bl_term": "term", "bl_sec1": "sec1", "bl_sec2": "sec2", "bl_sec3": "sec3"}
@@ -37,7 +40,10 @@ TONE_START_S = 8e-6
 SETTLE_S = 18e-6
 RECORD_S = 34e-6            # two periods of the lowest tone
 STOP_S = 52.5e-6
-FULL_SCALE_VPP = 0.6        # the THD row's tone
+STEP_V = 0.1                # held-p1 step at the source, differential
+SHARE_TONES_HZ = (120e3, 240e3)
+# The record's fit resolves a tone to about 0.003 dB; a share of less than 0.01 dB of deviation says nothing.
+SHARE_FLOOR_DB = 0.01
 RESPONSE_HZ = np.geomspace(1e3, 1e6, 61)
 
 
@@ -150,6 +156,127 @@ def network_capacitors(library, result):
     return sides
 
 
+# CAPACITANCE ON Y AS P1 STARTS
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+GROUND = ("0", "gnd")
+TERM_CELL = "bl_term"
+
+
+def spice_value(token, values):
+    """A SPICE number, or a braced expression in the instance's parameters."""
+    token = token.strip().lower()
+    if token.startswith("{") and token.endswith("}"):
+        expression = token[1:-1]
+        names = set(re.findall(r"[a-z_]\w*", expression))
+        if names - set(values):
+            raise BenchError("no value for %s in %s" % (", ".join(sorted(names - set(values))), token))
+        try:
+            return float(eval(expression, {"__builtins__": {}}, dict(values)))
+        except (SyntaxError, TypeError, ZeroDivisionError, NameError):
+            raise BenchError("can't evaluate %s" % token) from None
+    found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", token)
+    if not found:
+        raise BenchError("not a SPICE value: %s" % token)
+    return float(found.group(1)) * SCALE.get(found.group(2), 1.0)
+
+
+def flat_parts(library, elements, prefix="", mapping=None, values=None):
+    """Capacitors (fF) and clocked switches of the circuit as simulated, with hierarchical net names."""
+    mapping = mapping or {}
+    values = values or {}
+    for item in elements:
+        nodes = ["0" if node in GROUND else mapping.get(node, prefix + node) for node in item.nodes]
+        settings = {}
+        for token in item.rest:
+            key, equals, value = token.partition("=")
+            if equals:
+                settings[key.lower()] = spice_value(value, values)
+        if item.name[0] == "c":
+            yield "cap", nodes[:2], spice_value(item.rest[0], values) / FEMTO
+        elif item.name[0] != "x" or item.model in REMOVED:
+            continue
+        elif item.model == MIM:
+            if "w" not in settings or "l" not in settings:
+                raise BenchError("%s%s has no w and l" % (prefix, item.name))
+            yield "cap", nodes[:2], settings.get("m", 1.0) * mim_capacitance(settings["w"], settings["l"])
+        elif item.model.startswith(KIT_PREFIX + "nfet"):
+            if nodes[1] in PHASE_OF_GATE:
+                yield "switch", (nodes[0], nodes[2]), PHASE_OF_GATE[nodes[1]]
+        elif not item.model.startswith(KIT_PREFIX):
+            child = library.used.get(item.model)
+            if child is None:
+                raise BenchError("%s%s uses %s, which the bench does not define" % (prefix, item.name, item.model))
+            inner = {name: spice_value(value, {}) for name, value in library.load(item.model).defaults.items()}
+            inner.update(settings)
+            yield from flat_parts(library, child.elements, prefix + item.name + ".", dict(zip(child.ports, nodes)),
+                                  inner)
+
+
+def connected(start, switches, phase):
+    """Nets that reach the start nets through the switches closed in the phase."""
+    links = {}
+    for (a, b), closed_in in switches:
+        if closed_in == phase:
+            links.setdefault(a, []).append(b)
+            links.setdefault(b, []).append(a)
+    found, queue = set(start), list(start)
+    while queue:
+        for net in links.get(queue.pop(), []):
+            if net not in found:
+                found.add(net)
+                queue.append(net)
+    return found
+
+
+def y_capacitance(library):
+    """Capacitance per side, in fF, that stays on y from p2 into p1 (held) and that was reset in p2 and meets y
+    as p1 starts (joined). The termination's p1 feedback capacitor is left to the network."""
+    top = library.schematics[TOP]
+    terms = [item for item in top.elements if item.model == TERM_CELL]
+    if len(terms) != 1:
+        raise BenchError("%s has %d instances of %s" % (TOP, len(terms), TERM_CELL))
+    term = terms[0]
+    ports = library.load(TERM_CELL).ports
+    y_nets = {side: term.nodes[ports.index("y" + side)] for side in ("p", "n")}
+    otas = [item for item in library.load(TERM_CELL).elements if item.model == "bl_ota"]
+    if len(otas) != 1:
+        raise BenchError("%s holds %d amplifiers" % (TERM_CELL, len(otas)))
+    grounds = [term.name + "." + net for net in otas[0].nodes[2:4]]
+
+    library.require(NEXT_STAGE)
+    next_stage = element("xnext vdd %s %s p1 p1b p2 p2b p1e p2e %s" % (y_nets["p"], y_nets["n"], NEXT_STAGE))
+    parts = list(flat_parts(library, top.elements + [next_stage]))
+    switches = [(nodes, phase) for kind, nodes, phase in parts if kind == "switch"]
+    capacitors = [(nodes, value) for kind, nodes, value in parts if kind == "cap"]
+    virtual_ground = connected(grounds, switches, 1)
+    in_p1 = {side: connected([net], switches, 1) for side, net in y_nets.items()}
+    in_p2 = {side: connected([net], switches, 2) for side, net in y_nets.items()}
+    if in_p1["p"] & in_p1["n"]:
+        raise BenchError("y's two sides meet in p1")
+
+    found = {}
+    for side, other in (("p", "n"), ("n", "p")):
+        held = joined = 0.0
+        for (a, b), value in capacitors:
+            for near, far in ((a, b), (b, a)):
+                if near not in in_p1[side]:
+                    continue
+                if far in in_p1[side] or far in virtual_ground:
+                    break
+                # a capacitor between the two sides counts twice for the differential signal
+                share = value * (2 if far in in_p1[other] else 1)
+                if near in in_p2[side]:
+                    held += share
+                else:
+                    joined += share
+                break
+        if held <= 0:
+            raise BenchError("no capacitance holds y%s from p2 into p1" % side)
+        found[side] = {"held": held, "joined": joined}
+    return found
+
+
 # BLOCK SIMULATIONS: EACH AMPLIFIER IN ITS PHASE NETWORK
 
 OTA_INSTANCE = "xota"
@@ -200,7 +327,9 @@ def loop_measurements(settings, library, folder):
     return measured, tails
 
 
-def operation_from(measured, caps, hold, settle):
+def operation_from(measured, caps, hold, settle, y_load=None, step=None):
+    """The model's parameters: amplifiers from the loop measurements, and, given the capacitance on y and a
+    held-p1 step of y, y's charge-shared start and measured settling in p1."""
     amplifiers = {}
     for name in AMPLIFIERS:
         if name == "term":
@@ -214,7 +343,24 @@ def operation_from(measured, caps, hold, settle):
                                                         measured[(name, 3 - active)]["dc"])
         tau = tuple(closed_loop_tau(measured[(name, phase)]["crossing_hz"]) for phase in (1, 2))
         amplifiers[name] = Amplifier(gain, parasitic, tau)
-    return Operation(amplifiers, settle, hold)
+    if y_load is None:
+        return Operation(amplifiers, settle, hold)
+    at_node = sum(caps.get(branch, 0.0) for branch in GROUPS["term_a"][1]) + amplifiers["term"].parasitic
+    start = charge_shared_start(y_load["held"], y_load["joined"], caps["term_a_f"], at_node)
+    curve = settling_from_step(step["time"], step["y"], step["before"], step["final"], start[1])
+    return Operation(amplifiers, settle, hold, start, curve)
+
+
+def model_minus_transistors(model_db, transistor_db):
+    return {tone: float(model_db[tone] - transistor_db[tone]) for tone in transistor_db}
+
+
+def explained_share(model_deviation, transistor_deviation):
+    """Share of the transistors' deviation from the reference that the model gives."""
+    if not abs(transistor_deviation) >= SHARE_FLOOR_DB:
+        raise BenchError("the transistors deviate by %.4f dB, too little to take a share of"
+                         % transistor_deviation)
+    return model_deviation / transistor_deviation
 
 
 # WHOLE FILTER ON TRANSISTORS, FOR COMPARISON
@@ -324,15 +470,19 @@ def slew_check(network, operation, loads, tails, period):
     time = np.arange(count) * period
     tone = sum(2 * TONE_VOLTS * np.sin(2 * np.pi * f * time) for f in PASS_TONES_HZ)
     out = network.simulate(tone, tone)
-    steps = {"term": np.abs(out[:, 0] - np.roll(out[:, 1], 1))[1:],
-             "sec1": np.abs(np.diff(out[:, 2])), "sec3": np.abs(np.diff(out[:, 4])), "sec2": np.abs(np.diff(out[:, 3]))}
-    ratios = {}
-    for name, step in steps.items():
-        phase = 2 if name == "sec2" else 1
-        tau = operation.amplifiers[name].tau[phase - 1]
-        needed = float(np.max(step)) / tau
-        available = tails[name] / loads[(name, phase)]
-        ratios[name] = (needed, available)
+    states = np.vstack([np.zeros(len(network.states)), out[:-1][:, list(network.state_rows)]])
+    y_error = [abs(target - start) for target, start in
+               (network.y_in_p1(state, value) for state, value in zip(states, tone))]
+    curve = operation.y_settling
+    if curve is None:
+        y_slope = 1.0 / operation.amplifiers["term"].tau[0]
+    else:
+        y_slope = float(np.max(-np.diff(curve.remaining) / np.diff(curve.time)))
+    ratios = {"term": (max(y_error) * y_slope, tails["term"] / loads[("term", 1)])}
+    for name, row in (("sec1", 2), ("sec2", 3), ("sec3", 4)):
+        phase = INTEGRATORS[name]
+        needed = float(np.max(np.abs(np.diff(out[:, row])))) / operation.amplifiers[name].tau[phase - 1]
+        ratios[name] = (needed, tails[name] / loads[(name, phase)])
     return ratios
 
 
@@ -351,6 +501,10 @@ def main():
     print("capacitors from the simulated netlists, fF per side (p / n):")
     for name in sorted(sides["p"]):
         print("  %-10s %9.1f / %9.1f" % (name, sides["p"][name], sides["n"][name]))
+    y_sides = y_capacitance(library)
+    y_load = {group: 0.5 * (y_sides["p"][group] + y_sides["n"][group]) for group in ("held", "joined")}
+    print("on y as p1 starts, fF per side (p / n): held %.1f / %.1f, joined %.1f / %.1f"
+          % (y_sides["p"]["held"], y_sides["n"]["held"], y_sides["p"]["joined"], y_sides["n"]["joined"]))
 
     # BLOCKS
     measured, tails = loop_measurements(settings, library, folder)
@@ -358,6 +512,9 @@ def main():
         print("%s in p%d: loop gain %.1f dB at %.0f Hz, crossover %.3g MHz, margin %.1f deg"
               % (name, phase, 20 * math.log10(row["dc"]), row["at_hz"], row["crossing_hz"] / 1e6,
                  row["margin_deg"]))
+    step = held_step(settings, library, folder, STEP_V, "model")
+    print("held-p1 step of %.0f mV: y from %.4f to %.4f V, %.2f%% short at %.0f ns"
+          % (1e3 * STEP_V, step["before"], step["final"], 100 * step["unsettled"], 1e9 * SAMPLE_DELAY_S))
 
     # TRANSISTORS
     run_ngspice(transient_deck(settings, library), folder, "model_tran")
@@ -366,20 +523,27 @@ def main():
           % (1e9 * settle[0], 1e9 * settle[1], 100 * share))
 
     # MODEL
-    operation = operation_from(measured, mean, hold, settle)
+    operation = operation_from(measured, mean, hold, settle, y_load, step)
     for name, amp in operation.amplifiers.items():
         print("%s: open-loop gain %.1f dB, %.0f fF at the virtual ground, tau %.1f / %.1f ns in p1 / p2"
               % (name, 20 * math.log10(amp.gain), amp.parasitic, 1e9 * amp.tau[0], 1e9 * amp.tau[1]))
+    held, joined = operation.start
+    print("y starts p1 at %.3f of its held value %+.3f of its target; at the sampling edge %.2f%% of that start "
+          "is left (one pole at the crossover: %.2f%%)"
+          % (held, joined, 100 * operation.y_settling.at(settle[0]),
+             100 * math.exp(-settle[0] / operation.amplifiers["term"].tau[0])))
     model = ErrorNetwork(mean, period, operation)
-    model_db = 20 * np.log10(np.abs(model.transfer(np.array(PASS_TONES_HZ))))
-    errors = {tone: float(model_db[index] - gains[tone]) for index, tone in enumerate(PASS_TONES_HZ)}
+    model_db = dict(zip(PASS_TONES_HZ, map(float, 20 * np.log10(np.abs(model.transfer(np.array(PASS_TONES_HZ)))))))
+    errors = model_minus_transistors(model_db, gains)
 
     print("deviation from the reference, dB, at %s kHz:" % " / ".join("%g" % (tone / 1e3) for tone in PASS_TONES_HZ))
-    for label, step, total in breakdown(mean, period, operation, reference):
-        print("  %-45s %s   (model total %s)" % (label, " ".join("%+.4f" % value for value in step),
+    for label, part, total in breakdown(mean, period, operation, reference):
+        print("  %-45s %s   (model total %s)" % (label, " ".join("%+.4f" % value for value in part),
                                                  " ".join("%+.4f" % value for value in total)))
-    measured_dev = [gains[tone] - reference.gain_db(tone) for tone in PASS_TONES_HZ]
-    print("  %-45s %s" % ("transistors", " ".join("%+.4f" % value for value in measured_dev)))
+    model_deviation = {tone: model_db[tone] - float(reference.gain_db(tone)) for tone in PASS_TONES_HZ}
+    transistor_deviation = {tone: gains[tone] - float(reference.gain_db(tone)) for tone in PASS_TONES_HZ}
+    print("  %-45s %s" % ("transistors", " ".join("%+.4f" % transistor_deviation[tone] for tone in PASS_TONES_HZ)))
+    shares = {tone: explained_share(model_deviation[tone], transistor_deviation[tone]) for tone in SHARE_TONES_HZ}
 
     loads = {(row["amplifier"], row["phase"]): row["load_f"] for row in result["loads"]}
     for name, (needed, available) in slew_check(model, operation, loads, tails, period).items():
@@ -391,7 +555,10 @@ def main():
     noise_caps = dict(mean, term_b_f=hold)
     ktc, ota, _ = noise.estimate(settings, library, Network(noise_caps, period), folder)
     total_noise = math.hypot(ktc, ota)
-    dynamic_range = dynamic_range_db(FULL_SCALE_VPP, total_noise)
+    full_scale, limiting = swing_limited_vpp(model, SWING_LIMIT, OFFSET)
+    dynamic_range = dynamic_range_db(full_scale, total_noise)
+    print("full scale %.3f Vpp: %s reaches the %.2f V swing limit with %.0f mV of input offset"
+          % (full_scale, limiting, SWING_LIMIT, 1e3 * OFFSET))
 
     # RESPONSE, YIELD AND COMPARISONS
     response = 20 * np.log10(np.abs(model.transfer(RESPONSE_HZ)))
@@ -408,17 +575,21 @@ def main():
     print("MLDD ladder at this clock ratio: pole at |z| = %.1f with its best termination phasing, "
           "growing %.1f dB per clock period" % (radius, growth))
 
-    print("model_60k_db = %.4f" % model_db[0])
-    print("model_120k_db = %.4f" % model_db[1])
-    print("model_240k_db = %.4f" % model_db[2])
-    print("err_60k_db = %.4f" % errors[60e3])
-    print("err_120k_db = %.4f" % errors[120e3])
-    print("err_240k_db = %.4f" % errors[240e3])
+    for tone in PASS_TONES_HZ:
+        print("model_%dk_db = %.4f" % (tone / 1e3, model_db[tone]))
+    for tone in PASS_TONES_HZ:
+        print("err_%dk_db = %.4f" % (tone / 1e3, errors[tone]))
+    for tone in SHARE_TONES_HZ:
+        print("share_%dk = %.3f" % (tone / 1e3, shares[tone]))
     print("yield_pct = %.2f" % yield_pct)
     print("yield_worst_db = %.4f" % worst)
+    print("y_start_held = %.4f" % held)
+    print("y_start_target = %.4f" % joined)
+    print("y_unsettled_pct = %.3f" % (100 * operation.y_settling.at(settle[0])))
     print("noise_ktc_uvrms = %.1f" % (1e6 * ktc))
     print("noise_ota_uvrms = %.1f" % (1e6 * ota))
     print("noise_uvrms = %.1f" % (1e6 * total_noise))
+    print("full_scale_vpp = %.4f" % full_scale)
     print("dynamic_range_db = %.2f" % dynamic_range)
     print("delayed_worst_db = %.4f" % float(np.max(np.abs(delayed))))
     print("mldd_pole = %.2f" % radius)

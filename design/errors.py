@@ -3,6 +3,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
+from .checks import peak_outputs
 from .mldd import mldd_stability
 from .network import CHARGES, GROUPS, Network
 
@@ -29,10 +30,44 @@ class Amplifier:
 
 
 @dataclass(frozen=True)
+class Settling:
+    """Share of a step's error still left at each time after the step, from a block simulation."""
+    time: tuple
+    remaining: tuple
+
+    def __post_init__(self):
+        time = np.asarray(self.time, dtype=float)
+        remaining = np.asarray(self.remaining, dtype=float)
+        if time.ndim != 1 or time.size < 2 or time.shape != remaining.shape:
+            raise ModelError("a settling curve needs at least two times, each with a value")
+        if not (np.all(np.isfinite(time)) and np.all(np.isfinite(remaining))):
+            raise ModelError("the settling curve is not finite")
+        if time[0] != 0 or np.any(np.diff(time) <= 0):
+            raise ModelError("the settling curve must start at the step and rise in time")
+
+    def at(self, time):
+        if not 0 <= time <= self.time[-1]:
+            raise ModelError("the settling curve ends at %.1f ns, the phase at %.1f ns"
+                             % (1e9 * self.time[-1], 1e9 * time))
+        return float(np.interp(time, self.time, self.remaining))
+
+    def through_pole(self, tau, time, points=4001):
+        """What a single-pole stage (tau) still lacks at the given time when its input's error follows this curve."""
+        if tau <= 0:
+            return self.at(time)
+        grid = np.linspace(0.0, time, points)
+        kernel = np.exp(-(time - grid) / tau) / tau
+        values = np.interp(grid, self.time, self.remaining) * kernel
+        return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+
+
+@dataclass(frozen=True)
 class Operation:
     amplifiers: dict = field(default_factory=lambda: {name: Amplifier() for name in AMPLIFIERS})
     settle: tuple = (math.inf, math.inf)    # time from each phase's start to the sampling edge, seconds
     hold: float = 0.0                       # the termination amplifier's hold capacitor in p2
+    start: tuple = (1.0, 0.0)               # y at the start of p1 per volt of held y and of its target
+    y_settling: Settling = None             # y's p1 settling; one pole at term's p1 tau when None
 
 
 IDEAL = Operation()
@@ -68,6 +103,40 @@ def closed_loop_tau(crossing_hz):
     return 1.0 / (2 * math.pi * crossing_hz)
 
 
+def charge_shared_start(held, joined, feedback, at_node):
+    """y just after the p1 switches close, as weights of the held y and of y's p1 target.
+
+    held stays on y from p2; joined was reset in p2 and meets y as p1 starts. The feedback capacitor, also
+    reset, joins between y and the virtual ground, which carries the input capacitors and the amplifier's own
+    capacitance (at_node), and the input charge reaches y through it before the amplifier can answer.
+    """
+    if not (held > 0 and joined >= 0 and feedback > 0 and at_node > 0):
+        raise ModelError("charge sharing at y needs positive capacitances (held %.4g, joined %.4g, feedback %.4g, "
+                         "virtual ground %.4g)" % (held, joined, feedback, at_node))
+    total = held + joined + feedback * at_node / (feedback + at_node)
+    return held / total, -feedback ** 2 / (feedback + at_node) / total
+
+
+def settling_from_step(time, y, before, final, feedthrough):
+    """y's settling curve from a step of its input with the clocks held in p1.
+
+    The step's own charge first throws y by feedthrough times the step (the second weight of
+    charge_shared_start), so the curve is taken relative to that start.
+    """
+    time = np.asarray(time, dtype=float)
+    y = np.asarray(y, dtype=float)
+    step = final - before
+    if not (math.isfinite(step) and abs(step) > 1e-9):
+        raise ModelError("the held step moved y by %.3g V" % step)
+    if not -1 < feedthrough <= 0:
+        raise ModelError("a feedthrough of %.3g is no charge sharing" % feedthrough)
+    if time.size < 2 or time.shape != y.shape or time[0] > 0 or np.any(np.diff(time) <= 0):
+        raise ModelError("the held step's record does not run on from the step")
+    after = np.concatenate(([0.0], time[time > 0]))
+    remaining = (final - np.interp(after, time, y)) / step / (1 - feedthrough)
+    return Settling(tuple(after), tuple(remaining))
+
+
 # CHARGE EQUATIONS WITH FINITE GAIN AND SETTLING
 
 def decay(tau, time):
@@ -90,8 +159,9 @@ class ErrorNetwork(Network):
     single-pole settling to the sampling edge of its phase.
 
     At the end of a phase each virtual ground sits at -v/A, and every capacitor on it holds that charge too.
-    Within a phase an amplifier approaches its charge-balance value with its closed-loop time constant,
-    starting from its held value; the sections that integrate y in p1 chase a y that is still settling.
+    Within a phase a section approaches its charge-balance value with its closed-loop time constant, starting
+    from its held value. y starts each p1 from the charge that its held value shares with the capacitors
+    joining it, and settles along the measured curve (or one pole); x1 and x3 chase that y.
     """
 
     states = ("x1", "x2", "x3", "y_hold")
@@ -112,7 +182,19 @@ class ErrorNetwork(Network):
     def inputs(self, group):
         return sum(self.caps[name] for name in GROUPS[group][1])
 
-    def integrate(self, name, x, charge, y_weight=0.0, y_target=0.0, y_start=0.0, driver_tau=0.0):
+    def y_remaining(self):
+        time = self.operation.settle[0]
+        if self.operation.y_settling is not None:
+            return self.operation.y_settling.at(time)
+        return decay(self.amplifier("term").tau[0], time)
+
+    def y_through(self, tau):
+        time = self.operation.settle[0]
+        if self.operation.y_settling is not None:
+            return self.operation.y_settling.through_pole(tau, time)
+        return chained(self.amplifier("term").tau[0], tau, time)
+
+    def integrate(self, name, x, charge, y_weight=0.0, y_target=0.0, y_start=0.0):
         phase = INTEGRATORS[name]
         amp = self.amplifier(name)
         own = self.caps[GROUPS[name][0]]
@@ -125,8 +207,21 @@ class ErrorNetwork(Network):
         target = base + weight * y_target
         time = self.operation.settle[phase - 1]
         tau = amp.tau[phase - 1]
-        return (target + (x - target) * decay(tau, time)
-                + weight * (y_start - y_target) * chained(driver_tau, tau, time))
+        chase = self.y_through(tau) if y_weight else 0.0
+        return target + (x - target) * decay(tau, time) + weight * (y_start - y_target) * chase
+
+    def y_in_p1(self, state, vin_p1, charge=0.0):
+        """y's target in p1 and its value as the p1 switches close."""
+        c = self.signed
+        x1, x2, x3, y_hold = state
+        term = self.amplifier("term")
+        leak = 1.0 / term.gain
+        feedback = self.caps["term_a_f"]
+        at_node = feedback + self.inputs("term_a") + term.parasitic
+        charge += c("term_a_in") * vin_p1 + c("term_a_x1") * x1 + c("term_a_x2") * x2 + c("term_a_x3") * x3
+        y_target = (charge + term.parasitic * y_hold * leak) / (feedback + at_node * leak)
+        held, joined = self.operation.start
+        return y_target, held * y_hold + joined * y_target
 
     def step(self, state, vin_p1, vin_p2, charges=None):
         q = dict.fromkeys(CHARGES, 0.0)
@@ -137,15 +232,10 @@ class ErrorNetwork(Network):
         # P1: Y FORMED AFRESH, X1 AND X3 INTEGRATE IT
         term = self.amplifier("term")
         leak = 1.0 / term.gain
-        feedback = self.caps["term_a_f"]
-        at_node = feedback + self.inputs("term_a") + term.parasitic
-        charge = (c("term_a_in") * vin_p1 + c("term_a_x1") * x1 + c("term_a_x2") * x2 + c("term_a_x3") * x3
-                  + q["term_p1"])
-        y_target = (charge + term.parasitic * y_hold * leak) / (feedback + at_node * leak)
-        y_tau = term.tau[0]
-        y_p1 = y_target + (y_hold - y_target) * decay(y_tau, self.operation.settle[0])
-        x1_new = self.integrate("sec1", x1, c("sec1_x2") * x2 + q["sec1"], c("sec1_y"), y_target, y_hold, y_tau)
-        x3_new = self.integrate("sec3", x3, q["sec3"], c("sec3_y"), y_target, y_hold, y_tau)
+        y_target, y_start = self.y_in_p1(state, vin_p1, q["term_p1"])
+        y_p1 = y_target + (y_start - y_target) * self.y_remaining()
+        x1_new = self.integrate("sec1", x1, c("sec1_x2") * x2 + q["sec1"], c("sec1_y"), y_target, y_start)
+        x3_new = self.integrate("sec3", x3, q["sec3"], c("sec3_y"), y_target, y_start)
 
         # P2: Y HELD, X2 INTEGRATES X3
         hold = self.operation.hold
@@ -193,10 +283,12 @@ def breakdown(caps, period, operation, reference, tones=PASS_TONES_HZ):
     """Deviation from the reference at each tone as the model's terms are added one at a time."""
     ideal = {name: Amplifier() for name in AMPLIFIERS}
     gain_only = {name: replace(amp, tau=(0.0, 0.0)) for name, amp in operation.amplifiers.items()}
+    sections = dict(operation.amplifiers, term=gain_only["term"])
     steps = (
         ("capacitor ratios as built", Operation(ideal)),
         ("finite gain and virtual-ground capacitance", Operation(gain_only, operation.settle, operation.hold)),
-        ("settling to the sampling edge", operation),
+        ("sections' settling", Operation(sections, operation.settle, operation.hold)),
+        ("y's settling from its charge-shared start", operation),
     )
     rows = []
     before = np.zeros(len(tones))
@@ -235,6 +327,22 @@ def mismatch_yield(caps, period, operation, reference, sigma=MISMATCH_SIGMA, sam
         worst = max(worst, float(np.max(np.abs(error))))
         passed += bool(np.all(np.abs(error) <= limit_db))
     return 100.0 * passed / samples, worst
+
+
+def swing_limited_vpp(network, limit, offset, tone=1.0):
+    """Largest input tone, in V peak to peak differential, that keeps every amplifier output within the swing
+    limit on top of the DC offset, and the output that sets it."""
+    peaks = peak_outputs(network, tone, offset)
+    headroom = {}
+    for output, info in peaks.items():
+        if info["tone_gain"] == 0 and info["dc_gain"] == 0:
+            continue
+        room = limit - offset * info["dc_gain"]
+        if not (room > 0 and info["tone_gain"] > 0):
+            raise ModelError("%s leaves no room for a tone under the %.3f V swing limit" % (output, limit))
+        headroom[output] = room / info["tone_gain"]
+    limiting = min(headroom, key=headroom.get)
+    return 2 * headroom[limiting], limiting
 
 
 def dynamic_range_db(full_scale_vpp, noise_vrms):

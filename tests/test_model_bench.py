@@ -12,6 +12,11 @@ import model  # noqa: E402
 from environment import FAILURE_PATTERNS, BenchError, Library  # noqa: E402
 
 
+@pytest.fixture(scope="module")
+def design():
+    return model.design_result()
+
+
 def library_of(folder, tmp_path):
     netlist = tmp_path / "empty.spice"
     netlist.write_text("* no cell from sign-off: every cell comes from the folder\n")
@@ -56,6 +61,99 @@ def test_a_missing_capacitor_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(BenchError, match="side n"):
         model.network_capacitors(library_of(folder, tmp_path), model.design_result())
+
+
+# CAPACITANCE ON Y
+
+def test_capacitance_on_y_follows_the_netlists(tmp_path):
+    before = model.y_capacitance(library_of(os.path.join(ROOT, "cells"), tmp_path))
+    folder = copy_cells(tmp_path)
+    # 100 fF more on sec3's bottom plate of y, which is reset in p2, and 50 fF more on y itself
+    path = folder / "bl_sec3.spice"
+    path.write_text(path.read_text().replace(".ends bl_sec3", "Cx_byp byp VSS 100f\n.ends bl_sec3"))
+    path = folder / "botladder.spice"
+    path.write_text(path.read_text().replace(".ends botladder", "Cx_outp outp VSS 0.05p\n.ends botladder"))
+    after = model.y_capacitance(library_of(folder, tmp_path))
+    assert after["p"]["joined"] - before["p"]["joined"] == pytest.approx(100.0)
+    assert after["p"]["held"] - before["p"]["held"] == pytest.approx(50.0)
+    assert after["n"] == pytest.approx(before["n"])
+
+
+def test_capacitance_on_y_known_parts(tmp_path, design):
+    found = model.y_capacitance(library_of(os.path.join(ROOT, "cells"), tmp_path))
+    design = {row["name"]: row["ff"] for row in design["capacitors"]}
+    ota = model.mim_capacitance(2.85, 2.85) * 110 * 2
+    # held: at least the amplifier's own load and the hold capacitor; joined: at least the next stage's
+    # 2 pF and the sections' y capacitors, and never the p1 feedback capacitor
+    assert found["p"]["held"] > ota + design["term_b_f"]
+    assert found["p"]["joined"] > 1990 + design["sec1_y"] + design["sec3_y"]
+    assert found["p"]["joined"] < 2100 + design["sec1_y"] + design["sec3_y"] + 1000
+
+
+@pytest.mark.parametrize("token, value", [("20f", 20e-15), ("0.05p", 50e-15), ("1.5e-13", 1.5e-13),
+                                          ("{110*k}", 220.0), ("2meg", 2e6)])
+def test_spice_values(token, value):
+    assert model.spice_value(token, {"k": 2.0}) == pytest.approx(value)
+
+
+def test_a_parameter_without_a_value_fails():
+    with pytest.raises(BenchError):
+        model.spice_value("{110*k}", {})
+
+
+# MODEL AGAINST TRANSISTORS
+
+def test_model_minus_transistors_sign():
+    assert model.model_minus_transistors({60e3: -0.01, 120e3: -0.05}, {60e3: -0.03, 120e3: -0.02}) == \
+        pytest.approx({60e3: 0.02, 120e3: -0.03})
+
+
+def test_explained_share_known_answer():
+    assert model.explained_share(-0.05, -0.0625) == pytest.approx(0.8)
+    assert model.explained_share(0.02, -0.04) == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("deviation", [0.0, 0.004, -0.009, float("nan")])
+def test_a_tiny_transistor_deviation_fails_the_share(deviation):
+    with pytest.raises(BenchError):
+        model.explained_share(-0.05, deviation)
+
+
+def test_full_scale_of_the_design_network(design):
+    result = design
+    caps = {row["name"]: row["ff"] for row in result["capacitors"] if row["name"] != "term_b_f"}
+    network = model.ErrorNetwork(caps, 1 / result["specification"]["fs"])
+    full_scale, limiting = model.swing_limited_vpp(network, model.SWING_LIMIT, model.OFFSET)
+    assert full_scale == pytest.approx(0.621, abs=0.0005)
+    assert limiting in ("x1", "x2", "x3")
+
+
+def test_operation_takes_start_and_curve_from_the_netlists_and_the_step(design):
+    caps = {row["name"]: row["ff"] for row in design["capacitors"]}
+    hold = caps.pop("term_b_f")
+    gain, parasitic = 700.0, 500.0
+    measured = {}
+    for name, (own, inputs) in model.GROUPS.items():
+        if name == "term_b":
+            continue
+        name = "term" if name == "term_a" else name
+        inputs = sum(caps[branch] for branch in inputs)
+        on = gain * caps[own] / (caps[own] + inputs + parasitic)
+        off = gain * (hold if name == "term" else caps[own]) / ((hold if name == "term" else caps[own]) + parasitic)
+        active = model.INTEGRATORS.get(name, 1)
+        measured[(name, active)] = {"dc": on, "crossing_hz": 5e6}
+        measured[(name, 3 - active)] = {"dc": off, "crossing_hz": 5e6}
+    time = np.linspace(-50e-9, 3e-6, 30501)
+    final, before, tau = 0.044, 0.0, 45e-9
+    y_load = {"held": 4300.0, "joined": 3700.0}
+    inputs = sum(caps[branch] for branch in model.GROUPS["term_a"][1])
+    start = model.charge_shared_start(4300.0, 3700.0, caps["term_a_f"], inputs + parasitic)
+    y = np.where(time < 0, before, final - (1 - start[1]) * (final - before) * np.exp(-np.clip(time, 0, None) / tau))
+    step = {"time": time, "y": y, "before": before, "final": final, "unsettled": 0.0}
+    ops = model.operation_from(measured, caps, hold, (238e-9, 240e-9), y_load, step)
+    assert ops.amplifiers["term"].parasitic == pytest.approx(parasitic, rel=1e-9)
+    assert ops.start == pytest.approx(start, rel=1e-9)
+    assert ops.y_settling.at(90e-9) == pytest.approx(np.exp(-2), rel=1e-4)
 
 
 # CLOCK WINDOWS AND THE TRANSIENT
