@@ -277,6 +277,50 @@ def y_capacitance(library):
     return found
 
 
+def switched_capacitance(library, caps, hold):
+    """Capacitance per side, in fF, that joins each amplifier's virtual ground only in p1 and only in p2, less the
+    network's own capacitors there: the wiring of the switched top plates."""
+    top = library.schematics[TOP]
+    parts = list(flat_parts(library, top.elements))
+    switches = [(nodes, phase) for kind, nodes, phase in parts if kind == "switch"]
+    capacitors = [(nodes, value) for kind, nodes, value in parts if kind == "cap"]
+    found = {}
+    for item in top.elements:
+        name = SECTIONS.get(item.model)
+        if name is None:
+            continue
+        otas = [child for child in library.load(item.model).elements if child.model == "bl_ota"]
+        if len(otas) != 1:
+            raise BenchError("%s holds %d amplifiers" % (item.model, len(otas)))
+        grounds = [item.name + "." + net for net in otas[0].nodes[2:4]]
+        reach = {(net, phase): connected([net], switches, phase) for net in grounds for phase in (1, 2)}
+        if name == "term":
+            network = {1: caps["term_a_f"] + sum(caps.get(branch, 0.0) for branch in GROUPS["term_a"][1]), 2: hold}
+        else:
+            inputs = sum(caps.get(branch, 0.0) for branch in GROUPS[name][1])
+            network = {phase: inputs if phase == INTEGRATORS[name] else 0.0 for phase in (1, 2)}
+        sides = {1: [], 2: []}
+        for net, other in zip(grounds, reversed(grounds)):
+            for phase in (1, 2):
+                only = reach[(net, phase)] - reach[(net, 3 - phase)]
+                total = 0.0
+                for (a, b), value in capacitors:
+                    for near, far in ((a, b), (b, a)):
+                        if near not in only:
+                            continue
+                        if far not in reach[(net, phase)]:
+                            total += value * (2 if far in reach[(other, phase)] else 1)
+                        break
+                sides[phase].append(total - network[phase])
+        # a small negative rest is the rounding between the two sides' capacitors
+        if min(sides[1] + sides[2]) < -1.0:
+            raise BenchError("%s: the network's capacitors are not all on its virtual grounds" % name)
+        found[name] = tuple(max(0.0, float(np.mean(sides[phase]))) for phase in (1, 2))
+    if set(found) != set(AMPLIFIERS):
+        raise BenchError("%s lacks %s" % (TOP, ", ".join(sorted(set(AMPLIFIERS) - set(found)))))
+    return found
+
+
 # BLOCK SIMULATIONS: EACH AMPLIFIER IN ITS PHASE NETWORK
 
 OTA_INSTANCE = "xota"
@@ -327,25 +371,28 @@ def loop_measurements(settings, library, folder):
     return measured, tails
 
 
-def operation_from(measured, caps, hold, settle, y_load=None, step=None):
+def operation_from(measured, caps, hold, settle, y_load=None, step=None, switched=None):
     """The model's parameters: amplifiers from the loop measurements, and, given the capacitance on y and a
     held-p1 step of y, y's charge-shared start and measured settling in p1."""
+    switched = switched or {name: (0.0, 0.0) for name in AMPLIFIERS}
     amplifiers = {}
     for name in AMPLIFIERS:
         if name == "term":
             own, inputs = caps["term_a_f"], sum(caps.get(branch, 0.0) for branch in GROUPS["term_a"][1])
             gain, parasitic = amplifier_from_loop_gains(own, inputs, measured[(name, 1)]["dc"],
-                                                        measured[(name, 2)]["dc"], hold)
+                                                        measured[(name, 2)]["dc"], hold, switched[name])
         else:
             active = INTEGRATORS[name]
             own, inputs = caps[GROUPS[name][0]], sum(caps.get(branch, 0.0) for branch in GROUPS[name][1])
-            gain, parasitic = amplifier_from_loop_gains(own, inputs, measured[(name, active)]["dc"],
-                                                        measured[(name, 3 - active)]["dc"])
+            gain, parasitic = amplifier_from_loop_gains(
+                own, inputs, measured[(name, active)]["dc"], measured[(name, 3 - active)]["dc"],
+                switched=(switched[name][active - 1], switched[name][2 - active]))
         tau = tuple(closed_loop_tau(measured[(name, phase)]["crossing_hz"]) for phase in (1, 2))
-        amplifiers[name] = Amplifier(gain, parasitic, tau)
+        amplifiers[name] = Amplifier(gain, parasitic, tau, switched[name])
     if y_load is None:
         return Operation(amplifiers, settle, hold)
-    at_node = sum(caps.get(branch, 0.0) for branch in GROUPS["term_a"][1]) + amplifiers["term"].parasitic
+    term = amplifiers["term"]
+    at_node = sum(caps.get(branch, 0.0) for branch in GROUPS["term_a"][1]) + term.parasitic + term.switched[0]
     start = charge_shared_start(y_load["held"], y_load["joined"], caps["term_a_f"], at_node)
     curve = settling_from_step(step["time"], step["y"], step["before"], step["final"], start[1])
     return Operation(amplifiers, settle, hold, start, curve)
@@ -501,6 +548,9 @@ def main():
     print("capacitors from the simulated netlists, fF per side (p / n):")
     for name in sorted(sides["p"]):
         print("  %-10s %9.1f / %9.1f" % (name, sides["p"][name], sides["n"][name]))
+    switched = switched_capacitance(library, mean, hold)
+    for name, (first, second) in switched.items():
+        print("%s: %.0f fF more at the virtual ground in p1 only, %.0f fF in p2 only" % (name, first, second))
     y_sides = y_capacitance(library)
     y_load = {group: 0.5 * (y_sides["p"][group] + y_sides["n"][group]) for group in ("held", "joined")}
     print("on y as p1 starts, fF per side (p / n): held %.1f / %.1f, joined %.1f / %.1f"
@@ -523,7 +573,7 @@ def main():
           % (1e9 * settle[0], 1e9 * settle[1], 100 * share))
 
     # MODEL
-    operation = operation_from(measured, mean, hold, settle, y_load, step)
+    operation = operation_from(measured, mean, hold, settle, y_load, step, switched)
     for name, amp in operation.amplifiers.items():
         print("%s: open-loop gain %.1f dB, %.0f fF at the virtual ground, tau %.1f / %.1f ns in p1 / p2"
               % (name, 20 * math.log10(amp.gain), amp.parasitic, 1e9 * amp.tau[0], 1e9 * amp.tau[1]))

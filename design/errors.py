@@ -27,6 +27,7 @@ class Amplifier:
     gain: float = math.inf      # open-loop DC gain
     parasitic: float = 0.0      # capacitance at the virtual ground, in the network's unit
     tau: tuple = (0.0, 0.0)     # closed-loop time constant in p1 and p2, seconds
+    switched: tuple = (0.0, 0.0)    # more at the virtual ground in p1 and in p2 only: top-plate wiring
 
 
 @dataclass(frozen=True)
@@ -73,24 +74,26 @@ class Operation:
 IDEAL = Operation()
 
 
-def amplifier_from_loop_gains(own, inputs, on, off, hold=None):
+def amplifier_from_loop_gains(own, inputs, on, off, hold=None, switched=(0.0, 0.0)):
     """Open-loop gain and virtual-ground capacitance that give the two measured DC loop gains.
 
     An integrator sees own + inputs + Cp in its active phase and own + Cp while it holds, so that
     T = A own / (sum at the node). The termination amplifier sees Cf + inputs + Cp in p1 and its hold
-    capacitor plus Cp in p2.
+    capacitor plus Cp in p2. switched is the capacitance that joins the node only in the active and only in
+    the holding phase, read from the netlist, so that Cp is what stays on the node in both.
     """
+    inputs += switched[0] - switched[1]
     if min(own, on, off) <= 0 or inputs <= 0 or not all(map(math.isfinite, (own, inputs, on, off))):
         raise ModelError("loop gains %.4g and %.4g with capacitors %.4g and %.4g do not describe an amplifier"
                          % (on, off, own, inputs))
     if hold is None:
         spread = 1 / on - 1 / off
         gain = inputs / (own * spread) if spread > 0 else math.inf
-        parasitic = gain * own / off - own
+        parasitic = gain * own / off - own - switched[1]
     else:
         spread = own / on - hold / off
         gain = (own + inputs - hold) / spread if spread > 0 else math.inf
-        parasitic = gain * hold / off - hold
+        parasitic = gain * hold / off - hold - switched[1]
     if not (math.isfinite(gain) and gain > 1 and parasitic >= 0):
         raise ModelError("loop gains %.4g and %.4g give an open-loop gain of %.4g and %.4g at the virtual ground"
                          % (on, off, gain, parasitic))
@@ -199,7 +202,7 @@ class ErrorNetwork(Network):
         amp = self.amplifier(name)
         own = self.caps[GROUPS[name][0]]
         leak = 1.0 / amp.gain
-        active = own + self.inputs(name) + amp.parasitic
+        active = own + self.inputs(name) + amp.parasitic + amp.switched[phase - 1]
         holding = own + amp.parasitic
         denominator = own + active * leak
         base = (x * (own + holding * leak) + charge) / denominator
@@ -217,7 +220,7 @@ class ErrorNetwork(Network):
         term = self.amplifier("term")
         leak = 1.0 / term.gain
         feedback = self.caps["term_a_f"]
-        at_node = feedback + self.inputs("term_a") + term.parasitic
+        at_node = feedback + self.inputs("term_a") + term.parasitic + term.switched[0]
         charge += c("term_a_in") * vin_p1 + c("term_a_x1") * x1 + c("term_a_x2") * x2 + c("term_a_x3") * x3
         y_target = (charge + term.parasitic * y_hold * leak) / (feedback + at_node * leak)
         held, joined = self.operation.start
@@ -240,7 +243,7 @@ class ErrorNetwork(Network):
         # P2: Y HELD, X2 INTEGRATES X3
         hold = self.operation.hold
         if hold > 0:
-            y_p2 = y_p1 * (hold + term.parasitic * leak) / (hold + (hold + term.parasitic) * leak)
+            y_p2 = y_p1 * (hold + term.parasitic * leak) / (hold + (hold + term.parasitic + term.switched[1]) * leak)
         else:
             y_p2 = y_p1
         x2_new = self.integrate("sec2", x2, c("sec2_x3") * x3_new + c("sec2_y") * y_p2 + q["sec2"])

@@ -56,6 +56,30 @@ def test_loop_gains_give_back_gain_and_parasitic():
     assert amplifier_from_loop_gains(own, inputs, on, off, hold) == pytest.approx((gain, parasitic), rel=1e-9)
 
 
+def test_switched_wiring_is_kept_apart_from_the_parasitic():
+    # 0.2 joins the node only while the section integrates, 0.05 only while it holds
+    own, inputs, parasitic, gain, active, holding = 2.718, 0.9, 0.45, 700.0, 0.2, 0.05
+    on = gain * own / (own + inputs + parasitic + active)
+    off = gain * own / (own + parasitic + holding)
+    found = amplifier_from_loop_gains(own, inputs, on, off, switched=(active, holding))
+    assert found == pytest.approx((gain, parasitic), rel=1e-9)
+    hold = 0.072
+    off = gain * hold / (hold + parasitic + holding)
+    found = amplifier_from_loop_gains(own, inputs, on, off, hold, switched=(active, holding))
+    assert found == pytest.approx((gain, parasitic), rel=1e-9)
+
+
+def test_integrator_leak_counts_the_active_phase_wiring(exact_caps):
+    # x3 (C + (C + Cp)/A) = x3_new (C + (C + inputs + Cp + switched)/A), with y held at zero by an ideal term
+    amplifiers = {name: Amplifier(500.0, 0.3, (0.0, 0.0), (0.2, 0.05)) for name in AMPLIFIERS}
+    amplifiers["term"] = Amplifier()
+    network = ErrorNetwork(exact_caps, PERIOD, Operation(amplifiers))
+    own, inputs = exact_caps["sec3_int"], exact_caps["sec3_y"]
+    out = network.step([0.0, 0.0, 1.0, 0.0], 0.0, 0.0)
+    expected = ((own + (own + 0.3) / 500) + network.signed("sec3_y") * out[0]) / (own + (own + inputs + 0.5) / 500)
+    assert out[4] == pytest.approx(expected, rel=1e-12)
+
+
 def test_integrator_leak_matches_the_charge_equation(exact_caps):
     # One period of sec3 alone: x(C + S_off/A) + q = x_new (C + S_on/A), with y held at zero.
     amp = Amplifier(500.0, 0.3, (0.0, 0.0))

@@ -84,10 +84,37 @@ def test_capacitance_on_y_known_parts(tmp_path, design):
     design = {row["name"]: row["ff"] for row in design["capacitors"]}
     ota = model.mim_capacitance(2.85, 2.85) * 110 * 2
     # held: at least the amplifier's own load and the hold capacitor; joined: at least the next stage's
-    # 2 pF and the sections' y capacitors, and never the p1 feedback capacitor
+    # 2 pF and the sections' y capacitors
     assert found["p"]["held"] > ota + design["term_b_f"]
     assert found["p"]["joined"] > 1990 + design["sec1_y"] + design["sec3_y"]
-    assert found["p"]["joined"] < 2100 + design["sec1_y"] + design["sec3_y"] + 1000
+
+
+def test_the_p1_feedback_capacitor_is_not_on_y(tmp_path, design):
+    before = model.y_capacitance(library_of(os.path.join(ROOT, "cells"), tmp_path))
+    folder = copy_cells(tmp_path)
+    path = folder / "bl_term.spice"
+    units = next(row["units"] for row in design["capacitors"] if row["name"] == "term_a_f")
+    text = path.read_text()
+    assert text.count("m=%d mult=%d" % (units, units)) == 2
+    path.write_text(text.replace("m=%d mult=%d" % (units, units), "m=%d mult=%d" % (2 * units, 2 * units)))
+    assert model.y_capacitance(library_of(folder, tmp_path)) == before
+
+
+def test_switched_wiring_follows_the_netlists(tmp_path, design):
+    caps = {row["name"]: row["ff"] for row in design["capacitors"]}
+    hold = caps.pop("term_b_f")
+    before = model.switched_capacitance(library_of(os.path.join(ROOT, "cells"), tmp_path), caps, hold)
+    folder = copy_cells(tmp_path)
+    # 100 fF on the top plates of y into x3, which meet the virtual ground in p1, and 40 fF on the top plates
+    # of the termination's hold capacitor, which meet it in p2
+    path = folder / "bl_sec3.spice"
+    path.write_text(path.read_text().replace(".ends bl_sec3", "Cx_typ typ VSS 100f\nCx_tyn tyn VSS 100f\n.ends bl_sec3"))
+    path = folder / "bl_term.spice"
+    path.write_text(path.read_text().replace(".ends bl_term", "Cx_tfbp tfbp VSS 40f\nCx_tfbn tfbn VSS 40f\n.ends bl_term"))
+    after = model.switched_capacitance(library_of(folder, tmp_path), caps, hold)
+    assert after["sec3"] == pytest.approx((before["sec3"][0] + 100.0, before["sec3"][1]))
+    assert after["term"] == pytest.approx((before["term"][0], before["term"][1] + 40.0))
+    assert after["sec1"] == before["sec1"] and after["sec2"] == before["sec2"]
 
 
 @pytest.mark.parametrize("token, value", [("20f", 20e-15), ("0.05p", 50e-15), ("1.5e-13", 1.5e-13),
