@@ -13,7 +13,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import noise  # noqa: E402
 import pm  # noqa: E402
-from step import SAMPLE_DELAY_S, held_step  # noqa: E402
 from environment import (FIXTURE, KIT_PREFIX, NEXT_STAGE, REMOVED, ROOT, TOP, BenchError, Library,  # noqa: E402
                          bench_lines, check_bias, corner, design_result, element, nodesets, read_raw, run_ngspice)
 from design.capacitors import FEMTO, mim_capacitance  # noqa: E402
@@ -23,6 +22,7 @@ from design.errors import (AMPLIFIERS, INTEGRATORS, PASS_TONES_HZ, Amplifier, De
                            charge_shared_start, closed_loop_tau, deviation_db, dynamic_range_db, mismatch_yield,
                            mldd_growth, settling_from_step, swing_limited_vpp)
 from design.network import BRANCHES, GROUPS, Network  # noqa: E402
+from step import SAMPLE_DELAY_S, held_step  # noqa: E402
 
 SECTIONS = {"bl_term": "term", "bl_sec1": "sec1", "bl_sec2": "sec2", "bl_sec3": "sec3"}
 SIGNALS = {"in": "vin", "y": "y", "x1": "x1", "x2": "x2", "x3": "x3"}
@@ -40,7 +40,7 @@ TONE_START_S = 8e-6
 SETTLE_S = 18e-6
 RECORD_S = 34e-6            # two periods of the lowest tone
 STOP_S = 52.5e-6
-STEP_V = 0.1                # held-p1 step at the source, differential
+STEP_V = 0.05               # held-p1 step at the source, differential; well inside the linear range
 SHARE_TONES_HZ = (120e3, 240e3)
 # The record's fit resolves a tone to about 0.003 dB; a share of less than 0.01 dB of deviation says nothing.
 SHARE_FLOOR_DB = 0.01
@@ -394,7 +394,7 @@ def operation_from(measured, caps, hold, settle, y_load=None, step=None, switche
     term = amplifiers["term"]
     at_node = sum(caps.get(branch, 0.0) for branch in GROUPS["term_a"][1]) + term.parasitic + term.switched[0]
     start = charge_shared_start(y_load["held"], y_load["joined"], caps["term_a_f"], at_node)
-    curve = settling_from_step(step["time"], step["y"], step["before"], step["final"], start[1])
+    curve = settling_from_step(step["time"], step["y"], step["before"], step["final"])
     return Operation(amplifiers, settle, hold, start, curve)
 
 

@@ -120,24 +120,25 @@ def charge_shared_start(held, joined, feedback, at_node):
     return held / total, -feedback ** 2 / (feedback + at_node) / total
 
 
-def settling_from_step(time, y, before, final, feedthrough):
-    """y's settling curve from a step of its input with the clocks held in p1.
+def settling_from_step(time, y, before, final):
+    """y's settling curve from a step of its input with the clocks held in p1, taken relative to the largest
+    share of the step that y lacks after it.
 
-    The step's own charge first throws y by feedthrough times the step (the second weight of
-    charge_shared_start), so the curve is taken relative to that start.
+    A step whose charge reaches y at once throws y past its start (through the feedback capacitor, as the
+    second weight of charge_shared_start); one through the source resistance arrives over some ns and does not.
     """
     time = np.asarray(time, dtype=float)
     y = np.asarray(y, dtype=float)
     step = final - before
     if not (math.isfinite(step) and abs(step) > 1e-9):
         raise ModelError("the held step moved y by %.3g V" % step)
-    if not -1 < feedthrough <= 0:
-        raise ModelError("a feedthrough of %.3g is no charge sharing" % feedthrough)
     if time.size < 2 or time.shape != y.shape or time[0] > 0 or np.any(np.diff(time) <= 0):
         raise ModelError("the held step's record does not run on from the step")
     after = np.concatenate(([0.0], time[time > 0]))
-    remaining = (final - np.interp(after, time, y)) / step / (1 - feedthrough)
-    return Settling(tuple(after), tuple(remaining))
+    lacking = (final - np.interp(after, time, y)) / step
+    if not 0.9 < lacking.max() < 2:
+        raise ModelError("y lacks at most %.3g of the held step after it" % lacking.max())
+    return Settling(tuple(after), tuple(lacking / lacking.max()))
 
 
 # CHARGE EQUATIONS WITH FINITE GAIN AND SETTLING

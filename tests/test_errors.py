@@ -133,14 +133,20 @@ def exponential_step(tau, feedthrough, before=0.1, final=0.5):
 
 def test_settling_from_a_step_known_answer():
     time, y = exponential_step(40e-9, -0.11)
-    curve = settling_from_step(time, y, 0.1, 0.5, -0.11)
+    curve = settling_from_step(time, y, 0.1, 0.5)
     assert curve.at(0.0) == pytest.approx(1.0, rel=1e-9)
     assert curve.at(120e-9) == pytest.approx(math.exp(-3), rel=1e-6)
+    # a step that reaches y through the source resistance lacks all of itself at first, and no more
+    slow = np.where(time < 0, 0.1, 0.5 - 0.4 * (np.exp(-np.clip(time, 0, None) / 40e-9) * 1.25
+                                                 - 0.25 * np.exp(-np.clip(time, 0, None) / 8e-9)))
+    curve = settling_from_step(time, slow, 0.1, 0.5)
+    assert max(curve.remaining) == pytest.approx(1.0)
+    assert curve.at(120e-9) == pytest.approx(1.25 * math.exp(-3) - 0.25 * math.exp(-15), rel=1e-4)
 
 
 def test_a_measured_curve_that_is_one_pole_gives_the_one_pole_model(exact_caps):
     time, y = exponential_step(40e-9, 0.0)
-    curve = settling_from_step(time, y, 0.1, 0.5, 0.0)
+    curve = settling_from_step(time, y, 0.1, 0.5)
     amplifiers = single_amplifiers(500.0, 0.3, (40e-9, 40e-9), (15e-9, 12e-9))
     plain = Operation(amplifiers, (230e-9, 240e-9), 0.07, (0.36, -0.11))
     measured = replace(plain, y_settling=curve)
@@ -180,7 +186,7 @@ def test_x3_chases_a_settling_y_known_answer(exact_caps):
     assert x3 == pytest.approx(expected, rel=1e-7)
     # the same through the measured-curve path
     time, y = exponential_step(y_tau, 0.0)
-    curve = replace(ops, y_settling=settling_from_step(time, y, 0.1, 0.5, 0.0))
+    curve = replace(ops, y_settling=settling_from_step(time, y, 0.1, 0.5))
     assert ErrorNetwork(exact_caps, PERIOD, curve).step(state, 1.0, 0.0)[4] == pytest.approx(expected, rel=1e-5)
 
 
