@@ -130,13 +130,20 @@ with what the transistors add:
 
 - Finite gain and virtual-ground capacitance. At the end of a phase each virtual ground sits at -v/A, and
   every capacitor on it holds that charge too. An integrator then leaks by (C + S_off/A) / (C + S_on/A) a
-  period, where S is the capacitance on its virtual ground while it holds and while it integrates.
-- Settling. Each amplifier approaches its charge-balance value with one pole, tau = 1/(2 pi f_c) from its
-  loop crossover, from the start of its phase to the fall of its early phase. x1 and x3 chase a y that is
-  still settling.
+  period, where S is the capacitance on its virtual ground while it holds and while it integrates. The
+  wiring of the switched top plates, which meets a virtual ground in one phase only, is read from the
+  netlists and kept apart from the capacitance that stays on the node.
+- The start of y in p1. At the start of p1 the held y shares its charge with everything that was reset in
+  p2 and now joins it: the next stage, the sections' y capacitors, the bottom plate of the p1 feedback
+  capacitor and their wiring. The feedback capacitor also passes the input charge to y before the amplifier
+  can answer. Both are read from the netlists that are simulated.
+- The settling of y. From that start y settles along the curve of a held-p1 step (benches/step.py at the
+  same corner: the whole filter held in p1, the source stepped by 50 mV through 1 kOhm), read at the
+  window from the start of p1 to the fall of p1e. x1 and x3 chase that y with one pole each.
+- The sections settle with one pole, tau = 1/(2 pi f_c) from their loop crossover.
 - Slewing is checked, not modelled: the slope each amplifier needs at the start of its phase is set
-  against its tail current over its load, and at tt every amplifier needs less than a fifth of what it
-  can slew (term 1.35 V/us of 14.0, sec3 2.92 of 16.0).
+  against its tail current over its load, and at tt every amplifier needs less than a ninth of what it
+  can slew (term 1.27 V/us of 14.0, sec3 1.45 of 16.0).
 - Capacitor ratios come from the sizes in the netlists that are simulated (the extracted bl_sec1 and the
   schematic of the rest), read branch by branch from the wiring.
 - Noise is the noise bench's estimate on those capacitors: kT/C of every switched capacitor and each
@@ -144,64 +151,75 @@ with what the transistors add:
 
 Its parameters come from block simulations that the command bench `model` (benches/model.py) makes at the
 same corner: each amplifier's loop gain in both phases, in the whole filter with the switches held and the
-next stage as load. Two DC loop gains give the open-loop gain and the virtual-ground capacitance, since
-T = A C_own / S. The bench also runs its own whole-filter transient with the three passband tones, reads
-the settling windows from its clocks (242.2 ns in both phases at tt), and compares.
+next stage as load, and the held-p1 step. Two DC loop gains give the open-loop gain and the virtual-ground
+capacitance, since T = A C_own / S. The bench also runs its own whole-filter transient with the three
+passband tones, reads the settling windows from its clocks (242.2 ns in both phases at tt), and compares.
+The figures below were made by `signoff sim signoff/botladder.toml model --corner tt` on commit 489f2a5.
 
-| amplifier (tt) | loop gain p1 / p2 (dB) | crossover p1 / p2 (MHz) | open-loop gain (dB) | virtual-ground C (fF) | tau p1 / p2 (ns) |
-|---|---|---|---|---|---|
-| term | 45.0 / 34.6 | 3.93 / 3.24 | 56.9 | 860 | 40.5 / 49.1 |
-| sec1 | 51.3 / 53.2 | 6.15 / 5.96 | 55.9 | 967 | 25.9 / 26.7 |
-| sec2 | 55.6 / 54.7 | 7.86 / 11.1 | 56.9 | 455 | 20.3 / 14.4 |
-| sec3 | 54.0 / 55.8 | 12.4 / 10.6 | 56.9 | 420 | 12.9 / 15.1 |
+| amplifier (tt) | loop gain p1 / p2 (dB) | crossover p1 / p2 (MHz) | open-loop gain (dB) | virtual-ground C (pF) | wiring in p1 / p2 only (fF) | tau p1 / p2 (ns) |
+|---|---|---|---|---|---|---|
+| term | 43.0 / 24.3 | 2.32 / 0.71 | 56.9 | 2.9 | 2935 / 81 | 68.5 / 223 |
+| sec1 | 51.3 / 53.2 | 6.15 / 5.33 | 59.1 | 2.6 | 406 / 0 | 25.9 / 29.9 |
+| sec2 | 53.6 / 52.6 | 4.22 / 5.93 | 57.1 | 1.4 | 0 / 173 | 37.7 / 26.8 |
+| sec3 | 51.9 / 53.8 | 6.34 / 5.22 | 56.9 | 1.4 | 276 / 0 | 25.1 / 30.5 |
+
+The virtual-ground capacitance is given to 0.1 pF, because it comes from the difference of two loop gains
+read to about 0.05 dB. On y, 5.86 pF per side stays from p2 into p1 and 6.85 pF joins it, so y starts
+each p1 at 0.350 of its held value less 0.061 of its target. The held-p1 step is 4.23% short at 238 ns,
+and y keeps 4.00% of its distance from the start at the sampling edge, where one pole at the crossover
+would keep 2.92%. The step shows no jump at its start (the source's 1 kOhm brings the charge in over
+some ns), so its curve is taken as measured.
 
 Term by term at tt, in dB from the reference at 60 / 120 / 240 kHz:
 
 | term | 60 kHz | 120 kHz | 240 kHz |
 |---|---|---|---|
 | capacitor ratios as built | +0.003 | +0.001 | -0.001 |
-| finite gain and virtual-ground capacitance | -0.034 | -0.046 | -0.054 |
-| settling to the sampling edge | +0.008 | +0.010 | +0.004 |
-| model | -0.023 | -0.035 | -0.050 |
-| transistors | -0.020 | -0.063 | -0.089 |
+| finite gain and virtual-ground capacitance | -0.044 | -0.053 | -0.062 |
+| sections' settling | -0.000 | -0.000 | -0.000 |
+| y's settling from its charge-shared start | +0.066 | -0.164 | -0.273 |
+| model | +0.025 | -0.216 | -0.336 |
+| transistors | -0.093 | -0.231 | -0.280 |
 
-The model explains the deviation at 60 kHz and about half of it at 120 and 240 kHz, where it leaves
-0.028 and 0.039 dB unexplained. Finite gain is the main term: each amplifier's loop gain is 45 to 56 dB,
-and the lossless integrators turn its 1/T into a lower Q of the ladder's resonance. Settling adds little,
-because every phase gives 6 or more time constants. We have not shown what makes the remainder, which
-grows with frequency. It is not the fall of the amplifiers' gain with output swing, because it does not
-change with the signal level (below). Among the linear terms that the model leaves out are the charge kicks
-at the start of p1, when the next stage and the sections' y capacitors join y from vcmo, the closed loop's
-departure from one pole, and the coupling capacitance that the extraction adds.
+The model gives 0.94 of the transistors' deviation at 120 kHz and 1.20 at 240 kHz (share_120k and
+share_240k). At 60 kHz it misses by +0.12 dB: the start and settling of y raise the model there while
+the transistors fall. We have not found the term that makes this. Candidates are the same charge sharing
+on x2, which the termination and sec1 read directly in p1 and which sec2 holds then, and the sections'
+own settling in their held phase, which the model takes as one pole.
 
 The same model with every capacitor drawn from a 0.2% Gaussian on each side (2,000 samples, fixed seed)
-keeps all three passband tones within 0.5 dB of the prototype in every sample; the worst tone moves 0.114
-dB. The dynamic range, 0.6 Vpp (the THD row's full scale, where THD is at most -59.3 dBc at every corner)
-against the noise estimate, is 60.2 dB at tt. The tone at which THD reaches -50 dBc was not swept.
+keeps all three passband tones within 0.5 dB of the prototype in every sample. The largest deviation from
+the prototype over those samples and tones, systematic part included, is 0.400 dB at tt (yield_worst_db);
+the systematic part alone is 0.336 dB at 240 kHz. The full scale is the largest input tone that keeps
+every amplifier output within the design's 0.60 V swing limit on top of 50 mV of input offset: 0.600 Vpp
+at tt, set by x2. Against the noise estimate of 200.7 uVrms that gives a dynamic range of 60.5 dB.
 
-Across the corners (`signoff sim signoff/botladder.toml model --corner CORNER` on commit 7f98006, one run
-a corner, as `make model-corners` runs them):
+Across the corners (`signoff sim signoff/botladder.toml model --corner CORNER` on commit 489f2a5, one
+run a corner, as `make model-corners` runs them; the bench takes 877 CPU-s at tt):
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| model minus reference at 60 / 120 / 240 kHz (dB) | -0.023 / -0.035 / -0.050 | -0.004 / -0.013 / -0.042 | -0.002 / -0.013 / -0.054 | -0.031 / -0.045 / -0.057 |
-| transistors minus reference, the bench's own transient (dB) | -0.020 / -0.063 / -0.089 | -0.044 / -0.144 / -0.196 | -0.057 / -0.234 / -0.314 | -0.020 / -0.045 / -0.061 |
-| model minus transistors (dB) | -0.003 / +0.028 / +0.039 | +0.040 / +0.131 / +0.154 | +0.055 / +0.221 / +0.260 | -0.011 / +0.000 / +0.004 |
-| open-loop gain, term / sections (dB) | 56.9 / 55.9 to 56.9 | 56.8 / 55.9 to 57.0 | 54.3 / 53.4 to 54.4 | 56.3 / 55.2 to 56.3 |
-| closed-loop tau of term in p1 (ns) | 40.5 | 50.1 | 54.6 | 32.8 |
-| settling window in p1 (ns) | 242.2 | 238.5 | 238.0 | 243.8 |
-| noise estimate, kT/C / OTAs (uVrms) | 145.1 / 149.6 | 167.1 / 167.9 | 127.8 / 129.0 | 127.8 / 140.0 |
-| dynamic range (dB) | 60.2 | 59.0 | 61.4 | 61.0 |
-| passband yield, 0.2% mismatch (%) | 100 | 100 | 100 | 100 |
+| model minus reference at 60 / 120 / 240 kHz (dB) | +0.025 / -0.216 / -0.336 | +0.058 / -0.355 / -0.553 | +0.042 / -0.519 / -0.788 | not run |
+| transistors minus reference, the bench's own transient (dB) | -0.093 / -0.231 / -0.280 | -0.165 / -0.389 / -0.473 | -0.209 / -0.529 / -0.650 | not run |
+| model minus transistors (dB) | +0.117 / +0.015 / -0.056 | +0.223 / +0.035 / -0.080 | +0.251 / +0.010 / -0.137 | not run |
+| share of the deviation explained at 120 / 240 kHz | 0.94 / 1.20 | 0.91 / 1.17 | 0.98 / 1.21 | not run |
+| y at the start of p1, per volt of held y / of target | 0.350 / -0.061 | 0.350 / -0.062 | 0.350 / -0.063 | not run |
+| held-p1 step short at 238 ns (%) | 4.23 | 7.01 | 9.70 | not run |
+| y left at the sampling edge, measured / one pole (%) | 4.00 / 2.92 | 6.97 / 5.08 | 9.70 / 6.81 | not run |
+| settling window in p1 (ns) | 242.2 | 238.5 | 238.0 | not run |
+| noise estimate, kT/C / OTAs (uVrms) | 145.1 / 138.7 | 167.1 / 155.8 | 127.8 / 121.5 | not run |
+| full scale, swing-limited (Vpp) | 0.600 (x2) | 0.580 (x2) | 0.562 (x2) | not run |
+| dynamic range (dB) | 60.5 | 59.1 | 61.0 | not run |
+| passband yield, 0.2% mismatch (%) | 100.0 | 0.2 | 0.0 | not run |
+| worst deviation over the yield samples (dB) | 0.400 | 0.618 | 0.852 | not run |
+| bench CPU time (s) | 877 | 835 | 744 | not run |
 
-The model's own transient reads the transistors within 0.007 dB of the gain bench at every corner. The
-part that the model does not explain is largest at ss, -40 C (0.26 dB at 240 kHz), smallest at ff, -40 C,
-and follows the slow corners, so the missing term slows with the transistors. Two checks narrow it down.
-It is linear: at tt the transient gave the same deviation within 0.0005 dB with 12.5, 25 and 50 mV per
-tone (the bench's deck run by hand at each amplitude). And the extracted section accounts for about
-0.01 dB of it: with bl_sec1 as schematic (`signoff sim ... model --corner tt --schematic`) the model leaves
--0.001, +0.014 and +0.029 dB. The model's noise takes the OTA of the extracted section, so its OTA share
-differs slightly from the noise bench's, which takes the schematic amplifier.
+Against the aim of 0.05 dB at every corner and tone, the model misses at 60 kHz everywhere (+0.12 dB at tt,
++0.22 at ss_hot, +0.25 at ss_cold) and at 240 kHz at tt (-0.056), ss_hot (-0.080) and ss_cold (-0.137),
+and meets it at 120 kHz. At ss_hot and ss_cold the model's own systematic deviation passes 0.5 dB at
+240 kHz (0.553 and 0.788 dB), so its mismatch yield falls to 0.2% and 0%. The transistors deviate by
+0.473 dB at ss_hot and by 0.529 and 0.650 dB at 120 and 240 kHz at ss_cold, beyond the specification's
+0.5 dB.
 
 ## Delay-free termination against a delayed one and MLDD
 
