@@ -194,32 +194,32 @@ the systematic part alone is 0.336 dB at 240 kHz. The full scale is the largest 
 every amplifier output within the design's 0.60 V swing limit on top of 50 mV of input offset: 0.600 Vpp
 at tt, set by x2. Against the noise estimate of 200.7 uVrms that gives a dynamic range of 60.5 dB.
 
-Across the corners (`signoff sim signoff/botladder.toml model --corner CORNER` on commit 489f2a5, one
-run a corner, as `make model-corners` runs them; the bench takes 877 CPU-s at tt):
+Across the corners (`signoff sim signoff/botladder.toml model --corner CORNER` on commit 489f2a5, ff_cold on
+a875761, which only gives the bench more minutes, one run a corner, as `make model-corners` runs them):
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| model minus reference at 60 / 120 / 240 kHz (dB) | +0.025 / -0.216 / -0.336 | +0.058 / -0.355 / -0.553 | +0.042 / -0.519 / -0.788 | not run |
-| transistors minus reference, the bench's own transient (dB) | -0.093 / -0.231 / -0.280 | -0.165 / -0.389 / -0.473 | -0.209 / -0.529 / -0.650 | not run |
-| model minus transistors (dB) | +0.117 / +0.015 / -0.056 | +0.223 / +0.035 / -0.080 | +0.251 / +0.010 / -0.137 | not run |
-| share of the deviation explained at 120 / 240 kHz | 0.94 / 1.20 | 0.91 / 1.17 | 0.98 / 1.21 | not run |
-| y at the start of p1, per volt of held y / of target | 0.350 / -0.061 | 0.350 / -0.062 | 0.350 / -0.063 | not run |
-| held-p1 step short at 238 ns (%) | 4.23 | 7.01 | 9.70 | not run |
-| y left at the sampling edge, measured / one pole (%) | 4.00 / 2.92 | 6.97 / 5.08 | 9.70 / 6.81 | not run |
-| settling window in p1 (ns) | 242.2 | 238.5 | 238.0 | not run |
-| noise estimate, kT/C / OTAs (uVrms) | 145.1 / 138.7 | 167.1 / 155.8 | 127.8 / 121.5 | not run |
-| full scale, swing-limited (Vpp) | 0.600 (x2) | 0.580 (x2) | 0.562 (x2) | not run |
-| dynamic range (dB) | 60.5 | 59.1 | 61.0 | not run |
-| passband yield, 0.2% mismatch (%) | 100.0 | 0.2 | 0.0 | not run |
-| worst deviation over the yield samples (dB) | 0.400 | 0.618 | 0.852 | not run |
-| bench CPU time (s) | 877 | 835 | 744 | not run |
+| model minus reference at 60 / 120 / 240 kHz (dB) | +0.025 / -0.216 / -0.336 | +0.058 / -0.355 / -0.553 | +0.042 / -0.519 / -0.788 | -0.005 / -0.148 / -0.223 |
+| transistors minus reference, the bench's own transient (dB) | -0.093 / -0.231 / -0.280 | -0.165 / -0.389 / -0.473 | -0.209 / -0.529 / -0.650 | -0.068 / -0.154 / -0.184 |
+| model minus transistors (dB) | +0.117 / +0.015 / -0.056 | +0.223 / +0.035 / -0.080 | +0.251 / +0.010 / -0.137 | +0.063 / +0.006 / -0.038 |
+| share of the deviation explained at 120 / 240 kHz | 0.94 / 1.20 | 0.91 / 1.17 | 0.98 / 1.21 | 0.96 / 1.21 |
+| y at the start of p1, per volt of held y / of target | 0.350 / -0.061 | 0.350 / -0.062 | 0.350 / -0.063 | 0.350 / -0.060 |
+| held-p1 step short at 238 ns (%) | 4.23 | 7.01 | 9.70 | 2.52 |
+| y left at the sampling edge, measured / one pole (%) | 4.00 / 2.92 | 6.97 / 5.08 | 9.70 / 6.81 | 2.30 / 1.69 |
+| settling window in p1 (ns) | 242.2 | 238.5 | 238.0 | 243.8 |
+| noise estimate, kT/C / OTAs (uVrms) | 145.1 / 138.7 | 167.1 / 155.8 | 127.8 / 121.5 | 127.8 / 129.9 |
+| full scale, swing-limited (Vpp) | 0.600 (x2) | 0.580 (x2) | 0.562 (x2) | 0.611 (x2) |
+| dynamic range (dB) | 60.5 | 59.1 | 61.0 | 61.5 |
+| passband yield, 0.2% mismatch (%) | 100.0 | 0.2 | 0.0 | 100.0 |
+| worst deviation over the yield samples (dB) | 0.400 | 0.618 | 0.852 | 0.287 |
+| bench CPU time (s) | 877 | 835 | 744 | 1071 |
 
-Against the aim of 0.05 dB at every corner and tone, the model misses at 60 kHz everywhere (+0.12 dB at tt,
-+0.22 at ss_hot, +0.25 at ss_cold) and at 240 kHz at tt (-0.056), ss_hot (-0.080) and ss_cold (-0.137),
-and meets it at 120 kHz. At ss_hot and ss_cold the model's own systematic deviation passes 0.5 dB at
-240 kHz (0.553 and 0.788 dB), so its mismatch yield falls to 0.2% and 0%. The transistors deviate by
-0.473 dB at ss_hot and by 0.529 and 0.650 dB at 120 and 240 kHz at ss_cold, beyond the specification's
-0.5 dB.
+Against the aim of 0.05 dB at every corner and tone, the model misses at 60 kHz at every corner (+0.12 dB
+at tt, +0.22 at ss_hot, +0.25 at ss_cold, +0.063 at ff_cold) and at 240 kHz at tt (-0.056), ss_hot
+(-0.080) and ss_cold (-0.137); it meets it at 120 kHz everywhere and at 240 kHz at ff_cold. At ss_hot
+and ss_cold the model's own systematic deviation passes 0.5 dB at 240 kHz (0.553 and 0.788 dB), so its
+mismatch yield falls to 0.2% and 0%. The transistors deviate by 0.473 dB at ss_hot and by 0.529 and
+0.650 dB at 120 and 240 kHz at ss_cold, beyond the specification's 0.5 dB.
 
 ## Delay-free termination against a delayed one and MLDD
 

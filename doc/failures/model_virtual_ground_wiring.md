@@ -16,5 +16,5 @@ gains then cannot be fitted with one capacitance.
 The bench reads, for each amplifier, the capacitance that meets its virtual ground in p1 only and in p2
 only from the netlists it simulates, less the network's own capacitors there, and the model carries it
 apart from the capacitance that stays on the node. The same run on commit 489f2a5 reads 2.9, 2.6, 1.4 and
-1.4 pF at the four virtual grounds and runs at every corner but ff_cold, whose run had not finished in
-the bench's 20 minutes (now 40).
+1.4 pF at the four virtual grounds at tt and runs at every corner. At ff_cold the bench needs more than
+its 20 minutes, so it now has 40.
