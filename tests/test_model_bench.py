@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import sys
 
@@ -82,7 +83,10 @@ def test_capacitance_on_y_follows_the_netlists(tmp_path):
 def test_capacitance_on_y_known_parts(tmp_path, design):
     found = model.y_capacitance(library_of(os.path.join(ROOT, "cells"), tmp_path))
     design = {row["name"]: row["ff"] for row in design["capacitors"]}
-    ota = model.mim_capacitance(2.85, 2.85) * 110 * 2
+    with open(os.path.join(ROOT, "cells", "bl_term.spice")) as handle:
+        placed = next(line for line in handle if line.lower().startswith("xota"))
+    units = float(re.search(r"\bload=([0-9.]+)", placed).group(1))
+    ota = model.mim_capacitance(2.85, 2.85) * units
     # held: at least the amplifier's own load and the hold capacitor; joined: at least the next stage's
     # 2 pF and the sections' y capacitors
     assert found["p"]["held"] > ota + design["term_b_f"]

@@ -536,14 +536,17 @@ def fingered_section(fingers=2, change=None):
     section, ota = schematics["bl_sec1"], schematics["bl_ota"]
     placed = next(item for item in section.elements if item.name == "xota")
     port_net = dict(zip(ota.ports, placed.nodes))
+    names = {}
+    for name, value in ota.params.items():
+        names[name] = environment.parameter_value(value, names)
     lines = []
     for item in ota.elements:
         if "fet" not in item.model:
             continue
         nodes = [port_net.get(node, "xota_" + node) for node in item.nodes]
         given = environment.assignments(item.rest)
-        width = environment.parameter_value(given["w"], {"k": 1.0})
-        length = environment.parameter_value(given["l"], {"k": 1.0})
+        width = environment.parameter_value(given["w"], names)
+        length = environment.parameter_value(given["l"], names)
         for finger in range(fingers):
             drain, gate, source, body = nodes
             if finger % 2:
