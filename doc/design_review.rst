@@ -6,6 +6,7 @@ plan and were asked to break it with worked cases. Findings R1 to R10 come from 
 round on the revised plan. The design script then found that the fitted network needs no termination input
 in p2, and that change went through the same kind of review (R11 and R12). R13 to R23 come from the same
 kind of review of the first circuit and its benches, and R24 was found while the error model was built.
+R25 to R37 come from the review of the signed-off filter with bl_sec1 drawn.
 Each row names what in this project covers the finding today.
 
 .. list-table::
@@ -182,3 +183,92 @@ Each row names what in this project covers the finding today.
        in both phases.
      - The model bench prints every loop gain and crossover; the pm bench at every corner
        (``doc/failures/dc_path_set_term_loop_in_p2.md``).
+   * - R25
+     - At the start of p1 about 3.4 pF that was reset in p2 joins y, and the termination amplifier was still
+       0.56% (tt) to 3.29% (ss, -40 C) short of a held-p1 step at the sampling edge, three times one pole.
+     - major
+     - The held-p1 step bench. With the extracted wiring the amplifier read 9.7% at ss, -40 C. It is now
+       k=3.5 with one unit of output load and a 1000 um, L=0.35 input pair, with 6 um virtual-ground
+       switches and n=3 bottom-plate gates in p1. The 50 mV step reads 0.13, 0.39, 0.57 and 0.05% at tt,
+       ss_hot, ss_cold and ff_cold, and the worst passband deviation at ss, -40 C is 0.06 dB. The 0.5%
+       aim is missed at ss, -40 C, where more k would pass the power limit (2.43 mW of 2.5 at tt).
+     - Bench ``step`` of the blocks configuration (rows step_50mv and step_600mv at every corner, the
+       first open in ``signoff/pending``); the passband rows and the stretch row; the attempts in
+       ``doc/failures/term_settling.md``.
+   * - R26
+     - bl_swn was three to five times the resistance its comment gave, so the x2 branch of bl_term had a
+       21 ns time constant.
+     - moderate
+     - bl_swn takes its width as a parameter (1.5 um by default, 0.49 to 1.58 kOhm at vcmi over the
+       corners); bl_term uses 6 um where a branch joins the virtual ground in p1. The clock bench was rerun
+       for the added gate load (smallest gap 3.24 ns, early lead 2.62 ns, both at ff, -40 C).
+     - The step bench and the clocks bench at every corner.
+   * - R27
+     - The pm bench left out the end of p1, where the termination amplifier is closed by its feedback
+       capacitor alone, and said nothing of the common mode at the sampling edge.
+     - moderate
+     - The end of p1 (p1 high, p1e low) is a third configuration of every amplifier; it is now the
+       termination amplifier's worst (71.9 degrees at ss, -40 C). The gain bench prints the output common
+       mode at the sampling edges (vocm_sample_mv).
+     - The pm bench at every corner; the gain bench.
+   * - R28
+     - THD was judged only at 100 kHz, where the states are small.
+     - moderate
+     - A recorded THD run at 40 kHz, where x3 peaks, at ss, -40 C and at ss, 125 C with the passives low.
+     - ``make crossings`` (crossings/thd_edge.toml), figures in ``doc/crossings.md``.
+   * - R29
+     - The model's agreement could not tell a wrong model from a right one, and moved against the
+       transistors over the corners.
+     - major for the model
+     - y starts each p1 from the charge it shares with the capacitance that joins it (read from the netlists,
+       wire loads included) and settles along the measured held-p1 step; the model bench prints the share of
+       the transistors' deviation that it gives at 120 and 240 kHz.
+     - Rows model_share_120k and model_share_240k at tt (0.8 to 1.2) of the project's own configuration,
+       open in ``signoff/pending``; ``make model-corners`` in the datasheet.
+   * - R30
+     - The model's tests passed swapped signs and factors of two.
+     - major for the model
+     - Known-answer tests for each term; each mutation that the review listed was made by hand in a copy and
+       failed a test.
+     - ``tests/test_errors.py`` and ``tests/test_model_bench.py``.
+   * - R31
+     - The dynamic range divided a typed-in 0.6 Vpp by the noise.
+     - moderate
+     - The full scale comes from the model network's state peaks against the swing limit, printed with the
+       state that limits it (x2).
+     - ``tests/test_errors.py`` (a state of doubled gain lowers the range by 6.02 dB).
+   * - R32
+     - Each virtual ground of bl_sec1 carries about 0.9 pF of wiring and vgp runs beside vgn.
+     - major for the layout
+     - Left to the drawing of the ladder core, which redraws bl_sec1 to a floorplan.
+     - Not covered yet: the next layout's virtual-ground figures.
+   * - R33
+     - The undrawn blocks' wire loads were ten to a hundred times smaller than the drawn section shows, and
+       the noise bench saw no layout.
+     - major
+     - cells/wire_loads.py writes the wire loads of bl_term, bl_sec2 and bl_sec3 from a capacitance-only
+       extraction of bl_sec1, each class of net (virtual ground, top plate, bottom plate, state line) scaled
+       by the square root of its units, to ground and to its twin. The noise bench runs the drawn section
+       extracted and checks the amplifier's devices it picks out of it.
+     - ``make wire-loads-check`` in ``make test``; ``tests/test_wire_loads.py``; the noise row at every
+       corner.
+   * - R34
+     - bl_sec1 is three times the area it needs, and its script is a generator.
+     - major for area
+     - Left to the drawing of the ladder core.
+     - Not covered yet.
+   * - R35
+     - Nothing guards the common centroid.
+     - moderate
+     - Left to the drawing of the ladder core (a centroid check in each script and a planted swap).
+     - Not covered yet.
+   * - R36
+     - The differential halves are mirrored only in the array.
+     - moderate
+     - Left to the drawing of the ladder core.
+     - Not covered yet.
+   * - R37
+     - ``make sim`` failed on a fresh clone, because it depended on neither the layout nor the logic.
+     - major for users
+     - sim depends on logic and layout.
+     - A fresh-clone run of ``make sim`` and ``make test`` with an empty HOME, timed in the README.
