@@ -85,8 +85,11 @@ The whole-filter gain bench at ss_cold (`signoff sim signoff/botladder.toml gain
 --samples 0`, drawn section extracted, output wiring as for 220 units) reads -0.041, -0.078 and -0.100 dB at
 60, 120 and 240 kHz, against -0.060, -0.240 and -0.321 dB on 80c7054 without the wire loads, so the stretch
 row of 0.2 dB at the worst corner is met there. The output common mode at the sampling edges is 15.7 mV
-below half the supply. THD at 0.6 Vpp and 100 kHz at ss_cold is -60.4 dBc (limit -50, -59.3 dBc on
-80c7054), also run before the regeneration.
+below half the supply. After the regeneration the gain bench at tt reads -0.025, -0.045 and -0.058 dB,
+38.38 dB of attenuation at 10 kHz, and a common mode 12.6 mV below half the supply; its transient took
+1,168 CPU-s, against 387 on e350f82. THD at 0.6 Vpp and 100 kHz is -60.4 dBc at ss_cold (limit -50, -59.3 dBc on
+80c7054; run before the regeneration), -78.3 dBc at ss_hot and -83.8 dBc at tt (`signoff sim
+signoff/botladder.toml thd`). THD at ff_cold (-96.2 dBc on 80c7054) was not rerun.
 
 The 50 mV row (0.5% at most) is still missed at ss_cold, at 0.57%. About a quarter of what is left there is
 x2: the held section amplifier gives back the charge that the virtual ground's first jump draws through the
