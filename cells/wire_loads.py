@@ -63,7 +63,7 @@ def ota_load_units(library, instance):
         return float(eval(text.strip("{}"), {"__builtins__": {}}, dict(values)))
 
     # in the order written, so that a default may use the parameters before it
-    for key, text in library[OTA].defaults.items():
+    for key, text in library[OTA].params.items():
         values[key] = number(given.get(key, text))
     for item in library[OTA].elements:
         if item.model == MIM and item.nodes[0] == "vss":
