@@ -438,7 +438,7 @@ def test_missing_cell_fails(tmp_path):
     cells = tmp_path / "cells"
     cells.mkdir()
     for name in os.listdir(CELLS):
-        if name != "bl_sec2.spice":
+        if name.endswith(".spice") and name != "bl_sec2.spice":
             (cells / name).write_text(open(os.path.join(CELLS, name)).read())
     with pytest.raises(BenchError, match="bl_sec2"):
         environment.Library(netlist_of(tmp_path, ["bl_ota"]), str(cells))
