@@ -88,8 +88,8 @@ Each row names what in this project covers the finding today.
      - major
      - y is held in p2, so p1 starts from the last value. The amplifier does not settle a full-scale step to
        0.1% in 200 ns at ss, 125 C, as first claimed: the held-p1 step bench read 4.4% there on e350f82. With
-       the extracted wiring, the amplifier at k=3.5 and the p1 switches resized it reads 0.89% at 200 ns and
-       0.41% at the sampling edge (failure note "Termination amplifier too slow for the sampling edge").
+       the extracted wiring, the amplifier at k=3.5 and the p1 switches resized it reads 0.77% at 200 ns and
+       0.35% at the sampling edge (2bce61e) (failure note "Termination amplifier too slow for the sampling edge").
      - The held-p1 step bench (rows step_50mv and step_600mv) and the gain bench at every corner.
    * - R13
      - The phase-margin bench drove every OTA's inputs and every next-stage capacitor from ideal copies of

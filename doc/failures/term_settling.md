@@ -91,7 +91,17 @@ below half the supply. After the regeneration the gain bench at tt reads -0.025,
 80c7054; run before the regeneration), -78.3 dBc at ss_hot and -83.8 dBc at tt (`signoff sim
 signoff/botladder.toml thd`). THD at ff_cold (-96.2 dBc on 80c7054) was not rerun.
 
-The 50 mV row (0.5% at most) is still missed at ss_cold, at 0.57%. About a quarter of what is left there is
-x2: the held section amplifier gives back the charge that the virtual ground's first jump draws through the
-x2 capacitor, and y follows it through 232/281. More k is not open, because k=3.5 already takes the supply
-power to 2.434 mW of 2.5.
+With the above the 50 mV row (0.5% at most) was still missed at ss_cold, at 0.57%. About a quarter of what
+was left there is x2: the held section amplifier gives back the charge that the virtual ground's first jump
+draws through the x2 capacitor, and y follows it through 232/281. More k is not open, because k=3.5 already
+takes the supply power to 2.434 mW of 2.5.
+
+The tail cascode of bl_ota was then widened to keep the tail source in saturation (failure note "Tail
+source of bl_ota at the edge of saturation"), and with it, on 2bce61e, the step bench meets both rows at
+every corner, and the supply power at tt is 2.464 mW (limit 2.5):
+
+| step | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 50 mV at 238 ns (%) | 0.11 | 0.33 | 0.48 | 0.04 |
+| 0.6 V at 238 ns (%) | 0.12 | 0.35 | 0.51 | 0.05 |
+| 0.6 V at 200 ns (%) | 0.30 | 0.77 | 1.08 | 0.14 |
