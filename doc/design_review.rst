@@ -189,12 +189,11 @@ Each row names what in this project covers the finding today.
      - major
      - The held-p1 step bench. With the extracted wiring the amplifier read 9.7% at ss, -40 C. It is now
        k=3.5 with one unit of output load and a 1000 um, L=0.35 input pair, with 6 um virtual-ground
-       switches and n=3 bottom-plate gates in p1. The 50 mV step reads 0.13, 0.39, 0.57 and 0.05% at tt,
-       ss_hot, ss_cold and ff_cold, and the worst passband deviation at ss, -40 C is 0.06 dB. The 0.5%
-       aim is missed at ss, -40 C, where more k would pass the power limit (2.43 mW of 2.5 at tt).
-     - Bench ``step`` of the blocks configuration (rows step_50mv and step_600mv at every corner, the
-       first open in ``signoff/pending``); the passband rows and the stretch row; the attempts in
-       ``doc/failures/term_settling.md``.
+       switches and n=3 bottom-plate gates in p1, and bl_ota's tail cascode is four times wider. The 50 mV
+       step reads 0.11, 0.33, 0.48 and 0.04% at tt, ss_hot, ss_cold and ff_cold, within the 0.5% aim, at
+       2.46 mW of supply power at tt (limit 2.5), so no more k is open.
+     - Bench ``step`` of the blocks configuration (rows step_50mv and step_600mv at every corner); the
+       passband rows and the stretch row; the attempts in ``doc/failures/term_settling.md``.
    * - R26
      - bl_swn was three to five times the resistance its comment gave, so the x2 branch of bl_term had a
        21 ns time constant.
@@ -214,7 +213,9 @@ Each row names what in this project covers the finding today.
    * - R28
      - THD was judged only at 100 kHz, where the states are small.
      - moderate
-     - A recorded THD run at 40 kHz, where x3 peaks, at ss, -40 C and at ss, 125 C with the passives low.
+     - A recorded THD run at 40 kHz, where x3 peaks, at ss, -40 C and at ss, 125 C with the passives low:
+       -54.8 and -67.2 dBc on the settled design (-48.1 dBc at ss, -40 C before the termination amplifier
+       was resized).
      - ``make crossings`` (crossings/thd_edge.toml), figures in ``doc/crossings.md``.
    * - R29
      - The model's agreement could not tell a wrong model from a right one, and moved against the

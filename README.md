@@ -42,51 +42,63 @@ half-clock delay in the loop. That amplifier is the core of the design.
 
 ## Results
 
-The figures below were made by `signoff run` in `.ci/run` on a clean clone of commit 80c7054, with an
-empty HOME and ../shared beside it (CI time 1,928 s). The whole-filter rows (gain, thd, power), the pm
-bench and the error model run with bl_sec1 drawn and extracted (capacitance only); everything else is the
-schematic with junction areas and estimated wire loads. Noise is an estimate from .noise plus kT/C.
-Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, passives high), ss_cold (1.62 V, -40 C, passives high),
-ff_cold (1.98 V, -40 C, passives low).
+The figures below were made by `signoff run` in `.ci/run` on a clean clone of commit f7e5f88, with an
+empty HOME and ../shared beside it (CI time 5,073 s). The whole-filter rows (gain, thd, power), the pm,
+noise and step benches and the error model run with bl_sec1 drawn and extracted (capacitance only); the
+other blocks are schematics with junction areas and wire loads taken from the drawn section's extraction.
+Noise is an estimate from .noise plus kT/C. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, passives
+high), ss_cold (1.62 V, -40 C, passives high), ff_cold (1.98 V, -40 C, passives low).
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | source | status |
 |---|---|---|---|---|---|---|---|
-| gain minus reference at 60 kHz (dB) | +-0.5 | -0.020 | -0.047 | -0.060 | -0.020 | extracted | met |
-| gain minus reference at 120 kHz (dB) | +-0.5 | -0.063 | -0.147 | -0.240 | -0.046 | extracted | met |
-| gain minus reference at 240 kHz (dB) | +-0.5 | -0.089 | -0.199 | -0.321 | -0.061 | extracted | met |
-| passband deviation, 10 mismatch runs at tt (dB) | +-0.5 | -0.106 to -0.015 | | | | extracted | met |
-| attenuation at 10 kHz re measured passband (dB) | 34 min, tt | 38.44 | | | | extracted | met |
-| phase margin, termination amplifier, DM / CM (deg) | 55 min | 90.1 / 86.8 | 90.1 / 85.9 | 90.1 / 84.0 | 90.2 / 87.2 | schematic | met |
-| phase margin, sections, worst DM / CM (deg) | 55 min | 87.3 / 87.6 | 87.9 / 87.5 | 88.3 / 86.1 | 86.5 / 87.4 | sec1 extracted | met |
-| phase margin, drawn section alone, DM (deg) | 55 min | | | | 88.27 worst | extracted | met |
-| THD, 0.6 Vpp at 100 kHz (dBc) | -50 max | -85.1 | -76.5 | -59.3 | -96.2 | extracted | met |
-| output noise 1 kHz to 1 MHz, estimate (uVrms) | 300 max | 212.2 | 240.7 | 184.3 | 193.6 | schematic | met |
-| supply power (mW) | 2.5 max, tt | 1.91 | | | | extracted | met |
-| model minus transistors at 60 / 120 / 240 kHz (dB) | +-0.3, tt | -0.003 / +0.028 / +0.039 | | | | model against extracted | met |
+| gain minus reference at 60 kHz (dB) | +-0.5 | -0.023 | -0.026 | -0.013 | -0.030 | extracted | met |
+| gain minus reference at 120 kHz (dB) | +-0.5 | -0.042 | -0.059 | -0.041 | -0.047 | extracted | met |
+| gain minus reference at 240 kHz (dB) | +-0.5 | -0.055 | -0.076 | -0.062 | -0.058 | extracted | met |
+| passband deviation, 10 mismatch runs at tt (dB) | +-0.5 | -0.059 to -0.019 | | | | extracted | met |
+| passband deviation, worst corner (dB), stretch | 0.2 max | | 0.076 | | | extracted | met |
+| attenuation at 10 kHz re measured passband (dB) | 34 min, tt | 38.41 | | | | extracted | met |
+| phase margin, termination amplifier, DM / CM (deg) | 55 min | 77.0 / 85.4 | 72.4 / 80.2 | 71.0 / 81.5 | 79.4 / 90.1 | schematic | met |
+| phase margin, sections, worst DM / CM (deg) | 55 min | 87.4 / 87.6 | 87.6 / 87.1 | 87.7 / 85.5 | 87.1 / 87.7 | sec1 extracted | met |
+| phase margin, drawn section alone, DM (deg) | 55 min | | | | 88.2 worst | extracted | met |
+| THD, 0.6 Vpp at 100 kHz (dBc) | -50 max | -83.7 | -77.6 | -58.4 | -94.0 | extracted | met |
+| output noise 1 kHz to 1 MHz, estimate (uVrms) | 300 max | 231.8 | 284.6 | 233.3 | 200.5 | extracted | met |
+| supply power (mW) | 2.5 max, tt | 2.469 | | | | extracted | met |
+| held-p1 step, 50 mV, unsettled at the sampling edge (%) | 0.5 max, own row | 0.110 | 0.332 | 0.484 | 0.043 | extracted | met |
+| held-p1 step, 0.6 V, unsettled at the sampling edge (%) | 1.5 max, own row | 0.116 | 0.345 | 0.515 | 0.046 | extracted | met |
+| model minus transistors at 60 / 120 / 240 kHz (dB) | +-0.3, tt | -0.009 / -0.020 / -0.026 | | | | model against extracted | met |
+| share of the deviation the model gives, 120 / 240 kHz | 0.8 to 1.2, own rows, tt | 1.48 / 1.48 | | | | model against extracted | open |
 | model passband yield, 0.2% capacitor mismatch (%), stretch | 99 min | 100.0 | | | | model | met |
 | divider bench: failed checks / unknown outputs | 0 / 0 | 0 / 0 | | | | RTL and gate netlist | met |
 | divider flow: slack slow / fast, 5% derate (ns); violations | 0 min; 0 | 0.598 / 0.145; 0 | | | | routed layout | met |
 | bias reference current after 1 us and 1 ms ramps (uA) | 1 min | 9.85 | 10.31 | 6.83 | 9.46 | schematic | met |
-| smallest non-overlap gap / early lead (ns) | 3 / 2 min, own rows | 4.39 / 3.95 | 5.60 / 6.13 | 7.13 / 6.04 | 3.32 / 2.63 | schematic | met |
-| passband deviation, worst corner (dB), stretch | 0.2 max | | | 0.321 | | extracted | missed, gates nothing |
+| smallest non-overlap gap / early lead (ns) | 3 / 2 min, own rows | 4.33 / 3.95 | 5.51 / 6.12 | 7.07 / 6.04 | 3.26 / 2.62 | schematic | met |
 
-The largest deviation is at ss, -40 C, where the deviation grows with frequency: the termination amplifier
-and the transmission gates are slowest there. It meets the specification's 0.5 dB with 0.18 dB to spare and
-the plan's 0.35 dB budget, but it misses the 0.2 dB stretch row. The error model explains the deviation at
-tt term by term (doc/datasheet.md): mostly the amplifiers' finite gain, with 0.03 to 0.04 dB at 120 and
-240 kHz left unexplained. All four planted faults are caught in that run: a start-up pull-up on the wrong
-enable (bias_startup), the divider's enable without its synchroniser (logic_bench), a wrong length in the
-NMOS cascode bias (model_120k) and a via at a crossing in the drawn section (LVS). signoff/pending, which CI
-prints, has no open row.
+The termination amplifier now settles within the sampling window at every corner. A held-p1 step bench
+(benches/step.py, the whole filter held in p1 with the source stepped through 1 kOhm) first read 0.72% short
+at tt and 3.74% at ss, -40 C, and 9.7% there once the undrawn blocks carried the drawn section's wiring.
+bl_term's amplifier is now k=3.5 with one unit of output load and a wider, shorter input pair, its p1
+switches are sized for their branches, and bl_ota's tail cascode runs at the PMOS cascodes' current density
+(doc/failures/term_settling.md, doc/failures/ota_tail_margin.md). The worst passband deviation fell from
+0.321 dB at ss, -40 C to 0.076 dB at ss_hot, so the 0.2 dB stretch row is met. Power rose from 1.91 to
+2.47 mW, inside the 2.5 mW limit with little to spare, and the noise estimate at ss_hot from 240.7 to
+284.6 uVrms, of which the termination amplifier's OTA, now without an output load of its own, gives 212.9
+uVrms at y.
 
-The termination amplifier's margins read 61 to 64 degrees before this run. The held-phase benches' DC path
-had closed its p2 loop through 1 MOhm; with an inductor in series the path now opens in the AC analyses
-(doc/failures/dc_path_set_term_loop_in_p2.md).
+The error model follows the transistors to 0.026 dB at tt, but it gives 1.48 times their deviation at 120
+and 240 kHz, where the transistors deviate by only 0.04 to 0.05 dB. The project's own share rows are
+therefore open in signoff/pending, and the model's finite-gain term is the one to look at. At the other
+corners the model is in doc/datasheet.md. The planted faults are: a start-up pull-up on the wrong enable
+(bias_startup), the divider's enable without its synchroniser (logic_bench), a via at a crossing in the
+drawn section (LVS) and a short constant-gm resistor, which moves every amplifier the model reads and is
+caught by the power row. The earlier fault on the NMOS cascode bias, aimed at model_60k, is no longer
+caught, because the model now follows its gain drop; it stays listed in signoff/pending as a miss.
+signoff/pending, which CI prints, also lists the blocks and the fifth-order filter not built yet.
 
-One whole-filter gain transient took 411 CPU seconds at ss_hot in that run, with the extracted section
-(1,061 s at ff_cold, the slowest corner). The crossings of the ranges that CI does not run, both ends of
-the input common mode and a recorded overload are in doc/crossings.md. doc/response.png, doc/thd_spectrum.png
-and doc/noise_breakdown.png are drawn from that run by benches/plots.py (`make plots`), and
+One whole-filter gain transient now takes 1,205 CPU seconds at tt and 2,746 at ff_cold, three times what
+the earlier design took (387 and 1,061 s), and that sets CI's wall time. The crossings of
+the ranges that CI does not run, both ends of the input common mode, a recorded overload and THD at 40 kHz,
+where the states swing most, are in doc/crossings.md. doc/response.png, doc/thd_spectrum.png and
+doc/noise_breakdown.png are drawn from that run by benches/plots.py (`make plots`), and
 doc/bl_sec1_layout.png from the built GDS by layout/snapshot.py (`make layout-png`). doc/datasheet.md has
 the rest of the figures.
 
@@ -191,6 +203,12 @@ make flow     # the divider through the OpenROAD flow, timed at its slow and fas
 make model-corners  # outside CI: the error model at every corner
 make plots    # the datasheet's plots from the run that make test leaves in build/signoff/botladder
 ```
+
+Both commands were tried as a new user would, each on its own fresh clone of commit f7e5f88 with an empty
+HOME and ../shared beside it. `make sim` builds the logic and the layout, then runs the gain transient at tt
+and plots it: 1,364 s of wall time (it shared the machine with other runs). `make test` ran inside `.ci/run`,
+which took 5,073 s in all, of which the gain bench's fourteen transients are most. It exits 0 when every
+configuration is PASS or OPEN, and prints signoff/pending last.
 
 The tested load on each exported phase is the next stage's switches plus wire, about 0.1 pF.
 

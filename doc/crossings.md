@@ -7,6 +7,8 @@ crossings/crossing_thd.toml on commit d867de1, schematic, the drawn section extr
 it). The blocks configuration was run again on commit 7f98006, after the held-phase benches' DC path was
 opened for AC (doc/failures/dc_path_set_term_loop_in_p2.md). The table's rows are from that run, except
 THD below, which is from the first; the bias and clock rows came out the same in both. The rows are the limits of the sign-off rows and of the blocks configuration.
+These crossing figures predate the resized termination amplifier, the wider tail cascode and the wire loads
+taken from the drawn section, and were not run again on them.
 
 | figure | limit | ff, 1.62 V, 125 C | ff, 1.98 V, -40 C, passives high | ss, 1.62 V, 125 C, passives low | ss, 1.62 V, -40 C, passives low |
 |---|---|---|---|---|---|
@@ -42,22 +44,24 @@ The design script's swing check puts the largest swing of every state near the p
 0.58 V differential at 39.9 kHz. We ran a 0.6 Vpp differential 40 kHz tone through 1 kOhm per side
 (benches/thd40.sp, 109 us, the 50 us record of two whole periods starting 50 us after the tone) at ss_cold
 and at ss, 1.62 V, 125 C with the passives low, where bl_ota keeps the least gain at full swing
-(`signoff sim crossings/thd_edge.toml thd40 --corner C -j 1` on commit 99582ba, bl_sec1 drawn and extracted,
-also run by `make crossings`). The harmonics are those of the same fit, in dBc.
+(`signoff sim crossings/thd_edge.toml thd40 --corner C -j 1`, bl_sec1 drawn and extracted, also run by
+`make crossings`). The first run, on commit 99582ba, had the termination amplifier before it was resized.
+The second is on commit f7e5f88, the design of the README's figures.
 
 | figure | limit | ss, 1.62 V, -40 C, passives high | ss, 1.62 V, 125 C, passives low |
 |---|---|---|---|
-| THD, harmonics 2 to 5 (dBc) | -50 max | -48.1 | -66.3 |
-| second / third / fourth / fifth harmonic (dBc) | | -80.8 / -52.9 / -80.5 / -49.9 | -113.4 / -66.7 / -102.2 / -77.1 |
-| gain at 40 kHz (dB), reference -0.50 | | +0.61 | -0.38 |
-| ngspice CPU time (s) | | 1,092 | 983 |
+| THD, harmonics 2 to 5, on f7e5f88 (dBc) | -50 max | -54.8 | -67.2 |
+| ngspice CPU time, on f7e5f88 (s) | | 719 | 680 |
+| THD on 99582ba (dBc) | -50 max | -48.1 | -66.3 |
+| second / third / fourth / fifth harmonic on 99582ba (dBc) | | -80.8 / -52.9 / -80.5 / -49.9 | -113.4 / -66.7 / -102.2 / -77.1 |
+| gain at 40 kHz on 99582ba (dB), reference -0.50 | | +0.61 | -0.38 |
 
-The row misses at ss, -40 C. Hot with the passives low, where the amplifiers' gain at full swing is lowest,
-it is met with 16 dB to spare, so the miss is not bl_ota running out of gain. At ss, -40 C the gain at 40 kHz
-reads 1.1 dB above the reference, which makes every state about 1.1 dB larger than the design script
-allows, and the distortion is odd and mostly fifth order. A conduction gap of the transmission gates near
-mid-supply at ss, -40 C would give that shape. The passband rows do not show the rise, because their tones
-are at 60 kHz and above. The row is open, and its cause is not found yet.
+The row is met at both crossings on the settled design. On 99582ba it missed at ss, -40 C with -48.1 dBc:
+the gain at 40 kHz read 1.1 dB above the reference there, so every state was about 1.1 dB larger than the
+design script allows, and the distortion was odd and mostly fifth order, while the hot corner with the
+least amplifier gain passed with 16 dB to spare. The termination amplifier then left 3.7% of a step
+unsettled at the sampling edge at ss, -40 C; with it resized the same run reads -54.8 dBc. The bench does
+not print the harmonics one by one, so they are given for the first run only.
 
 ## Input common mode
 

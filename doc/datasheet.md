@@ -35,14 +35,24 @@ keeps 46 dB of gain at ss, 1.62 V, 125 C with the passives low. The sets are siz
 
 | amplifier | input capacitors per side (fF) | feedback or integrating (fF) | output load (fF) |
 |---|---|---|---|
-| term (k=2) | Vin 4428, x1 2736, x2 4176, x3 2682 | 5058 in p1, hold 72 in p2 | 3960 in bl_ota |
+| term (k=3.5) | Vin 4428, x1 2736, x2 4176, x3 2682 | 5058 in p1, hold 72 in p2 | 18 in bl_ota |
 | sec1 (k=1) | y 504, x2 396 | 2718 | 1980 in bl_ota, 2160 |
 | sec2 (k=1) | x3 324 | 2700 | 1980 in bl_ota, 3600 |
 | sec3 (k=1) | y 828 | 3222 | 1980 in bl_ota, 2160 |
 
 With the rounded units the ideal network follows the reference within 0.022 dB from 20 kHz to 1 MHz, its
 largest pole is at |z| = 0.9662, and the kT/C estimate at 398 K is 167.0 uVrms (design script run). The
-total is 47.7 pF per side.
+total is 43.7 pF per side. The termination amplifier carries one unit of output load of its own, because
+its output already sees the next stage, the sections' y capacitors and the feedback capacitor's bottom
+plate, and every picofarad there slows the settling of y in p1. Its input pair is 1000 um at L=0.35, and
+its virtual-ground switches in p1 are 6 um wide (0.12 to 0.36 kOhm at vcmi over the corners).
+
+The schematic blocks carry wire loads written by cells/wire_loads.py from a capacitance-only extraction of
+the drawn bl_sec1 (`make wire-loads`; `make test` fails when the committed loads differ). Each net of the
+drawn section is a virtual ground, a switched top plate, a bottom plate or a state line, and each class's
+wiring to ground and to the twin net is scaled by the square root of the units on the net. On bl_term this
+puts 0.87 pF on each virtual ground, 0.45 to 0.61 pF on each switched top plate and 1.3 to 1.8 pF on each
+bottom plate, against the 10 fF, 2 fF and 59 to 106 fF estimated before.
 
 ## Operating conditions
 
@@ -70,52 +80,59 @@ total is 47.7 pF per side.
 
 ## Performance
 
-Every figure in the table was made by `signoff run` in `.ci/run` on a clean clone of commit 80c7054, with an
+Every figure in the table was made by `signoff run` in `.ci/run` on a clean clone of commit f7e5f88, with an
 empty HOME and ../shared beside it, except where the run column names another. Source: "extracted" means that
 bl_sec1 was drawn and extracted (capacitance only) and the rest of the filter simulated as schematic with
-junction areas and estimated wire loads; "schematic" means that no block was extracted; "model" means the
-error model below, with its parameters from block simulations of that run. Runs: CI is that clean-clone run;
-corners is the model bench at each corner on commit 7f98006, outside CI (`make model-corners`), whose figures
-at tt are those of the CI run; crossings is `make crossings` (doc/crossings.md). Corners: tt
-(1.8 V, 27 C), ss_hot (1.62 V, 125 C, passives high), ss_cold (1.62 V, -40 C, passives high), ff_cold
-(1.98 V, -40 C, passives low).
+junction areas and the wire loads that cells/wire_loads.py takes from the drawn section; "schematic" means
+that no block was extracted; "model" means the error model below, with its parameters from block
+simulations of that run. Runs: CI is that clean-clone run; corners is the model bench at each corner
+outside CI (`make model-corners`, see the error model); crossings is `make crossings` (doc/crossings.md).
+Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, passives high), ss_cold (1.62 V, -40 C, passives high),
+ff_cold (1.98 V, -40 C, passives low).
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | source | run |
 |---|---|---|---|---|---|---|---|
-| gain minus reference at 60 kHz (dB) | +-0.5 | -0.020 | -0.047 | -0.060 | -0.020 | extracted | CI |
-| gain minus reference at 120 kHz (dB) | +-0.5 | -0.063 | -0.147 | -0.240 | -0.046 | extracted | CI |
-| gain minus reference at 240 kHz (dB) | +-0.5 | -0.089 | -0.199 | -0.321 | -0.061 | extracted | CI |
-| passband deviation, 10 mismatch runs at tt (dB) | +-0.5 | -0.106 to -0.015 | | | | extracted | CI |
-| worst passband deviation, stretch (dB) | 0.2 max | 0.089 | 0.199 | 0.321 | 0.061 | extracted | CI, missed at ss_cold |
-| 10 kHz gain (dB) | | -38.77 | -38.57 | -38.01 | -38.79 | extracted | CI |
-| attenuation at 10 kHz re measured passband (dB) | 34 min, tt | 38.44 | | | | extracted | CI |
-| phase margin, term DM / CM (deg) | 55 min | 90.1 / 86.8 | 90.1 / 85.9 | 90.1 / 84.0 | 90.2 / 87.2 | schematic | CI |
-| phase margin, sec1 DM / CM (deg) | 55 min | 88.7 / 88.2 | 89.3 / 87.9 | 89.6 / 86.5 | 88.3 / 88.1 | extracted | CI |
-| phase margin, sec2 DM / CM (deg) | 55 min | 87.3 / 87.9 | 87.9 / 87.7 | 88.3 / 86.4 | 86.5 / 87.8 | schematic | CI |
-| phase margin, sec3 DM / CM (deg) | 55 min | 88.3 / 87.6 | 90.1 / 87.5 | 91.5 / 86.1 | 86.9 / 87.4 | schematic | CI |
-| phase margin, drawn section alone, DM (deg) | 55 min | | | | 88.27 worst | extracted | CI |
-| THD, 0.6 Vpp at 100 kHz (dBc) | -50 max | -85.1 | -76.5 | -59.3 | -96.2 | extracted | CI |
-| output noise 1 kHz to 1 MHz, estimate (uVrms) | 300 max | 212.2 | 240.7 | 184.3 | 193.6 | schematic | CI |
-| of which kT/C / OTAs (uVrms) | | 145.1 / 154.8 | 167.1 / 173.3 | 127.8 / 132.7 | 127.8 / 145.4 | schematic | CI |
-| supply power (mW) | 2.5 max, tt | 1.91 | | | | extracted | CI |
-| model minus transistors at 60 kHz (dB) | +-0.3, tt | -0.003 | +0.040 | +0.055 | -0.011 | model, extracted | CI; corners |
-| model minus transistors at 120 kHz (dB) | +-0.3, tt | +0.028 | +0.131 | +0.221 | +0.000 | model, extracted | CI; corners |
-| model minus transistors at 240 kHz (dB) | +-0.3, tt | +0.039 | +0.154 | +0.260 | +0.004 | model, extracted | CI; corners |
+| gain minus reference at 60 kHz (dB) | +-0.5 | -0.023 | -0.026 | -0.013 | -0.030 | extracted | CI |
+| gain minus reference at 120 kHz (dB) | +-0.5 | -0.042 | -0.059 | -0.041 | -0.047 | extracted | CI |
+| gain minus reference at 240 kHz (dB) | +-0.5 | -0.055 | -0.076 | -0.062 | -0.058 | extracted | CI |
+| passband deviation, 10 mismatch runs at tt (dB) | +-0.5 | -0.059 to -0.019 | | | | extracted | CI |
+| worst passband deviation, stretch (dB) | 0.2 max | 0.055 | 0.076 | 0.062 | 0.058 | extracted | CI |
+| 10 kHz gain (dB) | | -38.73 | -38.39 | -38.00 | -38.82 | extracted | CI |
+| attenuation at 10 kHz re measured passband (dB) | 34 min, tt | 38.41 | | | | extracted | CI |
+| output common mode at the sampling edges less VDD/2 (mV) | | -1.6 | -2.1 | -4.6 | -0.3 | extracted | CI |
+| phase margin, term DM / CM (deg), worst of p1, end of p1 and p2 | 55 min | 77.0 / 85.4 | 72.4 / 80.2 | 71.0 / 81.5 | 79.4 / 90.1 | schematic | CI |
+| phase margin, sec1 DM / CM (deg) | 55 min | 87.4 / 87.6 | 87.6 / 87.1 | 87.7 / 85.5 | 87.1 / 87.7 | extracted | CI |
+| phase margin, sec2 DM / CM (deg) | 55 min | 88.5 / 88.2 | 88.8 / 87.9 | 88.9 / 86.8 | 88.3 / 88.2 | schematic | CI |
+| phase margin, sec3 DM / CM (deg) | 55 min | 87.6 / 87.7 | 87.7 / 87.2 | 87.8 / 85.9 | 87.4 / 87.8 | schematic | CI |
+| phase margin, drawn section alone, DM (deg) | 55 min | | | | 88.24 worst | extracted | CI |
+| held-p1 step, 50 mV, unsettled at 238 ns (%) | 0.5 max, own row | 0.110 | 0.332 | 0.484 | 0.043 | extracted | CI |
+| held-p1 step, 0.6 V, unsettled at 238 ns (%) | 1.5 max, own row | 0.116 | 0.345 | 0.515 | 0.046 | extracted | CI |
+| THD, 0.6 Vpp at 100 kHz (dBc) | -50 max | -83.7 | -77.6 | -58.4 | -94.0 | extracted | CI |
+| output noise 1 kHz to 1 MHz, estimate (uVrms) | 300 max | 231.8 | 284.6 | 233.3 | 200.5 | extracted | CI |
+| of which kT/C / OTAs (uVrms) | | 145.1 / 180.8 | 167.1 / 230.4 | 127.8 / 195.1 | 127.8 / 154.5 | extracted | CI |
+| supply power (mW) | 2.5 max, tt | 2.469 | | | | extracted | CI |
+| model minus transistors at 60 / 120 / 240 kHz (dB) | +-0.3, tt | -0.009 / -0.020 / -0.026 | | | | model, extracted | CI |
+| share of the transistors' deviation the model gives, 120 / 240 kHz | 0.8 to 1.2, own rows, tt | 1.48 / 1.48 | | | | model, extracted | CI, open |
 | passband yield, 0.2% capacitor mismatch, 2,000 samples, stretch (%) | 99 min | 100.0 | | | | model | CI |
-| dynamic range, 0.6 Vpp against the noise estimate (dB) | | 60.2 | 59.0 | 61.4 | 61.0 | model | CI; corners |
+| dynamic range, swing-limited full scale against the noise estimate (dB) | | 59.6 | | | | model | CI |
 | bias reference current, 1 us and 1 ms ramps (uA) | 1 min | 9.85 | 10.31 | 6.83 | 9.46 | schematic | CI |
-| smallest non-overlap gap (ns) | 3 to 15, own row | 4.39 | 5.60 | 7.13 | 3.32 | schematic | CI |
-| early lead of p1e and p2e (ns) | 2 min, own row | 3.95 | 6.13 | 6.04 | 2.63 | schematic | CI |
+| smallest non-overlap gap (ns) | 3 to 15, own row | 4.33 | 5.51 | 7.07 | 3.26 | schematic | CI |
+| early lead of p1e and p2e (ns) | 2 min, own row | 3.95 | 6.12 | 6.04 | 2.62 | schematic | CI |
 | divider bench: failed checks / unknown outputs | 0 / 0 | 0 / 0 | | | | RTL and gate netlist | CI |
 | divider flow: worst slack at slow / fast corner, 5% derate (ns) | 0 min | 0.598 / 0.145 | | | | routed layout | CI |
 | divider flow: violations | 0 | 0 | | | | routed layout | CI |
 
-The passband deviation is largest at ss, -40 C and grows with frequency (0.321 dB at 240 kHz). It meets
-the specification's 0.5 dB but misses the 0.2 dB stretch row there; the other corners are within 0.2 dB.
-The noise is an estimate: each OTA's .noise in its held phase network, sampled once a period and carried
-through the network's noise transfer, plus the kT/C of every switched capacitor (doc/noise_breakdown.png).
-The gap and lead rows and the bias windows are the project's own (the blocks configuration); the locked
-rows are the specification's. THD is far below its limit everywhere but at ss, -40 C, where the third
+Every corner now stays within 0.08 dB of the reference. Before the termination amplifier was resized the
+deviation grew with frequency at ss, -40 C to 0.321 dB at 240 kHz; the held-p1 step showed why (3.7% of
+the step still missing at the sampling edge there, and 9.7% once the undrawn blocks carried the drawn
+section's wiring). The termination amplifier's lowest margin is now at the end of p1, where its feedback
+capacitor alone closes the loop (71.0 degrees at ss, -40 C).
+The noise is an estimate: each OTA's .noise in its held phase network, with the drawn section extracted,
+sampled once a period and carried through the network's noise transfer, plus the kT/C of every switched
+capacitor (doc/noise_breakdown.png). It is highest at ss_hot (284.6 uVrms, 5% under the limit), where the
+termination amplifier's OTA gives 212.9 uVrms at y, the largest share; it has lost its own output load.
+The step, gap and lead rows and the bias windows are the project's own (the blocks configuration); the
+locked rows are the specification's. THD is far below its limit everywhere but at ss, -40 C, where the third
 harmonic dominates (doc/thd_spectrum.png).
 
 At the crossings of the ranges that CI does not run, at both ends of the input common mode and after an
@@ -153,73 +170,70 @@ Its parameters come from block simulations that the command bench `model` (bench
 same corner: each amplifier's loop gain in both phases, in the whole filter with the switches held and the
 next stage as load, and the held-p1 step. Two DC loop gains give the open-loop gain and the virtual-ground
 capacitance, since T = A C_own / S. The bench also runs its own whole-filter transient with the three
-passband tones, reads the settling windows from its clocks (242.2 ns in both phases at tt), and compares.
-The figures below were made by `signoff sim signoff/botladder.toml model --corner tt` on commit 489f2a5.
+passband tones, reads the settling windows from its clocks (242.2 ns in p1 at tt), and compares. The
+figures below were made by the model bench of the CI run.
 
 | amplifier (tt) | loop gain p1 / p2 (dB) | crossover p1 / p2 (MHz) | open-loop gain (dB) | virtual-ground C (pF) | wiring in p1 / p2 only (fF) | tau p1 / p2 (ns) |
 |---|---|---|---|---|---|---|
-| term | 43.0 / 24.3 | 2.32 / 0.71 | 56.9 | 2.9 | 2935 / 81 | 68.5 / 223 |
-| sec1 | 51.3 / 53.2 | 6.15 / 5.33 | 59.1 | 2.6 | 406 / 0 | 25.9 / 29.9 |
-| sec2 | 53.6 / 52.6 | 4.22 / 5.93 | 57.1 | 1.4 | 0 / 173 | 37.7 / 26.8 |
-| sec3 | 51.9 / 53.8 | 6.34 / 5.22 | 56.9 | 1.4 | 276 / 0 | 25.1 / 30.5 |
+| term | 42.0 / 23.0 | 6.25 / 5.14 | 55.9 | 3.0 | 2935 / 81 | 25.4 / 30.9 |
+| sec1 | 51.4 / 53.3 | 6.34 / 5.50 | 59.2 | 2.6 | 406 / 0 | 25.1 / 29.0 |
+| sec2 | 53.7 / 52.7 | 4.19 / 6.12 | 57.2 | 1.4 | 0 / 173 | 38.0 / 26.0 |
+| sec3 | 52.0 / 53.9 | 6.54 / 5.39 | 57.0 | 1.4 | 276 / 0 | 24.3 / 29.6 |
 
 The virtual-ground capacitance is given to 0.1 pF, because it comes from the difference of two loop gains
-read to about 0.05 dB. On y, 5.86 pF per side stays from p2 into p1 and 6.85 pF joins it, so y starts
-each p1 at 0.350 of its held value less 0.061 of its target. The held-p1 step is 4.23% short at 238 ns,
-and y keeps 4.00% of its distance from the start at the sampling edge, where one pole at the crossover
-would keep 2.92%. The step shows no jump at its start (the source's 1 kOhm brings the charge in over
-some ns), so its curve is taken as measured.
+read to about 0.05 dB. On y, 0.67 pF per side stays from p2 into p1 and 6.85 pF joins it, so y starts
+each p1 at 0.058 of its held value less 0.088 of its target, and the amplifier settles nearly the whole of
+y in every p1. The held-p1 step is 0.11% short at 238 ns, and y keeps 0.10% of its distance from the start
+at the sampling edge, where one pole at the crossover would keep 0.01%.
 
 Term by term at tt, in dB from the reference at 60 / 120 / 240 kHz:
 
 | term | 60 kHz | 120 kHz | 240 kHz |
 |---|---|---|---|
 | capacitor ratios as built | +0.003 | +0.001 | -0.001 |
-| finite gain and virtual-ground capacitance | -0.044 | -0.053 | -0.062 |
+| finite gain and virtual-ground capacitance | -0.045 | -0.059 | -0.069 |
 | sections' settling | -0.000 | -0.000 | -0.000 |
-| y's settling from its charge-shared start | +0.066 | -0.164 | -0.273 |
-| model | +0.025 | -0.216 | -0.336 |
-| transistors | -0.093 | -0.231 | -0.280 |
+| y's settling from its charge-shared start | +0.010 | -0.005 | -0.010 |
+| model | -0.032 | -0.063 | -0.081 |
+| transistors | -0.023 | -0.042 | -0.054 |
 
-The model gives 0.94 of the transistors' deviation at 120 kHz and 1.20 at 240 kHz (share_120k and
-share_240k). At 60 kHz it misses by +0.12 dB: the start and settling of y raise the model there while
-the transistors fall. We have not found the term that makes this. Candidates are the same charge sharing
-on x2, which the termination and sec1 read directly in p1 and which sec2 holds then, and the sections'
-own settling in their held phase, which the model takes as one pole.
+Model minus transistors is -0.009, -0.020 and -0.026 dB, within the 0.05 dB we aim for. Because the
+transistors now deviate by only 0.02 to 0.05 dB, that difference is half their deviation: the model gives
+1.48 times it at 120 and 240 kHz (share_120k and share_240k), outside the 0.8 to 1.2 of the project's own
+rows, which are open. Nearly all of the model's deviation is its finite-gain term, so that term reads
+about half as much again as the transistors show; we have not found why. The earlier miss at 60 kHz
+(+0.12 dB at tt before the termination amplifier was resized) is now -0.009 dB.
 
 The same model with every capacitor drawn from a 0.2% Gaussian on each side (2,000 samples, fixed seed)
 keeps all three passband tones within 0.5 dB of the prototype in every sample. The largest deviation from
-the prototype over those samples and tones, systematic part included, is 0.400 dB at tt (yield_worst_db);
-the systematic part alone is 0.336 dB at 240 kHz. The full scale is the largest input tone that keeps
-every amplifier output within the design's 0.60 V swing limit on top of 50 mV of input offset: 0.600 Vpp
-at tt, set by x2. Against the noise estimate of 200.7 uVrms that gives a dynamic range of 60.5 dB.
+the prototype over those samples and tones, systematic part included, is 0.144 dB at tt (yield_worst_db),
+against 0.081 dB for the systematic part alone at 240 kHz. The full scale is the largest input tone that
+keeps every amplifier output within the design's 0.60 V swing limit on top of 50 mV of input offset:
+0.623 Vpp at tt, set by x3. Against the noise estimate of 231.8 uVrms that gives a dynamic range of 59.6 dB.
 
-Across the corners (`signoff sim signoff/botladder.toml model --corner CORNER` on commit 489f2a5, ff_cold on
-a875761, which only gives the bench more minutes, one run a corner, as `make model-corners` runs them):
+Across the corners (`signoff sim signoff/botladder.toml model --corner CORNER` on commit f7e5f88, tt from
+the CI run, one run a corner, as `make model-corners` runs them):
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| model minus reference at 60 / 120 / 240 kHz (dB) | +0.025 / -0.216 / -0.336 | +0.058 / -0.355 / -0.553 | +0.042 / -0.519 / -0.788 | -0.005 / -0.148 / -0.223 |
-| transistors minus reference, the bench's own transient (dB) | -0.093 / -0.231 / -0.280 | -0.165 / -0.389 / -0.473 | -0.209 / -0.529 / -0.650 | -0.068 / -0.154 / -0.184 |
-| model minus transistors (dB) | +0.117 / +0.015 / -0.056 | +0.223 / +0.035 / -0.080 | +0.251 / +0.010 / -0.137 | +0.063 / +0.006 / -0.038 |
-| share of the deviation explained at 120 / 240 kHz | 0.94 / 1.20 | 0.91 / 1.17 | 0.98 / 1.21 | 0.96 / 1.21 |
-| y at the start of p1, per volt of held y / of target | 0.350 / -0.061 | 0.350 / -0.062 | 0.350 / -0.063 | 0.350 / -0.060 |
-| held-p1 step short at 238 ns (%) | 4.23 | 7.01 | 9.70 | 2.52 |
-| y left at the sampling edge, measured / one pole (%) | 4.00 / 2.92 | 6.97 / 5.08 | 9.70 / 6.81 | 2.30 / 1.69 |
+| model minus reference at 60 / 120 / 240 kHz (dB) | -0.032 / -0.062 / -0.081 | -0.011 / -0.080 / -0.111 | -0.006 / -0.094 / -0.134 | -0.042 / -0.062 / -0.077 |
+| transistors minus reference, the bench's own transient (dB) | -0.023 / -0.042 / -0.054 | -0.025 / -0.057 / -0.075 | -0.004 / -0.039 / -0.059 | -0.030 / -0.047 / -0.058 |
+| model minus transistors (dB) | -0.009 / -0.020 / -0.026 | +0.014 / -0.023 / -0.036 | -0.002 / -0.055 / -0.074 | -0.012 / -0.015 / -0.019 |
+| share of the deviation the model gives at 120 / 240 kHz | 1.48 / 1.48 | 1.40 / 1.48 | 2.40 / 2.25 | 1.31 / 1.33 |
+| y at the start of p1, per volt of held y / of target | 0.058 / -0.088 | 0.058 / -0.090 | 0.058 / -0.090 | 0.058 / -0.087 |
+| held-p1 step short at 238 ns (%) | 0.11 | 0.33 | 0.48 | 0.04 |
+| y left at the sampling edge (%) | 0.10 | 0.33 | 0.48 | 0.04 |
 | settling window in p1 (ns) | 242.2 | 238.5 | 238.0 | 243.8 |
-| noise estimate, kT/C / OTAs (uVrms) | 145.1 / 138.7 | 167.1 / 155.8 | 127.8 / 121.5 | 127.8 / 129.9 |
-| full scale, swing-limited (Vpp) | 0.600 (x2) | 0.580 (x2) | 0.562 (x2) | 0.611 (x2) |
-| dynamic range (dB) | 60.5 | 59.1 | 61.0 | 61.5 |
-| passband yield, 0.2% mismatch (%) | 100.0 | 0.2 | 0.0 | 100.0 |
-| worst deviation over the yield samples (dB) | 0.400 | 0.618 | 0.852 | 0.287 |
-| bench CPU time (s) | 877 | 835 | 744 | 1071 |
+| noise estimate, kT/C / OTAs (uVrms) | 145.1 / 180.8 | 167.1 / 230.4 | 127.8 / 195.1 | 127.8 / 154.5 |
+| full scale, swing-limited (Vpp) | 0.623 (x3) | 0.619 (x2) | 0.618 (x2) | 0.624 (x3) |
+| dynamic range (dB) | 59.6 | 57.7 | 59.4 | 60.8 |
+| passband yield, 0.2% mismatch (%) | 100.0 | 100.0 | 100.0 | 100.0 |
+| worst deviation over the yield samples (dB) | 0.144 | 0.175 | 0.197 | 0.141 |
 
-Against the aim of 0.05 dB at every corner and tone, the model misses at 60 kHz at every corner (+0.12 dB
-at tt, +0.22 at ss_hot, +0.25 at ss_cold, +0.063 at ff_cold) and at 240 kHz at tt (-0.056), ss_hot
-(-0.080) and ss_cold (-0.137); it meets it at 120 kHz everywhere and at 240 kHz at ff_cold. At ss_hot
-and ss_cold the model's own systematic deviation passes 0.5 dB at 240 kHz (0.553 and 0.788 dB), so its
-mismatch yield falls to 0.2% and 0%. The transistors deviate by 0.473 dB at ss_hot and by 0.529 and
-0.650 dB at 120 and 240 kHz at ss_cold, beyond the specification's 0.5 dB.
+Against the aim of 0.05 dB at every corner and tone, the model misses only at ss, -40 C, by -0.055 dB at
+120 kHz and -0.074 dB at 240 kHz; everywhere else it is within 0.036 dB. At 120 and 240 kHz it reads more deviation than the
+transistors at every corner, which is why every share is above 1.2, most at ss, -40 C, where the transistors
+deviate least.
 
 ## Delay-free termination against a delayed one and MLDD
 
@@ -248,8 +262,9 @@ wiring capacitance. It holds 15.5 pF of network and load capacitance in 2.85 um 
 arrays with dummy rings, above its amplifier's rows.
 
 The rest is not drawn, so its area is an estimate only. Scaled by capacitance from the drawn section
-(7,146 um^2 per pF with its amplifier and wiring), the other three amplifiers, their 79.8 pF and the bias and
-clock blocks come to about 0.57 mm^2, so about 0.68 mm^2 for the filter. The drawn section's floorplan leaves
-space beside its narrow rows, so a denser floorplan would cut this. The bare MIM area of the whole network
-is 0.048 mm^2 (95.3 pF at 2 fF/um^2).
+(7,146 um^2 per pF with its amplifier and wiring), the other three amplifiers and their 71.9 pF come to about
+0.51 mm^2, so about 0.63 mm^2 for the filter with the bias and clock blocks. The termination amplifier's
+larger devices are not in this scaling. The drawn section's floorplan leaves space beside its narrow rows, so
+a denser floorplan would cut this. The bare MIM area of the whole network is 0.044 mm^2 (87.4 pF at
+2 fF/um^2).
 
