@@ -204,9 +204,10 @@ make model-corners  # outside CI: the error model at every corner
 make plots    # the datasheet's plots from the run that make test leaves in build/signoff/botladder
 ```
 
-Both commands were tried as a new user would, each on its own fresh clone of commit f7e5f88 with an empty
-HOME and ../shared beside it. `make sim` builds the logic and the layout, then runs the gain transient at tt
-and plots it: 1,364 s of wall time (it shared the machine with other runs). `make test` ran inside `.ci/run`,
+Both commands were tried as a new user would, each on its own fresh clone with an empty HOME and ../shared
+beside it. `make sim`, on commit 8773989 (the circuits and benches of f7e5f88), builds the logic and the
+layout, then runs the gain transient at tt and plots it: 1,364 s of wall time (it shared the machine with
+other runs). `make test` ran inside `.ci/run`,
 which took 5,073 s in all, of which the gain bench's fourteen transients are most. It exits 0 when every
 configuration is PASS or OPEN, and prints signoff/pending last.
 
