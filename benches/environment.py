@@ -162,6 +162,15 @@ def parameter_value(text, names):
     return float(eval(compile(tree, "<parameter>", "eval"), {"__builtins__": {}}, dict(names)))
 
 
+def instance_parameters(subckt, given, evaluate=parameter_value):
+    """A subcircuit's parameters for one instance: the instance's own values, else each default in the order
+    written, so that a default may use the parameters before it."""
+    names = {}
+    for name, text in subckt.params.items():
+        names[name] = given[name] if name in given else evaluate(text, names)
+    return names
+
+
 @dataclass
 class Subckt:
     name: str

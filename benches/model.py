@@ -14,7 +14,8 @@ import measure  # noqa: E402
 import noise  # noqa: E402
 import pm  # noqa: E402
 from environment import (FIXTURE, KIT_PREFIX, NEXT_STAGE, REMOVED, ROOT, TOP, BenchError, Library,  # noqa: E402
-                         bench_lines, check_bias, corner, design_result, element, nodesets, read_raw, run_ngspice)
+                         bench_lines, check_bias, corner, design_result, element, instance_parameters, nodesets,
+                         read_raw, run_ngspice)
 from design.capacitors import FEMTO, mim_capacitance  # noqa: E402
 from design.__main__ import OFFSET, SWING_LIMIT  # noqa: E402
 from design.errors import (AMPLIFIERS, INTEGRATORS, PASS_TONES_HZ, Amplifier, DelayedTermination,  # noqa: E402
@@ -207,10 +208,7 @@ def flat_parts(library, elements, prefix="", mapping=None, values=None):
             child = library.used.get(item.model)
             if child is None:
                 raise BenchError("%s%s uses %s, which the bench does not define" % (prefix, item.name, item.model))
-            # defaults in the order written, so that one may use the parameters before it
-            inner = {}
-            for name, value in library.load(item.model).params.items():
-                inner[name] = settings[name] if name in settings else spice_value(value, inner)
+            inner = instance_parameters(library.load(item.model), settings, spice_value)
             inner.update(settings)
             yield from flat_parts(library, child.elements, prefix + item.name + ".", dict(zip(child.ports, nodes)),
                                   inner)

@@ -8,7 +8,8 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from environment import (KIT_PREFIX, BenchError, Library, assignments, bench_lines, capacitor_table,  # noqa: E402
-                         check_bias, corner, design_result, nodesets, op_vectors, parameter_value, read_raw,
+                         check_bias, corner, design_result, instance_parameters, nodesets, op_vectors,
+                         parameter_value, read_raw,
                          run_ngspice)
 from design.capacitors import FEMTO  # noqa: E402
 from design.network import AMPLIFIER_OF_OUTPUT, BRANCHES, GROUPS, Network  # noqa: E402
@@ -151,11 +152,8 @@ def schematic_widths(library, cell, instance, keys=None):
     if placed is None or placed.model not in library.schematics:
         raise BenchError("the schematic of %s has no amplifier instance %s" % (cell, instance))
     ota = library.schematics[placed.model]
-    # defaults in the order written, so that one may use the parameters before it
-    given = assignments(placed.rest)
-    names = {}
-    for name, value in ota.params.items():
-        names[name] = parameter_value(given.get(name, value), names)
+    given = {name: parameter_value(text, {}) for name, text in assignments(placed.rest).items()}
+    names = instance_parameters(ota, given)
     port_net = dict(zip(ota.ports, placed.nodes))
 
     def name_of(node):

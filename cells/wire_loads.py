@@ -6,7 +6,7 @@ import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from environment import BenchError, read_subcircuits  # noqa: E402
+from environment import BenchError, assignments, instance_parameters, parameter_value, read_subcircuits  # noqa: E402
 
 DRAWN = "bl_sec1"
 TARGETS = ("bl_term", "bl_sec2", "bl_sec3")
@@ -56,19 +56,11 @@ def twin(net):
 def ota_load_units(library, instance):
     """Units of the amplifier's own output capacitor, from bl_ota's m expression, its parameter defaults and
     the instance's parameters."""
-    given = dict(token.lower().split("=", 1) for token in instance.rest if "=" in token)
-    values = {}
-
-    def number(text):
-        return float(eval(text.strip("{}"), {"__builtins__": {}}, dict(values)))
-
-    # in the order written, so that a default may use the parameters before it
-    for key, text in library[OTA].params.items():
-        values[key] = number(given.get(key, text))
+    given = {name: parameter_value(text, {}) for name, text in assignments(instance.rest).items()}
+    values = instance_parameters(library[OTA], given)
     for item in library[OTA].elements:
         if item.model == MIM and item.nodes[0] == "vss":
-            expression = dict(token.split("=", 1) for token in item.rest if "=" in token)["m"]
-            return number(expression)
+            return parameter_value(assignments(item.rest)["m"], values)
     raise BenchError("%s has no output capacitor" % OTA)
 
 

@@ -536,9 +536,7 @@ def fingered_section(fingers=2, change=None):
     section, ota = schematics["bl_sec1"], schematics["bl_ota"]
     placed = next(item for item in section.elements if item.name == "xota")
     port_net = dict(zip(ota.ports, placed.nodes))
-    names = {}
-    for name, value in ota.params.items():
-        names[name] = environment.parameter_value(value, names)
+    names = environment.instance_parameters(ota, {})
     lines = []
     for item in ota.elements:
         if "fet" not in item.model:
