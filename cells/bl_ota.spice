@@ -4,7 +4,7 @@
 * Bodies are tied to the tail, so the pair keeps its headroom at ss and -40 C. wpair and lpair size the pair
 * apart from k (320 um per k at L=0.5 unless given), and load sets the output load units on each side.
 Xtail tails vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w={192*k} l=2 ad={55.68*k} as={55.68*k} pd={384*k+0.58} ps={384*k+0.58} $ 8 PMOS units, 80 uA per k
-Xtailc tail vbpc tails VDD sky130_fd_pr__pfet_01v8_lvt w={160*k} l=0.5 ad={46.4*k} as={46.4*k} pd={320*k+0.58} ps={320*k+0.58} $ the PMOS cascodes' current per square, so tails sits low enough for Xtail
+Xtailc tail vbpc tails VDD sky130_fd_pr__pfet_01v8_lvt w={160*k} l=0.5 ad={46.4*k} as={46.4*k} pd={320*k+0.58} ps={320*k+0.58} $ the PMOS cascodes' current per square; leaves Xtail 99 mV over Vdsat at ss, -40 C
 Xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w={wpair} l={lpair} ad={0.29*wpair} as={0.29*wpair} pd={2*wpair+0.58} ps={2*wpair+0.58} $ gm/Id 14.5 at 125 C, 16.5 at 27 C
 Xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w={wpair} l={lpair} ad={0.29*wpair} as={0.29*wpair} pd={2*wpair+0.58} ps={2*wpair+0.58} $ 16 fingers of 20 um per k
 

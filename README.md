@@ -94,12 +94,15 @@ caught by the power row. The earlier fault on the NMOS cascode bias, aimed at mo
 caught, because the model now follows its gain drop; it stays listed in signoff/pending as a miss.
 signoff/pending, which CI prints, also lists the blocks and the fifth-order filter not built yet.
 
-One whole-filter gain transient now takes 1,205 CPU seconds at tt and 2,746 at ff_cold, three times what
+One whole-filter gain transient now takes 1,205 CPU seconds at tt, 1,163 at ss_hot and 2,746 at ff_cold, three times what
 the earlier design took (387 and 1,061 s), and that sets CI's wall time. The crossings of
 the ranges that CI does not run, both ends of the input common mode, a recorded overload and THD at 40 kHz,
 where the states swing most, are in doc/crossings.md. doc/response.png, doc/thd_spectrum.png and
 doc/noise_breakdown.png are drawn from that run by benches/plots.py (`make plots`), and
-doc/bl_sec1_layout.png from the built GDS by layout/snapshot.py (`make layout-png`). doc/datasheet.md has
+doc/bl_sec1_layout.png from the built GDS by layout/snapshot.py (`make layout-png`). The drawn bl_sec1
+covers 110,765 um^2 (signoff's bl_sec1.area_um2 in that run), and its capacitance-only extraction (`make wire-loads`,
+build/layout/bl_sec1_extracted.spice) puts 874 fF of wiring on vgp and 877 fF on vgn, 252 fF of it from one
+to the other. doc/datasheet.md has
 the rest of the figures.
 
 ## Divider layout flow
