@@ -17,6 +17,7 @@ GAIN_TONES_HZ = (10e3, 60e3, 120e3, 240e3)
 PASS_TONES_HZ = (60e3, 120e3, 240e3)
 GAIN_SETTLE_S = 18e-6     # tones start at 8 us in the decks
 GAIN_RECORD_S = 100e-6
+PASS_RECORD_S = 33.5e-6   # 67 samples, the passband bench's shortest exact record
 
 THD_TONE_HZ = 100e3
 THD_SETTLE_S = 18e-6
@@ -230,6 +231,20 @@ def gain_figures(measured_db, reference_db_by_tone):
     }
 
 
+def passband_figures(measured_db, reference_db_by_tone):
+    """Figures of the passband bench, which carries the passband tones alone."""
+    for tone in PASS_TONES_HZ:
+        if tone not in measured_db or tone not in reference_db_by_tone:
+            raise MeasureError(f"no gain at {tone:g} Hz")
+    deviation = {tone: measured_db[tone] - reference_db_by_tone[tone] for tone in PASS_TONES_HZ}
+    return {
+        "dev_60k_db": deviation[60e3],
+        "dev_120k_db": deviation[120e3],
+        "dev_240k_db": deviation[240e3],
+        "dev_worst_db": abs(worst_abs(list(deviation.values()))),
+    }
+
+
 def gains_db(instants, inputs, outputs, tones):
     sources, _ = checked_fit(instants, inputs, tones, with_modes=False)
     responses, share = checked_fit(instants, outputs, tones, with_modes=True)
@@ -266,6 +281,15 @@ def run_gain(path):
     figures = gain_figures(measured, {tone: reference_db(tone) for tone in GAIN_TONES_HZ})
     figures["fit_residual_pct"] = 100 * share
     figures["vocm_sample_mv"] = 1e3 * sampled_common_mode(waves, instants)
+    return figures
+
+
+def run_passband(path):
+    waves = read_wrdata(path)
+    instants, inputs, outputs = sampled_pair(waves, GAIN_SETTLE_S, PASS_RECORD_S)
+    measured, share = gains_db(instants, inputs, outputs, PASS_TONES_HZ)
+    figures = passband_figures(measured, {tone: reference_db(tone) for tone in PASS_TONES_HZ})
+    figures["fit_residual_pct"] = 100 * share
     return figures
 
 
@@ -307,7 +331,7 @@ def analysis_seconds(path):
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in RUNS:
-        print("usage: measure.py gain|thd|thd40|overload  (reads $SIGNOFF_DIR/<bench>.txt)", file=sys.stderr)
+        print("usage: measure.py gain|passband|thd|thd40|overload  (reads $SIGNOFF_DIR/<bench>.txt)", file=sys.stderr)
         return 2
     bench = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -323,7 +347,7 @@ def main(argv):
     return 0
 
 
-RUNS = {"gain": run_gain, "thd": run_thd, "thd40": run_thd_edge, "overload": run_overload}
+RUNS = {"gain": run_gain, "passband": run_passband, "thd": run_thd, "thd40": run_thd_edge, "overload": run_overload}
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -141,6 +141,54 @@ def test_ring_of_a_moved_filter_does_not_move_the_figures(tmp_path, radius, angl
     assert figures["atten_10k_db"] == pytest.approx(passband - true[10e3], abs=0.05)
 
 
+# PASSBAND
+
+PASS_STOP_S = 52.5e-6
+
+
+def test_passband_reference_reads_zero_deviation(tmp_path):
+    path = tmp_path / "passband.txt"
+    synthetic_run(path, measure.PASS_TONES_HZ, PASS_STOP_S)
+    figures = measure.run_passband(str(path))
+    for name in ("dev_60k_db", "dev_120k_db", "dev_240k_db", "dev_worst_db"):
+        assert figures[name] == pytest.approx(0.0, abs=0.002)
+    assert figures["fit_residual_pct"] < 0.1
+
+
+@pytest.mark.parametrize("radius, angle, gain", [(0.003, 0.02, 1.012), (-0.003, -0.02, 0.99), (0.0, 0.05, 1.0)])
+def test_passband_record_follows_a_moved_filter(tmp_path, radius, angle, gain):
+    # 67 samples from 18 us, still inside the slowest ring
+    num, den = moved_filter(radius, angle, gain)
+    path = tmp_path / "passband.txt"
+    synthetic_run(path, measure.PASS_TONES_HZ, PASS_STOP_S, num=num, den=den)
+    figures = measure.run_passband(str(path))
+    deviations = []
+    for tone, name in zip(measure.PASS_TONES_HZ, ("dev_60k_db", "dev_120k_db", "dev_240k_db")):
+        deviations.append(response_db(num, den, tone) - REFERENCE.gain_db(tone))
+        assert figures[name] == pytest.approx(deviations[-1], abs=0.005)
+    assert figures["dev_worst_db"] == pytest.approx(max(abs(value) for value in deviations), abs=0.005)
+
+
+def test_passband_with_twice_the_gain_reads_six_decibels(tmp_path):
+    path = tmp_path / "passband.txt"
+    synthetic_run(path, measure.PASS_TONES_HZ, PASS_STOP_S, num=2 * REFERENCE.num_z)
+    figures = measure.run_passband(str(path))
+    for name in ("dev_60k_db", "dev_120k_db", "dev_240k_db"):
+        assert figures[name] == pytest.approx(6.0206, abs=0.005)
+
+
+def test_passband_record_cut_short_fails(tmp_path):
+    path = tmp_path / "passband.txt"
+    synthetic_run(path, measure.PASS_TONES_HZ, 45e-6)
+    with pytest.raises(measure.MeasureError, match="record too short"):
+        measure.run_passband(str(path))
+
+
+def test_passband_needs_every_passband_tone():
+    with pytest.raises(measure.MeasureError, match="120000"):
+        measure.passband_figures({60e3: -0.3, 240e3: -0.1}, {60e3: -0.3, 120e3: -0.3, 240e3: -0.1})
+
+
 def test_attenuation_is_taken_from_the_measured_passband():
     reference = {10e3: -38.6, 60e3: -0.34, 120e3: -0.36, 240e3: -0.11}
     measured = {10e3: -38.0, 60e3: -0.04, 120e3: -0.26, 240e3: -0.31}
