@@ -126,9 +126,20 @@ def ota_density(data, instances):
 TRANSISTOR = ("nfet", "pfet")
 
 
+def multiplier(item, names):
+    """A kit device's m, which multiplies it; its mult, which scales the kit's mismatch, must be the same."""
+    given = assignments(item.rest)
+    count = parameter_value(given.get("m", "1"), names)
+    if parameter_value(given.get("mult", "1"), names) != count:
+        raise BenchError("%s has m=%s but mult=%s: the kit would draw its mismatch for mult"
+                         % (item.name, given.get("m", "1"), given.get("mult", "1")))
+    return count
+
+
 def transistor_widths(elements, name_of, size_of, keys=None):
-    """Total width per transistor kind and connection: (model, l, gate, body, drain and source) -> width.
-    keys, when given, gets each transistor's own kind and connection by its name."""
+    """Total width per transistor kind and connection: (model, l, gate, body, drain and source) -> width,
+    each transistor counted m times. keys, when given, gets each transistor's own kind and connection by its
+    name."""
     widths = {}
     for item in elements:
         device = item.model[len(KIT_PREFIX):] if item.model.startswith(KIT_PREFIX) else ""
@@ -161,25 +172,27 @@ def schematic_widths(library, cell, instance, keys=None):
 
     def size_of(item):
         given = assignments(item.rest)
-        return parameter_value(given["w"], names), parameter_value(given["l"], names)
+        return parameter_value(given["w"], names) * multiplier(item, names), parameter_value(given["l"], names)
 
     count = sum(1 for item in ota.elements if item.model[len(KIT_PREFIX):].startswith(TRANSISTOR))
     return transistor_widths(ota.elements, name_of, size_of, keys), count
 
 
 def extracted_widths(items, keys=None):
+    """Total width per kind and connection of extracted transistors, merged (m=mult) or finger by finger."""
     def size_of(item):
         given = assignments(item.rest)
         if "w" not in given or "l" not in given:
             raise BenchError("extracted transistor %s has no w or l" % item.name)
-        return parameter_value(given["w"], {}), parameter_value(given["l"], {})
+        return parameter_value(given["w"], {}) * multiplier(item, {}), parameter_value(given["l"], {})
 
     return transistor_widths(items, lambda node: node, size_of, keys)
 
 
 def check_extracted_ota(library, cell, instance, items):
     """The transistors picked out of the extracted cell must be exactly the schematic amplifier's, fingers
-    summed: the same kinds, lengths and connections and the same total width on each."""
+    summed: the same kinds, lengths and connections and the same total width on each. Returns the fingers
+    (a merged transistor counts m times) and the schematic's transistor count."""
     expected, count = schematic_widths(library, cell, instance)
     found = extracted_widths(items)
     wrong = []
@@ -192,7 +205,11 @@ def check_extracted_ota(library, cell, instance, items):
     if wrong:
         raise BenchError("the transistors on the amplifier's own nets in the extracted %s are not its schematic's: %s"
                          % (cell, "; ".join(wrong)))
-    return len(items), count
+    return fingers(items), count
+
+
+def fingers(items):
+    return int(round(sum(multiplier(item, {}) for item in items)))
 
 
 def ota_devices(library, path):
@@ -219,7 +236,7 @@ def ota_devices(library, path):
     active = [item for item in items if len(set(item.nodes)) > 1]
     if not active:
         raise BenchError("no transistor of %s on a net named %s* in the extracted %s" % (path, marker, cell))
-    counts = check_extracted_ota(library, cell, inner, active) + (len(items) - len(active),)
+    counts = check_extracted_ota(library, cell, inner, active) + (fingers(items) - fingers(active),)
     return ["%s.%s" % (owner, item.name) for item in active], counts
 
 

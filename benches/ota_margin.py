@@ -30,8 +30,9 @@ QUANTITIES = ("vds", "vdsat", "id")
 def device_paths(library, amplifier):
     """Each schematic device of the amplifier with the path of one transistor that stands for it.
 
-    In an extracted section that is one finger with the schematic device's kind and connections; every finger of
-    a device shares its nets, so any one gives the device's margin, and the current is scaled by the width.
+    In an extracted section that is one finger (or one merged instance of fingers, m=mult) with the schematic
+    device's kind and connections; every finger of a device shares its nets, so any one gives the device's
+    margin, and the current, which ngspice gives m times over, is scaled by the width that counts m.
     """
     owner, inner = amplifier.ota.split(".", 1)
     devices, counts = ota_devices(library, amplifier.ota)

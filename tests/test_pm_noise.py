@@ -586,6 +586,29 @@ def test_flat_section_unlike_the_schematic_fails(tmp_path, change):
         noise.ota_devices(flat_library(tmp_path, text), "xsec1.xota")
 
 
+def merged_section(text):
+    """The fingered section as layout/merge_extracted.py writes it: parallel fingers as one instance, m=mult."""
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "layout"))
+    import merge_extracted
+    lines, _ = merge_extracted.merge(merge_extracted.read(text, "fingered"))
+    return "\n".join(lines) + "\n"
+
+
+def test_merged_flat_section_yields_the_amplifier_with_its_fingers_counted(tmp_path):
+    text, count = fingered_section(fingers=4)
+    merged = merged_section(text)
+    assert " m=4 mult=4" in merged
+    devices, counts = noise.ota_devices(flat_library(tmp_path, merged), "xsec1.xota")
+    assert counts == (4 * count, count, 1)
+    assert len(devices) < 4 * count
+
+
+def test_merged_transistor_whose_mult_is_not_m_fails(tmp_path):
+    merged = merged_section(fingered_section(fingers=4)[0]).replace(" mult=4", "", 1)
+    with pytest.raises(BenchError, match="mult"):
+        noise.ota_devices(flat_library(tmp_path, merged), "xsec1.xota")
+
+
 def test_parameter_values():
     assert environment.parameter_value("{192*k}", {"k": 2.0}) == 384.0
     assert environment.parameter_value("0.5", {}) == 0.5
