@@ -4,7 +4,7 @@ CONFIG := signoff/botladder.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIMDIR := build/signoff/botladder.sim.gain/spec/gain/tt
 
-.PHONY: all test unit design logic logic-check layout layout-png wire-loads wire-loads-check sim signoff pending crossings model-corners plots clean
+.PHONY: all test unit design logic logic-check layout extracted layout-png wire-loads wire-loads-check sim signoff pending crossings model-corners plots clean
 
 all: design logic layout
 
@@ -34,6 +34,13 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 layout:
 	$(MAGIC) layout/bl_sec1.tcl </dev/null
 
+# signoff's extraction of the drawn section (-D merged= leaves the project's netlist out, so that Magic
+# extracts), then that netlist with its parallel fingers and unit capacitors merged, m=mult, which
+# signoff/bl_sec1.toml and signoff/botladder.toml simulate
+extracted: layout
+	$(SIGNOFF) extract signoff/bl_sec1.toml bl_sec1 -D merged= --out build/layout/signoff_extract
+	$(PYTHON) layout/merge_extracted.py build/extracted/bl_sec1.spice build/layout/bl_sec1_merged.spice
+
 # the undrawn blocks' wire loads, from a capacitance-only extraction of the drawn section
 wire-loads: layout
 	CELL=bl_sec1 $(MAGIC) layout/extract.tcl </dev/null >build/layout/extract_bl_sec1.log
@@ -50,7 +57,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs even when one fails, and each prints its own time
-signoff: logic layout
+signoff: logic layout extracted
 	@status=0; for config in $(CONFIGS); do \
 	  begin=$$(date +%s); \
 	  $(SIGNOFF) run $$config -v || status=1; \
@@ -69,7 +76,7 @@ test: design logic-check layout wire-loads-check unit signoff pending
 flow:
 	$(PYTHON) benches/flow.py
 
-sim: logic layout
+sim: logic layout extracted
 	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 0
 	$(PYTHON) benches/plot_gain.py $(SIMDIR)/gain.txt build/sim/gain_tt.png
 
@@ -82,7 +89,7 @@ crossings: logic
 	-$(SIGNOFF) run crossings/ota_margin.toml -v | tee build/ota_margin.txt
 
 # outside CI: the error model at every corner, for its corner spread; each corner's report is kept
-model-corners: logic layout
+model-corners: logic layout extracted
 	@mkdir -p build/model_corners
 	@for corner in tt ss_hot ss_cold ff_cold; do \
 	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner || exit 1; \
