@@ -15,7 +15,7 @@ botladder clocks: non-overlap gaps and early-phase leads of the running filter w
 * SOURCES
 vdd VDD 0 {vdd}
 vcm cm 0 {vdd/2}
-xfix VDD outp outn p1 p1b p2 p2b p1e p2e clk_ref en bl_fixture
+xfix VDD outp outn p1 p1b p2 p2b p1e p2e clk_ref en bl_fixture_cells
 xdut VDD 0 inp inn outp outn p1 p1b p2 p2b p1e p2e clk_ref en botladder
 rsp cm inp 1k
 rsn cm inn 1k
@@ -70,6 +70,27 @@ foreach cycle 2 3 4
   end
   let rise_last = rise_next
 end
+
+* REFERENCE EDGES
+* clk_ref's 10 to 90% times at the divider input, which the long transients' reference source copies
+let low = 0.1 * vs
+let high = 0.9 * vs
+let ref_low = -1
+let ref_high = -1
+meas tran ref_low when v(clk_ref)=$&low rise=1 td=$&start
+meas tran ref_high when v(clk_ref)=$&high rise=1 td=$&start
+if ref_low < 0 or ref_high < 0 or ref_high < ref_low
+  let fails = fails + 1
+end
+let ref_rise = ref_high - ref_low
+let ref_high = -1
+let ref_low = -1
+meas tran ref_high when v(clk_ref)=$&high fall=1 td=$&start
+meas tran ref_low when v(clk_ref)=$&low fall=1 td=$&start
+if ref_low < 0 or ref_high < 0 or ref_low < ref_high
+  let fails = fails + 1
+end
+let ref_fall = ref_low - ref_high
 
 * GAPS AND LEADS
 * In each of four periods: the later of the two edges that end a phase (p1 falling, p1b rising) against the
@@ -128,10 +149,14 @@ else
   let gap_max_ns = 1e9 * gap_max
   let lead_min_ns = 1e9 * lead_min
   let period_err_pct = 100 * period_err
+  let ref_rise_ps = 1e12 * ref_rise
+  let ref_fall_ps = 1e12 * ref_fall
   echo "gap_min_ns = $&gap_min_ns"
   echo "gap_max_ns = $&gap_max_ns"
   echo "lead_min_ns = $&lead_min_ns"
   echo "period_err_pct = $&period_err_pct"
+  echo "ref_rise_ps = $&ref_rise_ps"
+  echo "ref_fall_ps = $&ref_fall_ps"
 end
 .endc
 .end

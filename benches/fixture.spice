@@ -39,6 +39,21 @@ cw_p2e p2e 0 40f
 .subckt bl_fixture VDD outp outn p1 p1b p2 p2b p1e p2e clk_ref en
 
 * CLOCK AND ENABLE DRIVERS
+* clk_ref comes from a source with the edges that two kit inv_4 give the divider input in the clock bench
+* (10 to 90% in 0.27 ns rising and 0.18 ns falling, 0.15 ns after the source's mid-point at tt) and an
+* inverter's output resistance. The inverters themselves cost the long transients a fifth of their time
+* points at the reference's idle edges.
+vref refraw 0 pulse(0 {vdd} 10.48n 0.3n 0.2n 124.75n 250n)
+rref refraw clk_ref 500
+ven enraw 0 pwl(0 0 1u 0 1.01u {vdd})
+xena enraw 0 0 VDD VDD enb sky130_fd_sc_hd__inv_1
+xenb enb 0 0 VDD VDD en sky130_fd_sc_hd__inv_1
+
+xnext VDD outp outn p1 p1b p2 p2b p1e p2e bl_next
+.ends bl_fixture
+
+* The clock bench drives clk_ref through the kit's inverters, as the pads would.
+.subckt bl_fixture_cells VDD outp outn p1 p1b p2 p2b p1e p2e clk_ref en
 vref refraw 0 pulse(0 {vdd} 10n 1n 1n 124n 250n)
 xrefa refraw 0 0 VDD VDD refb sky130_fd_sc_hd__inv_4
 xrefb refb 0 0 VDD VDD clk_ref sky130_fd_sc_hd__inv_4
@@ -47,4 +62,4 @@ xena enraw 0 0 VDD VDD enb sky130_fd_sc_hd__inv_1
 xenb enb 0 0 VDD VDD en sky130_fd_sc_hd__inv_1
 
 xnext VDD outp outn p1 p1b p2 p2b p1e p2e bl_next
-.ends bl_fixture
+.ends bl_fixture_cells
