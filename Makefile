@@ -81,7 +81,7 @@ sim: logic layout extracted
 	$(PYTHON) benches/plot_gain.py $(SIMDIR)/gain.txt build/sim/gain_tt.png
 
 # outside CI: the shortest bench of each block at the crossings of the ranges (doc/crossings.md)
-crossings: logic
+crossings: logic extracted
 	-$(SIGNOFF) run crossings/crossing_blocks.toml -v | tee build/crossing_blocks.txt
 	-$(SIGNOFF) run crossings/crossing_thd.toml -v | tee build/crossing_thd.txt
 	-$(SIGNOFF) run crossings/overload.toml -v | tee build/overload.txt
