@@ -47,8 +47,9 @@ rsn srcn inn 1k
 .control
 set num_threads=1
 * XSPICE would lower trtol to 1 for the whole circuit, which doubles the run. The divider's events need no
-* tighter step, and every measurement checks each clock period.
-set xtrtol=7
+* tighter step, and every measurement checks each clock period. 14 takes a quarter of the iterations of 7 and
+* moves the sampled output by 5e-5 of its amplitude at tt, below the solver's own 1e-4.
+set xtrtol=14
 run
 rusage all
 set wr_singlescale

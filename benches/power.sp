@@ -37,7 +37,8 @@ rsn cm inn 1k
 .save i(vdut) v(vdut) v(p1e)
 .control
 set num_threads=1
-set xtrtol=7
+* as in the gain bench; 7 and 14 read the same power at tt
+set xtrtol=14
 run
 meas tran iavg avg i(vdut) from=20u to=30u
 meas tran vsup avg v(vdut) from=20u to=30u

@@ -41,7 +41,7 @@ set num_threads=1
 * tighter step, and every measurement checks each clock period.
 set xtrtol=7
 run
-rusage time
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata thd.txt v(srcp) v(srcn) v(outp) v(outn) v(p1e)
