@@ -252,8 +252,8 @@ def sweep_points():
     return int(round(points * np.log10(last / first))) + 1
 
 
-def estimate(settings, library, network, folder):
-    """kT/C and OTA noise at y in Vrms for a network of capacitors in fF, printing each amplifier's share."""
+def estimate(settings, library, network, folder, report=print):
+    """kT/C and OTA noise at y in Vrms for a network of capacitors in fF, reporting each amplifier's share."""
     kelvin = settings["temp_c"] + KELVIN
     ktc, ktc_shares = output_noise(network, ktc_sources(network, FEMTO), kelvin, FEMTO)
 
@@ -278,14 +278,14 @@ def estimate(settings, library, network, folder):
             frequency = np.real(data["frequency"])
             devices, counts = ota_devices(library, amplifier.ota)
             if counts:
-                print("%s in p%d: %d extracted transistors (fingers) stand for the schematic amplifier's %d, with "
-                      "equal width on every kind and connection; %d dummies left out" % ((name, phase) + counts))
+                report("%s in p%d: %d extracted transistors (fingers) stand for the schematic amplifier's %d, with "
+                       "equal width on every kind and connection; %d dummies left out" % ((name, phase) + counts))
             sampled = integrate_density(frequency, ota_density(data, devices))
             at_output = injected_variance(network, paths, sampled)
             ota_variance += at_output
-            print("%s in p%d: %.1f uVrms at the %s from its OTA, %.1f uVrms at y"
-                  % (name, phase, 1e6 * np.sqrt(sampled), {"out": "output", "vg": "virtual ground"}[observed],
-                     1e6 * np.sqrt(at_output)))
+            report("%s in p%d: %.1f uVrms at the %s from its OTA, %.1f uVrms at y"
+                   % (name, phase, 1e6 * np.sqrt(sampled), {"out": "output", "vg": "virtual ground"}[observed],
+                      1e6 * np.sqrt(at_output)))
     return ktc, float(np.sqrt(ota_variance)), ktc_shares
 
 
