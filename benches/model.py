@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor, as_completed
 
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -46,6 +47,7 @@ SHARE_TONES_HZ = (120e3, 240e3)
 # The record's fit resolves a tone to about 0.003 dB; a share of less than 0.01 dB of deviation says nothing.
 SHARE_FLOOR_DB = 0.01
 RESPONSE_HZ = np.geomspace(1e3, 1e6, 61)
+WORKERS = 3                 # simulations at once
 
 
 # CAPACITORS AS SIMULATED
@@ -510,6 +512,30 @@ def transistor_gains(folder, vdd):
     return gains, share, settle_windows(waves, vdd)
 
 
+# SIMULATIONS SIDE BY SIDE
+
+def side_by_side(jobs, workers=WORKERS):
+    """Results of the jobs, each a function and its arguments, in the order given.
+
+    The first job to fail raises its own error at once and the jobs not yet started are dropped. Those already
+    running go on to their end, and the process waits for them before it exits.
+    """
+    pool = ThreadPoolExecutor(max_workers=workers)
+    try:
+        futures = [pool.submit(*job) for job in jobs]
+        for future in as_completed(futures):
+            future.result()
+        return [future.result() for future in futures]
+    finally:
+        pool.shutdown(wait=False, cancel_futures=True)
+
+
+def run_folder(folder, name):
+    path = os.path.join(folder, name)
+    os.makedirs(path, exist_ok=True)
+    return path
+
+
 # MODEL
 
 def slew_check(network, operation, loads, tails, period):
@@ -557,18 +583,29 @@ def main():
     print("on y as p1 starts, fF per side (p / n): held %.1f / %.1f, joined %.1f / %.1f"
           % (y_sides["p"]["held"], y_sides["n"]["held"], y_sides["p"]["joined"], y_sides["n"]["joined"]))
 
+    # SIMULATIONS
+    # Block simulations run in folders of their own, as several write files of the same name (p1_seed.raw,
+    # p1_op.raw), and each gets its own Library, as every bench deck rebinds the library's top_instances. The
+    # whole-filter transient is the longest, so it is started first. It stays in the bench's folder beside the
+    # kit cells and the divider that its deck reads.
+    netlist = settings["SIGNOFF_NETLIST"]
+    noise_lines = []
+    jobs = [(run_ngspice, transient_deck(settings, library), folder, "model_tran"),
+            (loop_measurements, settings, Library(netlist), run_folder(folder, "loop")),
+            (held_step, settings, Library(netlist), run_folder(folder, "step"), STEP_V, "model"),
+            (noise.estimate, settings, Library(netlist), Network(dict(mean, term_b_f=hold), period),
+             run_folder(folder, "noise"), noise_lines.append)]
+    _, (measured, tails), step, (ktc, ota, _) = side_by_side(jobs)
+
     # BLOCKS
-    measured, tails = loop_measurements(settings, library, folder)
     for (name, phase), row in sorted(measured.items()):
         print("%s in p%d: loop gain %.1f dB at %.0f Hz, crossover %.3g MHz, margin %.1f deg"
               % (name, phase, 20 * math.log10(row["dc"]), row["at_hz"], row["crossing_hz"] / 1e6,
                  row["margin_deg"]))
-    step = held_step(settings, library, folder, STEP_V, "model")
     print("held-p1 step of %.0f mV: y from %.4f to %.4f V, %.2f%% short at %.0f ns"
           % (1e3 * STEP_V, step["before"], step["final"], 100 * step["unsettled"], 1e9 * SAMPLE_DELAY_S))
 
     # TRANSISTORS
-    run_ngspice(transient_deck(settings, library), folder, "model_tran")
     gains, share, settle = transistor_gains(folder, settings["vdd"])
     print("transient: p1 settles for %.1f ns and p2 for %.1f ns before the sampling edges; fit leaves %.2f%%"
           % (1e9 * settle[0], 1e9 * settle[1], 100 * share))
@@ -603,8 +640,8 @@ def main():
                  "; slewing applies" if needed > available else ""))
 
     # NOISE AND DYNAMIC RANGE
-    noise_caps = dict(mean, term_b_f=hold)
-    ktc, ota, _ = noise.estimate(settings, library, Network(noise_caps, period), folder)
+    for line in noise_lines:
+        print(line)
     total_noise = math.hypot(ktc, ota)
     full_scale, limiting = swing_limited_vpp(model, SWING_LIMIT, OFFSET)
     dynamic_range = dynamic_range_db(full_scale, total_noise)
@@ -647,9 +684,13 @@ def main():
     return 0
 
 
-if __name__ == "__main__":
+def run():
     try:
-        sys.exit(main())
+        return main()
     except (BenchError, ModelError) as error:
         print("model: %s" % error, file=sys.stderr)
-        sys.exit(1)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(run())

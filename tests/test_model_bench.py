@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import sys
+import threading
 
 import numpy as np
 import pytest
@@ -226,3 +227,49 @@ def test_a_co_simulator_that_did_not_start_fails():
     # what ngspice prints, and runs on, when d_cosim can't open its compiled file
     assert FAILURE_PATTERNS.search("/tmp/x/bl_clkdiv.vvp: Unable to open input file.")
     assert FAILURE_PATTERNS.search("Message: Warning: mismatched XSPICE/co-simulator input counts: 2/0.")
+
+
+# SIMULATIONS SIDE BY SIDE
+
+def test_jobs_run_side_by_side_and_return_in_order():
+    released = threading.Event()
+
+    def first():
+        # returns only once the second job has run, so the two must overlap
+        return "first" if released.wait(timeout=60) else "alone"
+
+    def second(value):
+        released.set()
+        return value
+
+    assert model.side_by_side([(first,), (second, 2)], workers=2) == ["first", 2]
+
+
+def test_a_failing_job_raises_its_own_error():
+    def fail():
+        raise BenchError("ngspice loop_p2 failed (exit 1)")
+
+    with pytest.raises(BenchError, match=r"^ngspice loop_p2 failed \(exit 1\)$"):
+        model.side_by_side([(abs, -1), (fail,), (abs, -2)])
+
+
+def test_a_failing_simulation_stops_the_bench_with_its_message(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* no cell from sign-off\n")
+    environment = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": tmp_path / "run",
+                   "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
+    for name, value in environment.items():
+        monkeypatch.setenv(name, str(value))
+
+    def fail(settings, library, folder):
+        raise BenchError("ngspice seed_p2 failed (exit 1)")
+
+    monkeypatch.setattr(model, "transient_deck", lambda settings, library: "* deck\n")
+    monkeypatch.setattr(model, "run_ngspice", lambda *arguments: "")
+    monkeypatch.setattr(model, "loop_measurements", fail)
+    monkeypatch.setattr(model, "held_step", lambda *arguments: {})
+    monkeypatch.setattr(model.noise, "estimate", lambda *arguments: (0.0, 0.0, {}))
+    assert model.run() == 1
+    assert capsys.readouterr().err == "model: ngspice seed_p2 failed (exit 1)\n"
