@@ -315,7 +315,7 @@ def run_overload(path):
 
 
 def analysis_seconds(path):
-    """ngspice's own analysis time, printed by 'rusage time' in the deck."""
+    """ngspice's own analysis time, printed by 'rusage all' in the deck."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     marker = "Total analysis time (seconds) ="

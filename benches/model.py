@@ -473,7 +473,7 @@ def transient_deck(settings, library):
               "rsp srcp inp 1k", "rsn srcn inn 1k",
               ".tran 10n %g" % STOP_S, ".options klu",
               ".save v(srcp) v(srcn) v(outp) v(outn) v(p1) v(p2) v(p1e) v(p2e)",
-              ".control", "set num_threads=1", "set xtrtol=7", "run", "rusage time",
+              ".control", "set num_threads=1", "set xtrtol=14", "run", "rusage all",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata model_tran.txt v(srcp) v(srcn) v(outp) v(outn) v(p1) v(p2) v(p1e) v(p2e)",
               ".endc", ".end", ""]

@@ -38,7 +38,8 @@ rsn srcn inn 1k
 .control
 set num_threads=1
 * XSPICE would lower trtol to 1 for the whole circuit, which doubles the run. The divider's events need no
-* tighter step, and every measurement checks each clock period.
+* tighter step, and every measurement checks each clock period. The gain bench's 14 moved the fifth
+* harmonic by 1.1 dB and the fourth, near -100 dBc, by 11 dB at ss, -40 C, so this bench keeps 7.
 set xtrtol=7
 run
 rusage all

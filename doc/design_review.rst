@@ -6,7 +6,8 @@ plan and were asked to break it with worked cases. Findings R1 to R10 come from 
 round on the revised plan. The design script then found that the fitted network needs no termination input
 in p2, and that change went through the same kind of review (R11 and R12). R13 to R23 come from the same
 kind of review of the first circuit and its benches, and R24 was found while the error model was built.
-R25 to R37 come from the review of the signed-off filter with bl_sec1 drawn.
+R25 to R37 come from the review of the signed-off filter with bl_sec1 drawn, R38 to R45 from the review of the
+settled filter, and R46 to R50 from the review of the plan that answered it.
 Each row names what in this project covers the finding today.
 
 .. list-table::
@@ -273,3 +274,79 @@ Each row names what in this project covers the finding today.
      - major for users
      - sim depends on logic and layout.
      - A fresh-clone run of ``make sim`` and ``make test`` with an empty HOME, timed in the README.
+   * - R38
+     - The error model holds the input still through p1, so it misses the lag of x1 and x3 behind a moving
+       y, and gives 1.48 times the transistors' deviation at 120 and 240 kHz.
+     - major for the model
+     - Left to the next change of the model (a slope term with each section's lag from its own block
+       simulation).
+     - Not covered yet. The share rows stay open in signoff/pending.
+   * - R39
+     - The model's held share of a section's lag, the decay of its own settling and its one-phase
+       capacitance to the virtual ground are booked wrongly.
+     - moderate for the model
+     - Left to the next change of the model.
+     - Not covered yet.
+   * - R40
+     - The undrawn blocks' wire loads are artefacts of the first bl_sec1 layout, and bl_term was sized
+       against them.
+     - blocks the drawing
+     - Left to the resizing of bl_term (wiring at a floor, an estimate and a ceiling).
+     - Not covered yet.
+   * - R41
+     - bl_term's margin at the end of p1 rests on that wiring (55 deg at ss, -40 C with a good layout's).
+     - blocks the drawing
+     - Left to the resizing of bl_term.
+     - Not covered yet.
+   * - R42
+     - The power margin is 1.3% at tt.
+     - costs margin
+     - Left to the resizing of bl_term.
+     - Not covered yet. The power row at tt.
+   * - R43
+     - The noise estimate's kT/C leaves out the top-plate wiring sampled with each capacitor.
+     - costs margin
+     - Left to the resizing of bl_term.
+     - Not covered yet.
+   * - R44
+     - bl_term's input pair is one 1000 um finger, which can't be drawn.
+     - moderate
+     - Left to the resizing of bl_term.
+     - Not covered yet.
+   * - R45
+     - The sign-off took 200 CPU-minutes. Device evaluation of the extracted section's fingers, the
+       reference's idle edges through kit inverters, xtrtol=7 and ten mismatch samples on the 119 us record
+       cost it, not bl_term's output node.
+     - major for CI
+     - bl_sec1 simulated merged, clk_ref from a source with the inverters' edges, xtrtol=14 outside the thd
+       bench, and the mismatch rows on a 52.5 us passband bench. Each change was checked against a run at
+       reltol=5e-4.
+     - ``benches/compare_runs.py`` and the runs in doc/failures/gain_transient_cpu.md; the CPU total and wall
+       time that ``.ci/run`` prints; the passband bench against the gain bench at tt.
+   * - R46
+     - Magic's merge writes M with no mult, so a merged device draws one finger's mismatch.
+     - major for the mismatch rows
+     - layout/merge_extracted.py merges signoff's extraction and writes mult equal to m on every merged
+       device, and stops on its own output if one differs.
+     - ``tests/test_merge_extracted.py``; the ten-seed comparison in doc/failures/merged_mismatch.md.
+   * - R47
+     - Magic's own netlist loses the schematic's inner names, and the noise bench summed w without m.
+     - moderate
+     - The merge starts from ``signoff extract``, which keeps them. The noise and margin benches count m.
+     - The noise and model benches on the merged netlist; ``tests/test_pm_noise.py``.
+   * - R48
+     - The wiring bounds were judged at the wrong ends.
+     - major for the sizing
+     - Left to the resizing of bl_term (phase margin at the floor and the estimate, step and noise at the
+       ceiling, power at the estimate).
+     - Not covered yet.
+   * - R49
+     - The share rows are finer than the solver changes' own effect.
+     - moderate
+     - The model bench's shares were printed before and after the solver changes.
+     - doc/failures/gain_transient_cpu.md (1.476 and 1.478 before, 1.485 and 1.483 after).
+   * - R50
+     - A lag taken from the whole filter is not a block parameter.
+     - moderate
+     - Left to the next change of the model.
+     - Not covered yet.
