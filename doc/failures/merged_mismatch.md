@@ -41,3 +41,20 @@ samples took 184.2 CPU-s on the merged netlist (50,011 accepted and 14,215 rejec
 iterations, 122.0 s of matrix load; gain minus reference -0.0231, -0.0424 and -0.0545 dB at 60, 120 and
 240 kHz, 38.414 dB attenuation at 10 kHz), with other simulations running beside it. The fixed-seed mismatch runs draw once per
 merged device instead of once per finger, so they keep their statistics but not their samples.
+
+## Mismatch spread, merged against unmerged
+The passband bench at tt, with the other changes of doc/failures/gain_transient_cpu.md, was run with
+fixed-seed mismatch on the merged netlist and on signoff's unmerged extraction (`signoff sim
+signoff/botladder.toml passband --corner tt --samples N`, the second with bl_sec1's extracted key taken out
+of a copy). A seed draws different values in the two netlists, because they hold different devices, so
+only the spread can be compared. Standard deviation of the gain minus reference, dB:
+
+| seeds | netlist | 60 kHz | 120 kHz | 240 kHz |
+|---|---|---|---|---|
+| 1 to 10 | merged | 0.0020 | 0.0022 | 0.0023 |
+| 1 to 10 | unmerged | 0.0009 | 0.0019 | 0.0022 |
+| 1 to 30 | merged | 0.0029 | 0.0030 | 0.0032 |
+| 1 to 30 | unmerged | 0.0028 | 0.0030 | 0.0032 |
+
+Ten seeds left the 60 kHz spreads a factor of two apart, so twenty more were run. Over thirty seeds the
+spreads agree to 0.0001 dB and the means to 0.0003 dB (-0.0239, -0.0428 and -0.0549 dB merged).
