@@ -1,22 +1,3 @@
-"""Merges the parallel kit devices of an extracted netlist, for faster simulation.
-
-Reads a flat extracted netlist (signoff's build/extracted/CELL.spice) and writes it with each group of
-parallel fingers as one instance carrying m=N and mult=N:
-- four-terminal kit transistors of the same model, w, l and other settings, with the same gate and body and
-  the same two drain/source nets in either orientation. Flipped fingers are turned to the first finger's
-  orientation (drain and source swapped with ad/as, pd/ps and nrd/nrs), and the merged device carries each
-  junction's per-finger mean, so that N times it is the group's total;
-- kit MIM capacitors of the same model, w and l between the same two nets in either order.
-The kit scales mismatch by 1/sqrt(l w mult) and only m multiplies the device, so a merged device without
-mult would draw one finger's mismatch for the whole group: every kit device written must have mult equal
-to m, and the script stops if one does not.
-
-Parasitic C and R elements and other kit devices pass through unchanged. Anything else stops it with a
-message and a non-zero exit.
-
-    python3 layout/merge_extracted.py build/extracted/bl_sec1.spice build/layout/bl_sec1_merged.spice
-"""
-
 import argparse
 import os
 import re
@@ -204,6 +185,8 @@ def as_written(item):
     return " ".join([item.name] + item.nodes + [item.model] + ["%s=%s" % pair for pair in item.settings.items()])
 
 
+# The kit scales mismatch by 1/sqrt(l w mult) and only m multiplies the device, so a merged device must
+# carry mult=m or it draws one finger's mismatch for the whole group.
 def merged_line(group):
     """One instance for a group of parallel fingers, in the first finger's name, nodes and orientation."""
     first = group[0]
@@ -336,7 +319,7 @@ def check(before, after_text, origin):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser = argparse.ArgumentParser(description="Merge the parallel kit devices of an extracted netlist, m=mult.")
     parser.add_argument("input", help="flat extracted netlist")
     parser.add_argument("output", help="merged netlist to write")
     args = parser.parse_args(argv)
