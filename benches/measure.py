@@ -211,28 +211,8 @@ def reference_db(frequency):
     return float(REFERENCE.gain_db(frequency))
 
 
-def gain_figures(measured_db, reference_db_by_tone):
-    """Figures of the gain bench from measured and reference gains in dB, keyed by tone."""
-    for tone in GAIN_TONES_HZ:
-        if tone not in measured_db or tone not in reference_db_by_tone:
-            raise MeasureError(f"no gain at {tone:g} Hz")
-    deviation = {tone: measured_db[tone] - reference_db_by_tone[tone] for tone in PASS_TONES_HZ}
-    worst = abs(worst_abs(list(deviation.values())))
-    passband = sum(measured_db[tone] for tone in PASS_TONES_HZ) / len(PASS_TONES_HZ)
-    return {
-        "dev_60k_db": deviation[60e3],
-        "dev_120k_db": deviation[120e3],
-        "dev_240k_db": deviation[240e3],
-        "dev_worst_db": worst,
-        "fn_pass_err_db": worst,
-        "atten_10k_db": passband - measured_db[10e3],
-        "fn_stop_db": -measured_db[10e3],
-        "gain_10k_db": measured_db[10e3],
-    }
-
-
 def passband_figures(measured_db, reference_db_by_tone):
-    """Figures of the passband bench, which carries the passband tones alone."""
+    """Deviation from the reference at each passband tone and the worst of them, from gains in dB keyed by tone."""
     for tone in PASS_TONES_HZ:
         if tone not in measured_db or tone not in reference_db_by_tone:
             raise MeasureError(f"no gain at {tone:g} Hz")
@@ -243,6 +223,22 @@ def passband_figures(measured_db, reference_db_by_tone):
         "dev_240k_db": deviation[240e3],
         "dev_worst_db": abs(worst_abs(list(deviation.values()))),
     }
+
+
+def gain_figures(measured_db, reference_db_by_tone):
+    """Figures of the gain bench from measured and reference gains in dB, keyed by tone."""
+    for tone in GAIN_TONES_HZ:
+        if tone not in measured_db or tone not in reference_db_by_tone:
+            raise MeasureError(f"no gain at {tone:g} Hz")
+    figures = passband_figures(measured_db, reference_db_by_tone)
+    passband = sum(measured_db[tone] for tone in PASS_TONES_HZ) / len(PASS_TONES_HZ)
+    figures.update({
+        "fn_pass_err_db": figures["dev_worst_db"],
+        "atten_10k_db": passband - measured_db[10e3],
+        "fn_stop_db": -measured_db[10e3],
+        "gain_10k_db": measured_db[10e3],
+    })
+    return figures
 
 
 def gains_db(instants, inputs, outputs, tones):
@@ -274,10 +270,15 @@ def thd_db(instants, outputs, fundamental, harmonics=THD_HARMONICS):
     return 10 * math.log10(power / carrier), share
 
 
-def run_gain(path):
+def fitted_record(path, record, tones):
     waves = read_wrdata(path)
-    instants, inputs, outputs = sampled_pair(waves, GAIN_SETTLE_S, GAIN_RECORD_S)
-    measured, share = gains_db(instants, inputs, outputs, GAIN_TONES_HZ)
+    instants, inputs, outputs = sampled_pair(waves, GAIN_SETTLE_S, record)
+    measured, share = gains_db(instants, inputs, outputs, tones)
+    return waves, instants, measured, share
+
+
+def run_gain(path):
+    waves, instants, measured, share = fitted_record(path, GAIN_RECORD_S, GAIN_TONES_HZ)
     figures = gain_figures(measured, {tone: reference_db(tone) for tone in GAIN_TONES_HZ})
     figures["fit_residual_pct"] = 100 * share
     figures["vocm_sample_mv"] = 1e3 * sampled_common_mode(waves, instants)
@@ -285,9 +286,7 @@ def run_gain(path):
 
 
 def run_passband(path):
-    waves = read_wrdata(path)
-    instants, inputs, outputs = sampled_pair(waves, GAIN_SETTLE_S, PASS_RECORD_S)
-    measured, share = gains_db(instants, inputs, outputs, PASS_TONES_HZ)
+    _, _, measured, share = fitted_record(path, PASS_RECORD_S, PASS_TONES_HZ)
     figures = passband_figures(measured, {tone: reference_db(tone) for tone in PASS_TONES_HZ})
     figures["fit_residual_pct"] = 100 * share
     return figures

@@ -42,25 +42,26 @@ half-clock delay in the loop. That amplifier is the core of the design.
 
 ## Results
 
-The figures below were made by `signoff run` in `.ci/run` on a clean clone of commit f7e5f88, with an
-empty HOME and ../shared beside it (CI time 5,073 s). The whole-filter rows (gain, thd, power), the pm,
-noise and step benches and the error model run with bl_sec1 drawn and extracted (capacitance only); the
-other blocks are schematics with junction areas and wire loads taken from the drawn section's extraction.
-Noise is an estimate from .noise plus kT/C. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, passives
-high), ss_cold (1.62 V, -40 C, passives high), ff_cold (1.98 V, -40 C, passives low).
+The figures below were made by `signoff run` in `.ci/run` on a clean clone of commit afecc93, with an empty
+HOME and ../shared beside it (683 s of wall time and 56.9 CPU-minutes on 8 cores). The whole-filter rows
+(gain, passband, thd, power), the pm, noise and step benches and the error model run with bl_sec1 drawn and
+extracted (capacitance only, its parallel devices merged with m=mult); the other blocks are schematics with
+junction areas and wire loads taken from the drawn section's extraction. Noise is an estimate from .noise plus
+kT/C. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, passives high), ss_cold (1.62 V, -40 C, passives
+high), ff_cold (1.98 V, -40 C, passives low).
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | source | status |
 |---|---|---|---|---|---|---|---|
-| gain minus reference at 60 kHz (dB) | +-0.5 | -0.023 | -0.026 | -0.013 | -0.030 | extracted | met |
-| gain minus reference at 120 kHz (dB) | +-0.5 | -0.042 | -0.059 | -0.041 | -0.047 | extracted | met |
-| gain minus reference at 240 kHz (dB) | +-0.5 | -0.055 | -0.076 | -0.062 | -0.058 | extracted | met |
-| passband deviation, 10 mismatch runs at tt (dB) | +-0.5 | -0.059 to -0.019 | | | | extracted | met |
-| passband deviation, worst corner (dB), stretch | 0.2 max | | 0.076 | | | extracted | met |
-| attenuation at 10 kHz re measured passband (dB) | 34 min, tt | 38.41 | | | | extracted | met |
+| gain minus reference at 60 kHz (dB) | +-0.5 | -0.023 | -0.027 | -0.015 | -0.031 | extracted | met |
+| gain minus reference at 120 kHz (dB) | +-0.5 | -0.042 | -0.059 | -0.044 | -0.048 | extracted | met |
+| gain minus reference at 240 kHz (dB) | +-0.5 | -0.054 | -0.077 | -0.065 | -0.058 | extracted | met |
+| passband deviation, 10 mismatch runs at tt, passband bench (dB) | +-0.5 | -0.058 to -0.021 | | | | extracted | met |
+| passband deviation, worst corner (dB), stretch | 0.2 max | | 0.077 | | | extracted | met |
+| attenuation at 10 kHz re measured passband (dB) | 34 min, tt | 38.42 | | | | extracted | met |
 | phase margin, termination amplifier, DM / CM (deg) | 55 min | 77.0 / 85.4 | 72.4 / 80.2 | 71.0 / 81.5 | 79.4 / 90.1 | schematic | met |
 | phase margin, sections, worst DM / CM (deg) | 55 min | 87.4 / 87.6 | 87.6 / 87.1 | 87.7 / 85.5 | 87.1 / 87.7 | sec1 extracted | met |
-| phase margin, drawn section alone, DM (deg) | 55 min | | | | 88.2 worst | extracted | met |
-| THD, 0.6 Vpp at 100 kHz (dBc) | -50 max | -83.7 | -77.6 | -58.4 | -94.0 | extracted | met |
+| phase margin, drawn section alone, DM (deg) | 55 min | | | | 87.1 worst | extracted | met |
+| THD, 0.6 Vpp at 100 kHz (dBc) | -50 max | -83.7 | -77.5 | -58.4 | -94.9 | extracted | met |
 | output noise 1 kHz to 1 MHz, estimate (uVrms) | 300 max | 231.8 | 284.6 | 233.3 | 200.5 | extracted | met |
 | supply power (mW) | 2.5 max, tt | 2.469 | | | | extracted | met |
 | held-p1 step, 50 mV, unsettled at the sampling edge (%) | 0.5 max, own row | 0.110 | 0.332 | 0.484 | 0.043 | extracted | met |
@@ -79,7 +80,7 @@ at tt and 3.74% at ss, -40 C, and 9.7% there once the undrawn blocks carried the
 bl_term's amplifier is now k=3.5 with one unit of output load and a wider, shorter input pair, its p1
 switches are sized for their branches, and bl_ota's tail cascode runs at the PMOS cascodes' current density
 (doc/failures/term_settling.md, doc/failures/ota_tail_margin.md). The worst passband deviation fell from
-0.321 dB at ss, -40 C to 0.076 dB at ss_hot, so the 0.2 dB stretch row is met. Power rose from 1.91 to
+0.321 dB at ss, -40 C to 0.077 dB at ss_hot, so the 0.2 dB stretch row is met. Power rose from 1.91 to
 2.47 mW, inside the 2.5 mW limit with little to spare, and the noise estimate at ss_hot from 240.7 to
 284.6 uVrms, of which the termination amplifier's OTA, now without an output load of its own, gives 212.9
 uVrms at y.
@@ -94,16 +95,23 @@ caught by the power row. The earlier fault on the NMOS cascode bias, aimed at mo
 caught, because the model now follows its gain drop; it stays listed in signoff/pending as a miss.
 signoff/pending, which CI prints, also lists the blocks and the fifth-order filter not built yet.
 
-One whole-filter gain transient now takes 1,205 CPU seconds at tt, 1,163 at ss_hot and 2,746 at ff_cold, three times what
-the earlier design took (387 and 1,061 s), and that sets CI's wall time. The crossings of
-the ranges that CI does not run, both ends of the input common mode, a recorded overload and THD at 40 kHz,
-where the states swing most, are in doc/crossings.md. doc/response.png, doc/thd_spectrum.png and
-doc/noise_breakdown.png are drawn from that run by benches/plots.py (`make plots`), and
-doc/bl_sec1_layout.png from the built GDS by layout/snapshot.py (`make layout-png`). The drawn bl_sec1
-covers 110,765 um^2 (signoff's bl_sec1.area_um2 in that run), and its capacitance-only extraction (`make wire-loads`,
-build/layout/bl_sec1_extracted.spice) puts 874 fF of wiring on vgp and 877 fF on vgn, 252 fF of it from one
-to the other. doc/datasheet.md has
-the rest of the figures.
+The sign-off now costs 56.9 CPU-minutes, against about 200 in the clean-clone run of be0a1bf that the design
+review reports (R45). The drawn section is simulated from signoff's extraction with its parallel fingers and
+unit capacitors merged (layout/merge_extracted.py, m=mult, so that a merged device keeps its fingers'
+mismatch), the long transients take clk_ref from a source with the kit inverters' edges and delay, their
+solver runs at xtrtol=14 (thd stays at 7), and the ten mismatch samples run the passband bench, 52.5 us with
+the passband tones alone. Each change was checked at tt against a run at reltol=5e-4, and none moved the
+sampled output by more than the solver's own 1e-4 (doc/failures/gain_transient_cpu.md). In that CI run one
+gain transient took 148 CPU-s at tt and 384 at ff_cold, and a passband sample 64 to 71 s. Its CPU total over
+two cores is 28 minutes, the least that a machine of two cores would need of CI's 120.
+
+The crossings of the ranges that CI does not run, both ends of the input common mode, a recorded overload and
+THD at 40 kHz, where the states swing most, are in doc/crossings.md. doc/response.png, doc/thd_spectrum.png
+and doc/noise_breakdown.png are drawn from that run by benches/plots.py (`make plots`), and
+doc/bl_sec1_layout.png from the built GDS by layout/snapshot.py (`make layout-png`). The drawn bl_sec1 covers
+110,765 um^2 (signoff's bl_sec1.area_um2 in that run), and its capacitance-only extraction (`make wire-loads`,
+build/layout/bl_sec1_extracted.spice) puts 874 fF of wiring on vgp and 877 fF on vgn, 252 fF of it from one to
+the other. doc/datasheet.md has the rest of the figures.
 
 ## Divider layout flow
 
@@ -200,6 +208,7 @@ make design   # the design script's report: capacitors, poles, swing, kT/C, load
 make logic    # synthesise bl_clkdiv, write cells/bl_clkdiv.spice and compile it for Icarus
 make logic-bench  # the divider's self-checking testbench and reset test, on the RTL and the gate netlist
 make layout   # draw bl_sec1 with Magic (build/layout/bl_sec1.gds); make layout-png renews doc/bl_sec1_layout.png
+make extracted  # signoff's extraction of bl_sec1 with its parallel devices merged, m=mult (build/layout/bl_sec1_merged.spice)
 make wire-loads  # extract bl_sec1 and write the undrawn blocks' wire loads into their cells
 make crossings  # outside CI: the short benches at the crossings of the ranges, and the overload run
 make flow     # the divider through the OpenROAD flow, timed at its slow and fast corners
@@ -232,7 +241,7 @@ every row. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 | flow/ | the divider's OpenROAD flow configuration, its constraints and the timing and routing scripts run after it |
 | design/ | the design script: prototype, network, capacitors, noise, MLDD check, and the error model |
 | benches/ | ngspice decks and their measurement scripts |
-| layout/ | the Magic script of bl_sec1 and the generator of its picture |
+| layout/ | the Magic script of bl_sec1, the extraction script, the merge of parallel devices in signoff's extraction, and the generator of its picture |
 | signoff/ | the sign-off configurations (botladder, bl_sec1, blocks), the copies of the locked limits, and the pending list |
 | crossings/ | configurations run by `make crossings`, outside CI |
 | tests/ | unit tests, test cases and planted faults |

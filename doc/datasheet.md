@@ -80,9 +80,9 @@ bottom plate, against the 10 fF, 2 fF and 59 to 106 fF estimated before.
 
 ## Performance
 
-Every figure in the table was made by `signoff run` in `.ci/run` on a clean clone of commit f7e5f88, with an
+Every figure in the table was made by `signoff run` in `.ci/run` on a clean clone of commit afecc93, with an
 empty HOME and ../shared beside it, except where the run column names another. Source: "extracted" means that
-bl_sec1 was drawn and extracted (capacitance only) and the rest of the filter simulated as schematic with
+bl_sec1 was drawn and extracted (capacitance only, simulated with its parallel devices merged, m=mult) and the rest of the filter simulated as schematic with
 junction areas and the wire loads that cells/wire_loads.py takes from the drawn section; "schematic" means
 that no block was extracted; "model" means the error model below, with its parameters from block
 simulations of that run. Runs: CI is that clean-clone run; corners is the model bench at each corner
@@ -92,27 +92,27 @@ ff_cold (1.98 V, -40 C, passives low).
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | source | run |
 |---|---|---|---|---|---|---|---|
-| gain minus reference at 60 kHz (dB) | +-0.5 | -0.023 | -0.026 | -0.013 | -0.030 | extracted | CI |
-| gain minus reference at 120 kHz (dB) | +-0.5 | -0.042 | -0.059 | -0.041 | -0.047 | extracted | CI |
-| gain minus reference at 240 kHz (dB) | +-0.5 | -0.055 | -0.076 | -0.062 | -0.058 | extracted | CI |
-| passband deviation, 10 mismatch runs at tt (dB) | +-0.5 | -0.059 to -0.019 | | | | extracted | CI |
-| worst passband deviation, stretch (dB) | 0.2 max | 0.055 | 0.076 | 0.062 | 0.058 | extracted | CI |
-| 10 kHz gain (dB) | | -38.73 | -38.39 | -38.00 | -38.82 | extracted | CI |
-| attenuation at 10 kHz re measured passband (dB) | 34 min, tt | 38.41 | | | | extracted | CI |
-| output common mode at the sampling edges less VDD/2 (mV) | | -1.6 | -2.1 | -4.6 | -0.3 | extracted | CI |
+| gain minus reference at 60 kHz (dB) | +-0.5 | -0.023 | -0.027 | -0.015 | -0.031 | extracted | CI |
+| gain minus reference at 120 kHz (dB) | +-0.5 | -0.042 | -0.059 | -0.044 | -0.048 | extracted | CI |
+| gain minus reference at 240 kHz (dB) | +-0.5 | -0.054 | -0.077 | -0.065 | -0.058 | extracted | CI |
+| passband deviation, 10 mismatch runs at tt, passband bench (dB) | +-0.5 | -0.058 to -0.021 | | | | extracted | CI |
+| worst passband deviation, stretch (dB) | 0.2 max | 0.054 | 0.077 | 0.065 | 0.058 | extracted | CI |
+| 10 kHz gain (dB) | | -38.73 | -38.39 | -38.01 | -38.82 | extracted | CI |
+| attenuation at 10 kHz re measured passband (dB) | 34 min, tt | 38.42 | | | | extracted | CI |
+| output common mode at the sampling edges less VDD/2 (mV) | | -1.5 | -2.1 | -4.5 | -0.4 | extracted | CI |
 | phase margin, term DM / CM (deg), worst of p1, end of p1 and p2 | 55 min | 77.0 / 85.4 | 72.4 / 80.2 | 71.0 / 81.5 | 79.4 / 90.1 | schematic | CI |
 | phase margin, sec1 DM / CM (deg) | 55 min | 87.4 / 87.6 | 87.6 / 87.1 | 87.7 / 85.5 | 87.1 / 87.7 | extracted | CI |
 | phase margin, sec2 DM / CM (deg) | 55 min | 88.5 / 88.2 | 88.8 / 87.9 | 88.9 / 86.8 | 88.3 / 88.2 | schematic | CI |
 | phase margin, sec3 DM / CM (deg) | 55 min | 87.6 / 87.7 | 87.7 / 87.2 | 87.8 / 85.9 | 87.4 / 87.8 | schematic | CI |
-| phase margin, drawn section alone, DM (deg) | 55 min | | | | 88.24 worst | extracted | CI |
+| phase margin, drawn section alone, DM (deg) | 55 min | | | | 87.08 worst | extracted | CI |
 | held-p1 step, 50 mV, unsettled at 238 ns (%) | 0.5 max, own row | 0.110 | 0.332 | 0.484 | 0.043 | extracted | CI |
 | held-p1 step, 0.6 V, unsettled at 238 ns (%) | 1.5 max, own row | 0.116 | 0.345 | 0.515 | 0.046 | extracted | CI |
-| THD, 0.6 Vpp at 100 kHz (dBc) | -50 max | -83.7 | -77.6 | -58.4 | -94.0 | extracted | CI |
+| THD, 0.6 Vpp at 100 kHz (dBc) | -50 max | -83.7 | -77.5 | -58.4 | -94.9 | extracted | CI |
 | output noise 1 kHz to 1 MHz, estimate (uVrms) | 300 max | 231.8 | 284.6 | 233.3 | 200.5 | extracted | CI |
 | of which kT/C / OTAs (uVrms) | | 145.1 / 180.8 | 167.1 / 230.4 | 127.8 / 195.1 | 127.8 / 154.5 | extracted | CI |
 | supply power (mW) | 2.5 max, tt | 2.469 | | | | extracted | CI |
 | model minus transistors at 60 / 120 / 240 kHz (dB) | +-0.3, tt | -0.009 / -0.020 / -0.026 | | | | model, extracted | CI |
-| share of the transistors' deviation the model gives, 120 / 240 kHz | 0.8 to 1.2, own rows, tt | 1.48 / 1.48 | | | | model, extracted | CI, open |
+| share of the transistors' deviation the model gives, 120 / 240 kHz | 0.8 to 1.2, own rows, tt | 1.49 / 1.48 | | | | model, extracted | CI, open |
 | passband yield, 0.2% capacitor mismatch, 2,000 samples, stretch (%) | 99 min | 100.0 | | | | model | CI |
 | dynamic range, swing-limited full scale against the noise estimate (dB) | | 59.6 | | | | model | CI |
 | bias reference current, 1 us and 1 ms ramps (uA) | 1 min | 9.85 | 10.31 | 6.83 | 9.46 | schematic | CI |
@@ -159,8 +159,8 @@ with what the transistors add:
   window from the start of p1 to the fall of p1e. x1 and x3 chase that y with one pole each.
 - The sections settle with one pole, tau = 1/(2 pi f_c) from their loop crossover.
 - Slewing is checked, not modelled: the slope each amplifier needs at the start of its phase is set
-  against its tail current over its load, and at tt every amplifier needs less than a ninth of what it
-  can slew (term 1.27 V/us of 14.0, sec3 1.45 of 16.0).
+  against its tail current over its load, and at tt every amplifier needs less than a tenth of what it
+  can slew (term 3.61 V/us of 39.7, sec3 1.54 of 16.7).
 - Capacitor ratios come from the sizes in the netlists that are simulated (the extracted bl_sec1 and the
   schematic of the rest), read branch by branch from the wiring.
 - Noise is the noise bench's estimate on those capacitors: kT/C of every switched capacitor and each
@@ -170,7 +170,7 @@ Its parameters come from block simulations that the command bench `model` (bench
 same corner: each amplifier's loop gain in both phases, in the whole filter with the switches held and the
 next stage as load, and the held-p1 step. Two DC loop gains give the open-loop gain and the virtual-ground
 capacitance, since T = A C_own / S. The bench also runs its own whole-filter transient with the three
-passband tones, reads the settling windows from its clocks (242.2 ns in p1 at tt), and compares. The
+passband tones, reads the settling windows from its clocks (242.9 ns in p1 at tt), and compares. The
 figures below were made by the model bench of the CI run.
 
 | amplifier (tt) | loop gain p1 / p2 (dB) | crossover p1 / p2 (MHz) | open-loop gain (dB) | virtual-ground C (pF) | wiring in p1 / p2 only (fF) | tau p1 / p2 (ns) |
@@ -194,7 +194,7 @@ Term by term at tt, in dB from the reference at 60 / 120 / 240 kHz:
 | finite gain and virtual-ground capacitance | -0.045 | -0.059 | -0.069 |
 | sections' settling | -0.000 | -0.000 | -0.000 |
 | y's settling from its charge-shared start | +0.010 | -0.005 | -0.010 |
-| model | -0.032 | -0.063 | -0.081 |
+| model | -0.032 | -0.063 | -0.080 |
 | transistors | -0.023 | -0.042 | -0.054 |
 
 Model minus transistors is -0.009, -0.020 and -0.026 dB, within the 0.05 dB we aim for. Because the
@@ -212,7 +212,7 @@ keeps every amplifier output within the design's 0.60 V swing limit on top of 50
 0.623 Vpp at tt, set by x3. Against the noise estimate of 231.8 uVrms that gives a dynamic range of 59.6 dB.
 
 Across the corners (`signoff sim signoff/botladder.toml model --corner CORNER` on commit f7e5f88, tt from
-the CI run, one run a corner, as `make model-corners` runs them):
+that commit's CI run, one run a corner, as `make model-corners` runs them):
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
