@@ -67,7 +67,7 @@ high), ff_cold (1.98 V, -40 C, passives low).
 | held-p1 step, 50 mV, unsettled at the sampling edge (%) | 0.5 max, own row | 0.110 | 0.332 | 0.484 | 0.043 | extracted | met |
 | held-p1 step, 0.6 V, unsettled at the sampling edge (%) | 1.5 max, own row | 0.116 | 0.345 | 0.515 | 0.046 | extracted | met |
 | model minus transistors at 60 / 120 / 240 kHz (dB) | +-0.3, tt | -0.009 / -0.020 / -0.026 | | | | model against extracted | met |
-| share of the deviation the model gives, 120 / 240 kHz | 0.8 to 1.2, own rows, tt | 1.48 / 1.48 | | | | model against extracted | open |
+| share of the deviation the model gives, 120 / 240 kHz | 0.8 to 1.2, own rows, tt | 1.49 / 1.48 | | | | model against extracted | open |
 | model passband yield, 0.2% capacitor mismatch (%), stretch | 99 min | 100.0 | | | | model | met |
 | divider bench: failed checks / unknown outputs | 0 / 0 | 0 / 0 | | | | RTL and gate netlist | met |
 | divider flow: slack slow / fast, 5% derate (ns); violations | 0 min; 0 | 0.598 / 0.145; 0 | | | | routed layout | met |
@@ -85,7 +85,7 @@ switches are sized for their branches, and bl_ota's tail cascode runs at the PMO
 284.6 uVrms, of which the termination amplifier's OTA, now without an output load of its own, gives 212.9
 uVrms at y.
 
-The error model follows the transistors to 0.026 dB at tt, but it gives 1.48 times their deviation at 120
+The error model follows the transistors to 0.026 dB at tt, but it gives about 1.48 times their deviation at 120
 and 240 kHz, where the transistors deviate by only 0.04 to 0.05 dB. The project's own share rows are
 therefore open in signoff/pending, and the model's finite-gain term is the one to look at. At the other
 corners the model is in doc/datasheet.md. The planted faults are: a start-up pull-up on the wrong enable
@@ -217,11 +217,10 @@ make plots    # the datasheet's plots from the run that make test leaves in buil
 ```
 
 Both commands were tried as a new user would, each on its own fresh clone with an empty HOME and ../shared
-beside it. `make sim`, on commit 8773989 (the circuits and benches of f7e5f88), builds the logic and the
-layout, then runs the gain transient at tt and plots it: 1,364 s of wall time (it shared the machine with
-other runs). `make test` ran inside `.ci/run`,
-which took 5,073 s in all, of which the gain bench's fourteen transients are most. It exits 0 when every
-configuration is PASS or OPEN, and prints signoff/pending last.
+beside it. `make sim`, on commit 0ba6b24 (the circuits and benches of afecc93), builds the logic, the layout
+and the merged extraction, then runs the gain transient at tt and plots it: 127 s of wall time. `make test`
+ran inside `.ci/run`, which took 683 s in all. It exits 0 when every configuration is PASS or OPEN, and
+prints signoff/pending last.
 
 The tested load on each exported phase is the next stage's switches plus wire, about 0.1 pF.
 
