@@ -72,3 +72,6 @@ Gain minus reference, dB, at 60, 120 and 240 kHz and the 10 kHz attenuation:
 - The model bench at tt read shares of 1.476 and 1.478 on be0a1bf and 1.485 and 1.483 with every change,
   and model minus transistors of -0.0085, -0.0202 and -0.0260 dB before and -0.0089, -0.0204 and -0.0261 dB
   after. Its block simulations now run beside its transient, and it took 1:33 of wall time against 4:44.
+- The clean-clone CI of c6ca44a, with all of this, took 600 s of wall time and 48.7 CPU-minutes on 8 cores
+  (gain 129 CPU-s at tt and 330 at ff_cold, passband samples 45 to 66 s), and that of afecc93, with the same
+  circuits and benches, 683 s and 56.9 CPU-minutes with the same figures.
