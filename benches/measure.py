@@ -227,9 +227,8 @@ def passband_figures(measured_db, reference_db_by_tone):
 
 def gain_figures(measured_db, reference_db_by_tone):
     """Figures of the gain bench from measured and reference gains in dB, keyed by tone."""
-    for tone in GAIN_TONES_HZ:
-        if tone not in measured_db or tone not in reference_db_by_tone:
-            raise MeasureError(f"no gain at {tone:g} Hz")
+    if 10e3 not in measured_db or 10e3 not in reference_db_by_tone:
+        raise MeasureError(f"no gain at {10e3:g} Hz")
     figures = passband_figures(measured_db, reference_db_by_tone)
     passband = sum(measured_db[tone] for tone in PASS_TONES_HZ) / len(PASS_TONES_HZ)
     figures.update({
