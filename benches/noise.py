@@ -240,6 +240,53 @@ def ota_devices(library, path):
     return ["%s.%s" % (owner, item.name) for item in active], counts
 
 
+# CAPACITORS AT THE CORNER
+# kT/C takes each network capacitor at the corner's own cap_mim_m3_1 capacitance, which is 15.0 fF for the
+# 2.85 um unit with the passives low and 21.4 fF with them high, against the design's 18.0 fF.
+
+MIM = KIT_PREFIX + "cap_mim_m3_1"
+PROBE_HZ = 1e6
+
+
+def mim_deck(header, sizes):
+    lines = ["botladder noise: one cap_mim_m3_1 unit of each size at the corner", ".include %s" % header]
+    for index, (w, l) in enumerate(sizes):
+        lines += ["vmim%d top%d 0 dc 0 ac 1" % (index, index),
+                  "xmim%d top%d 0 %s w=%g l=%g" % (index, index, MIM, w, l)]
+    lines += [".control", "set num_threads=1", "set filetype=ascii", "ac lin 1 %g %g" % (PROBE_HZ, PROBE_HZ),
+              "write mim.raw %s" % " ".join("i(vmim%d)" % index for index in range(len(sizes))),
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def capacitance(current, frequency):
+    """Capacitance in farads of a capacitor driven by 1 V AC, from the current into its source (the source's
+    current is minus the capacitor's, jwC)."""
+    current = complex(current)
+    if not (np.isfinite(current.real) and np.isfinite(current.imag)) or frequency <= 0:
+        raise BenchError("capacitor probe current or frequency is not usable")
+    value = -current.imag / (2 * np.pi * frequency)
+    if value <= 0 or abs(current.real) > 1e-3 * abs(current.imag):
+        raise BenchError("capacitor probe reads %r A at %g Hz, not a capacitor" % (current, frequency))
+    return value
+
+
+def corner_capacitors(table, header, folder):
+    """The network's capacitors in fF at the corner, each its units times the kit's unit of its size, and each
+    unit size's capacitance in fF."""
+    sizes = sorted({(row["w_um"], row["l_um"]) for row in table.values()})
+    run_ngspice(mim_deck(header, sizes), folder, "mim")
+    data = read_raw(os.path.join(folder, "mim.raw"), plot="AC Analysis", points=1)
+    units = {}
+    for index, size in enumerate(sizes):
+        key = "i(vmim%d)" % index
+        if key not in data:
+            raise BenchError("mim.raw lacks %s" % key)
+        units[size] = capacitance(data[key][0], float(np.real(data["frequency"][0]))) / FEMTO
+    caps = {name: row["units"] * units[(row["w_um"], row["l_um"])] for name, row in table.items()}
+    return caps, units
+
+
 # DECK
 
 def observed_nets(network, amplifier, observed):
@@ -310,14 +357,18 @@ def main():
     settings = corner()
     result = design_result()
     table = capacitor_table(result)
-    network = Network({name: row["ff"] for name, row in table.items()}, 1.0 / result["specification"]["fs"])
+    caps, units = corner_capacitors(table, settings["SIGNOFF_HEADER"], settings["SIGNOFF_DIR"])
+    network = Network(caps, 1.0 / result["specification"]["fs"])
     library = Library(settings["SIGNOFF_NETLIST"])
     ktc, ota, ktc_shares = estimate(settings, library, network, settings["SIGNOFF_DIR"])
 
+    for (w, l), value in units.items():
+        print("cap_mim_m3_1 unit %g x %g um: %.2f fF at this corner" % (w, l, value))
     for name, variance in ktc_shares.items():
         print("kT/C of %s: %.1f uVrms at y" % (name, 1e6 * np.sqrt(variance)))
-    print("estimate, not a measurement: kT/C of the switched capacitors through the network plus each OTA's .noise "
-          "in the whole filter, sampled at the end of each phase, %.0f to %.0f Hz at %.1f C"
+    print("estimate, not a measurement: kT/C of the switched capacitors at this corner's capacitance through the "
+          "network plus each OTA's .noise in the whole filter, sampled at the end of each phase, %.0f to %.0f Hz at "
+          "%.1f C"
           % (NOISE_BAND[0], NOISE_BAND[1], settings["temp_c"]))
     print("vn_ktc_uvrms = %.1f" % (1e6 * ktc))
     print("vn_ota_uvrms = %.1f" % (1e6 * ota))

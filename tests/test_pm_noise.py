@@ -238,6 +238,51 @@ def test_density_not_rolled_off_fails():
         noise.integrate_density(f, np.full(f.size, 1e-8))
 
 
+# CAPACITORS AT THE CORNER
+
+def test_capacitance_from_its_source_current():
+    # 15 fF at 1 MHz draws j*2*pi*1e6*15e-15 A out of the source's positive end
+    current = -1j * 2 * math.pi * 1e6 * 15e-15
+    assert noise.capacitance(current, 1e6) == pytest.approx(15e-15, rel=1e-9)
+    assert noise.capacitance(current, 2e6) == pytest.approx(7.5e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("current", [1j * 1e-10, 1e-10 - 1e-10j, complex("nan"), 0j])
+def test_capacitance_of_a_wrong_probe_fails(current):
+    with pytest.raises(BenchError):
+        noise.capacitance(current, 1e6)
+
+
+def test_corner_capacitors_scale_each_row_by_its_own_unit(tmp_path, monkeypatch):
+    table = {"a": {"units": 10, "w_um": 2.85, "l_um": 2.85}, "b": {"units": 3, "w_um": 4.35, "l_um": 4.35}}
+    raw = ["Title: x", "Date: x", "Plotname: AC Analysis", "Flags: complex", "No. Variables: 3", "No. Points: 1",
+           "Variables:", "\t0\tfrequency\tfrequency", "\t1\ti(vmim0)\tcurrent", "\t2\ti(vmim1)\tcurrent",
+           "Values:", " 0\t1.0e+06,0.0e+00", "\t0.0e+00,%r" % (-2 * math.pi * 1e6 * 15e-15),
+           "\t0.0e+00,%r" % (-2 * math.pi * 1e6 * 40e-15), ""]
+    decks = []
+
+    def fake_run(text, folder, name):
+        decks.append(text)
+        (tmp_path / "mim.raw").write_text("\n".join(raw))
+
+    monkeypatch.setattr(noise, "run_ngspice", fake_run)
+    caps, units = noise.corner_capacitors(table, "header.spice", str(tmp_path))
+    assert units == {(2.85, 2.85): pytest.approx(15.0), (4.35, 4.35): pytest.approx(40.0)}
+    assert caps == {"a": pytest.approx(150.0), "b": pytest.approx(120.0)}
+    assert "w=2.85 l=2.85" in decks[0] and "w=4.35 l=4.35" in decks[0]
+
+
+def test_corner_capacitors_without_a_probe_fail(tmp_path, monkeypatch):
+    table = {"a": {"units": 10, "w_um": 2.85, "l_um": 2.85}}
+    raw = ["Title: x", "Date: x", "Plotname: AC Analysis", "Flags: complex", "No. Variables: 2", "No. Points: 1",
+           "Variables:", "\t0\tfrequency\tfrequency", "\t1\tv(top0)\tvoltage", "Values:",
+           " 0\t1.0e+06,0.0e+00", "\t1.0e+00,0.0e+00", ""]
+    monkeypatch.setattr(noise, "run_ngspice",
+                        lambda text, folder, name: (tmp_path / "mim.raw").write_text("\n".join(raw)))
+    with pytest.raises(BenchError, match="lacks"):
+        noise.corner_capacitors(table, "header.spice", str(tmp_path))
+
+
 @pytest.mark.parametrize("separator", [".", "_"])
 def test_ota_density_sums_only_its_own_devices(separator):
     ones = np.ones(3)
