@@ -1,31 +1,34 @@
-.subckt bl_ota VDD VSS inp inn outp outn vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b cms cmc params: k=1 load={110*k} wpair={320*k} lpair=0.5
+.subckt bl_ota VDD VSS inp inn outp outn vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b cms cmc params: k=1 load={110*k} wpair={320*k} lpair=0.5 sink_ratio=1.25
++ tail_ua={100*k/sink_ratio} branch_ua={100*k-50*k/sink_ratio}
 
 * INPUT PAIR
 * Bodies are tied to the tail, so the pair keeps its headroom at ss and -40 C. wpair and lpair size the pair
 * apart from k (320 um per k at L=0.5 unless given), and load sets the output load units on each side.
-Xtail tails vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w={192*k} l=2 ad={55.68*k} as={55.68*k} pd={384*k+0.58} ps={384*k+0.58} $ 8 PMOS units, 80 uA per k
-Xtailc tail vbpc tails VDD sky130_fd_pr__pfet_01v8_lvt w={160*k} l=0.5 ad={46.4*k} as={46.4*k} pd={320*k+0.58} ps={320*k+0.58} $ the PMOS cascodes' current per square; leaves Xtail 99 mV over Vdsat at ss, -40 C
+Xtail tails vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w={2.4*tail_ua} l=2 ad={0.696*tail_ua} as={0.696*tail_ua} pd={4.8*tail_ua+0.58} ps={4.8*tail_ua+0.58} $ 8 PMOS units per 80 uA
+Xtailc tail vbpc tails VDD sky130_fd_pr__pfet_01v8_lvt w={2*tail_ua} l=0.5 ad={0.58*tail_ua} as={0.58*tail_ua} pd={4*tail_ua+0.58} ps={4*tail_ua+0.58} $ the PMOS cascodes' current per square; leaves Xtail 99 mV over Vdsat at ss, -40 C
 Xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w={wpair} l={lpair} ad={0.29*wpair} as={0.29*wpair} pd={2*wpair+0.58} ps={2*wpair+0.58} $ gm/Id 14.5 at 125 C, 16.5 at 27 C
 Xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w={wpair} l={lpair} ad={0.29*wpair} as={0.29*wpair} pd={2*wpair+0.58} ps={2*wpair+0.58} $ 16 fingers of 20 um per k
 
 * FOLDING SINKS
-* 100 uA per side and k, 1.25 times the tail, so the cascodes keep 20 uA under full steering. The sinks are
-* nfet_01v8_lvt at L=4: in this kit's noise model the standard-threshold NMOS has two to three times its
-* thermal noise, and the sinks are the largest noise source of the amplifier.
+* 100 uA per side and k, sink_ratio times the tail, so under full steering the cascodes keep the sinks' current
+* less the tail's (20 uA per k at the default 1.25). The tail and the output branches share the rest of the
+* 200 uA per k, so a lower ratio buys input gm at the same supply current. The sinks are nfet_01v8_lvt at
+* L=4: in this kit's noise model the standard-threshold NMOS has two to three times its thermal noise, and the
+* sinks are the largest noise source of the amplifier.
 Xsinkp foldp vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w={50*k} l=4 ad={14.5*k} as={14.5*k} pd={100*k+0.58} ps={100*k+0.58} $ 5 NMOS units, Vdsat 0.21 V at ss 125 C
 Xsinkn foldn vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w={50*k} l=4 ad={14.5*k} as={14.5*k} pd={100*k+0.58} ps={100*k+0.58} $ 5 NMOS units
 Xcmp foldp cmc VSS VSS sky130_fd_pr__nfet_01v8_lvt w={50*k} l=4 ad={14.5*k} as={14.5*k} pd={100*k+0.58} ps={100*k+0.58} $ 5 units on the CMFB
 Xcmn foldn cmc VSS VSS sky130_fd_pr__nfet_01v8_lvt w={50*k} l=4 ad={14.5*k} as={14.5*k} pd={100*k+0.58} ps={100*k+0.58} $ 5 units on the CMFB
 
 * NMOS CASCODES
-Xncp outp vbnc foldp VSS sky130_fd_pr__nfet_01v8_lvt w={120*k} l=1 ad={34.8*k} as={34.8*k} pd={240*k+0.58} ps={240*k+0.58} $ 60 uA per k, Vdsat 0.12 V at ss 125 C
-Xncn outn vbnc foldn VSS sky130_fd_pr__nfet_01v8_lvt w={120*k} l=1 ad={34.8*k} as={34.8*k} pd={240*k+0.58} ps={240*k+0.58} $ L=1 for output resistance
+Xncp outp vbnc foldp VSS sky130_fd_pr__nfet_01v8_lvt w={2*branch_ua} l=1 ad={0.58*branch_ua} as={0.58*branch_ua} pd={4*branch_ua+0.58} ps={4*branch_ua+0.58} $ Vdsat 0.12 V at ss 125 C
+Xncn outn vbnc foldn VSS sky130_fd_pr__nfet_01v8_lvt w={2*branch_ua} l=1 ad={0.58*branch_ua} as={0.58*branch_ua} pd={4*branch_ua+0.58} ps={4*branch_ua+0.58} $ L=1 for output resistance
 
 * PMOS CASCODE LOADS
-Xpsp srcp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w={144*k} l=2 ad={41.76*k} as={41.76*k} pd={288*k+0.58} ps={288*k+0.58} $ 6 PMOS units, 60 uA per k
-Xpsn srcn vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w={144*k} l=2 ad={41.76*k} as={41.76*k} pd={288*k+0.58} ps={288*k+0.58} $ 6 PMOS units
-Xpcp outp vbpc srcp VDD sky130_fd_pr__pfet_01v8_lvt w={240*k} l=1 ad={69.6*k} as={69.6*k} pd={480*k+0.58} ps={480*k+0.58} $ Vdsat 0.15 V at ss 125 C, passives low
-Xpcn outn vbpc srcn VDD sky130_fd_pr__pfet_01v8_lvt w={240*k} l=1 ad={69.6*k} as={69.6*k} pd={480*k+0.58} ps={480*k+0.58} $ L=1 for output resistance
+Xpsp srcp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w={2.4*branch_ua} l=2 ad={0.696*branch_ua} as={0.696*branch_ua} pd={4.8*branch_ua+0.58} ps={4.8*branch_ua+0.58} $ 6 PMOS units per 60 uA
+Xpsn srcn vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w={2.4*branch_ua} l=2 ad={0.696*branch_ua} as={0.696*branch_ua} pd={4.8*branch_ua+0.58} ps={4.8*branch_ua+0.58}
+Xpcp outp vbpc srcp VDD sky130_fd_pr__pfet_01v8_lvt w={4*branch_ua} l=1 ad={1.16*branch_ua} as={1.16*branch_ua} pd={8*branch_ua+0.58} ps={8*branch_ua+0.58} $ Vdsat 0.15 V at ss 125 C, passives low
+Xpcn outn vbpc srcn VDD sky130_fd_pr__pfet_01v8_lvt w={4*branch_ua} l=1 ad={1.16*branch_ua} as={1.16*branch_ua} pd={8*branch_ua+0.58} ps={8*branch_ua+0.58} $ L=1 for output resistance
 
 * OUTPUT LOAD
 * By default 110 units of 18 fF per k on each output, the network's unit, placed in the amplifier so that

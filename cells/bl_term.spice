@@ -4,11 +4,13 @@
 * The amplifier's outputs (oap, oan) and its CMFB sense and control nodes (cms, cmc) are ports apart from
 * the network's own nets, so that a bench can break either loop; the level above joins each pair.
 * Forms y = Vin - x1 - x2 - x3 afresh in p1 with no delay, and its settling sets the gain. k=3.5 is what the
-* supply power leaves. The output carries one load unit, because the next stage, the feedback capacitor's
-* bottom plate and the wiring already load it. The input pair is short and wide (L=0.35, 1000 um, the widest
-* single device the kit's models take): it faces 4.7 pF of wiring at each virtual ground, so its gm counts
-* for more than its gate capacitance.
-xota VDD VSS vgp vgn oap oan vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b cms cmc bl_ota k=3.5 load=1 wpair=1000 lpair=0.35
+* supply power leaves. The sinks run at 1.075 times the tail instead of 1.25, which moves 16% more of the same
+* current into the input pair. The speed that buys pays for 55 load units on each output: behind their
+* switches the network capacitors leave the output bare above about 100 MHz, and there the cascodes' noise,
+* integrated to the GHz range, was 45% of y's noise from this amplifier. The input pair is short and wide
+* (L=0.35, 1000 um, the widest single device the kit's models take): it faces 4.7 pF of wiring at each
+* virtual ground, so its gm counts for more than its gate capacitance.
+xota VDD VSS vgp vgn oap oan vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b cms cmc bl_ota k=3.5 load=55 wpair=1000 lpair=0.35 sink_ratio=1.075
 
 * SWITCHES
 * Each switch that joins a branch to the virtual ground in p1 is a 6 um bl_swn (0.19 kOhm at vcmi at tt,
@@ -137,9 +139,9 @@ Cw_bfap bfap VSS 1824f
 Cw_bin bin VSS 1706f
 Cw_bin_bip bin bip 27f
 Cw_bip bip VSS 1706f
-Cw_oan oan VSS 49f
-Cw_oan_oap oan oap 20f
-Cw_oap oap VSS 49f
+Cw_oan oan VSS 362f
+Cw_oan_oap oan oap 152f
+Cw_oap oap VSS 362f
 Cw_yn yn VSS 98f
 Cw_yn_yp yn yp 41f
 Cw_yp yp VSS 98f

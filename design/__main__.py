@@ -31,9 +31,10 @@ SECTION_LOAD_FF = {"sec1": 2160.0, "sec2": 3600.0, "sec3": 2160.0}
 OTA_LOAD_UNITS = 110    # per k, inside bl_ota on each output
 OTA_LOAD_SIDE_UM = 2.85
 OTA_SIZE = {"term": 3.5, "sec1": 1, "sec2": 1, "sec3": 1}
-# The termination amplifier's output already carries the next stage, its wiring and the feedback capacitor's
-# bottom plate, and its settling sets the gain, so its own load is one unit, the least the cell takes.
-OTA_LOAD_GIVEN = {"term": 1}
+# The termination amplifier's settling sets the gain, so its own load is only what narrows its output noise:
+# behind their switches the network capacitors leave the output node bare above about 100 MHz, where its
+# cascodes' noise would set y's.
+OTA_LOAD_GIVEN = {"term": 55}
 
 
 def ota_load_units(amplifier):

@@ -54,7 +54,7 @@ def test_drawn_section_roles():
 def test_termination_amplifier_roles():
     found = wire_loads.roles("bl_term", library())
     # the amplifier's output carries the load its instance gives, not 110 units per k
-    assert found["oap"][:2] == ("state line", 1)
+    assert found["oap"][:2] == ("state line", 55)
     assert found["tfap"][0] == "top plate"
     assert found["bfap"][0] == "bottom plate"
     assert found["yp"][0] == "state line"
