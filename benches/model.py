@@ -590,10 +590,18 @@ def main():
     # kit cells and the divider that its deck reads.
     netlist = settings["SIGNOFF_NETLIST"]
     noise_lines = []
+    # kT/C at the corner's own cap_mim_m3_1 capacitance, as in the noise bench; every network capacitor is
+    # made of the design's unit
+    unit = result["unit"]
+    _, units = noise.corner_capacitors({row["name"]: row for row in result["capacitors"] if row["units"] > 0},
+                                       settings["SIGNOFF_HEADER"], run_folder(folder, "mim"))
+    scale = units[(unit["w_um"], unit["l_um"])] / unit["ff"]
+    print("cap_mim_m3_1 unit %g x %g um: %.2f fF at this corner" % (unit["w_um"], unit["l_um"], scale * unit["ff"]))
+    at_corner = {name: scale * value for name, value in dict(mean, term_b_f=hold).items()}
     jobs = [(run_ngspice, transient_deck(settings, library), folder, "model_tran"),
             (loop_measurements, settings, Library(netlist), run_folder(folder, "loop")),
             (held_step, settings, Library(netlist), run_folder(folder, "step"), STEP_V, "model"),
-            (noise.estimate, settings, Library(netlist), Network(dict(mean, term_b_f=hold), period),
+            (noise.estimate, settings, Library(netlist), Network(at_corner, period),
              run_folder(folder, "noise"), noise_lines.append)]
     _, (measured, tails), step, (ktc, ota, _) = side_by_side(jobs)
 
