@@ -188,10 +188,10 @@ Each row names what in this project covers the finding today.
      - At the start of p1 about 3.4 pF that was reset in p2 joins y, and the termination amplifier was still
        0.56% (tt) to 3.29% (ss, -40 C) short of a held-p1 step at the sampling edge, three times one pole.
      - major
-     - The held-p1 step bench. With the extracted wiring the amplifier read 9.7% at ss, -40 C. It is now
+     - The held-p1 step bench. With the extracted wiring the amplifier read 9.7% at ss, -40 C. It became
        k=3.5 with one unit of output load and a 1000 um, L=0.35 input pair, with 6 um virtual-ground
-       switches and n=3 bottom-plate gates in p1, and bl_ota's tail cascode is four times wider. The 50 mV
-       step reads 0.11, 0.33, 0.48 and 0.04% at tt, ss_hot, ss_cold and ff_cold, within the 0.5% aim, at
+       switches and n=3 bottom-plate gates in p1, and bl_ota's tail cascode four times wider. The 50 mV
+       step then read 0.11, 0.33, 0.48 and 0.04% at tt, ss_hot, ss_cold and ff_cold, within the 0.5% aim, at
        2.46 mW of supply power at tt (limit 2.5), so no more k is open.
      - Bench ``step`` of the blocks configuration (rows step_50mv and step_600mv at every corner); the
        passband rows and the stretch row; the attempts in ``doc/failures/term_settling.md``.
@@ -350,3 +350,8 @@ Each row names what in this project covers the finding today.
      - moderate
      - Left to the next change of the model.
      - Not covered yet.
+   * - R51
+     - At 125 C with low MIM capacitance the noise estimate read 326.3 uVrms; kT/C took nominal capacitors.
+     - major
+     - kT/C at the corner's capacitance; bl_term's sinks at 1.075 times the tail, 55 load units.
+     - signoff/noise_hot.toml (276.9 uVrms worst).

@@ -33,7 +33,7 @@ half-clock delay in the loop. That amplifier is the core of the design.
 |---|---|
 | bl_term | delay-free termination amplifier: one input set active in p1, a hold capacitor in p2 |
 | bl_sec1, bl_sec2, bl_sec3 | lossless integrator sections holding the ladder's states x1, x2, x3; bl_sec1 is drawn (layout/bl_sec1.tcl) |
-| bl_ota | fully differential folded cascode, pfet_01v8_lvt input pair, lvt sinks at 1.25 times the tail, 1.98 pF per k on each output in the sections, switched-capacitor CMFB; in bl_term k=3.5 with one unit of output load and a 1000 um, L=0.35 input pair, k=1 in the sections |
+| bl_ota | fully differential folded cascode, pfet_01v8_lvt input pair, lvt sinks at 1.25 times the tail, 1.98 pF per k on each output in the sections, switched-capacitor CMFB; in bl_term k=3.5 with its sinks at 1.075 times the tail, 55 units of output load and a 1000 um, L=0.35 input pair, k=1 in the sections |
 | bl_bias | cascode constant-gm reference with start-up, vcmi and vcmo |
 | bl_clkgen | non-overlap generator with early phases and complements, on transistors |
 | bl_clkdiv | divide-by-2 of clk_ref with a synchronous release of en (SystemVerilog; kit cells in the clock bench, the same netlist as logic in Icarus in the long transients) |
@@ -52,41 +52,52 @@ high), ff_cold (1.98 V, -40 C, passives low).
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | source | status |
 |---|---|---|---|---|---|---|---|
-| gain minus reference at 60 kHz (dB) | +-0.5 | -0.023 | -0.027 | -0.015 | -0.031 | extracted | met |
-| gain minus reference at 120 kHz (dB) | +-0.5 | -0.042 | -0.059 | -0.044 | -0.048 | extracted | met |
-| gain minus reference at 240 kHz (dB) | +-0.5 | -0.054 | -0.077 | -0.065 | -0.058 | extracted | met |
-| passband deviation, 10 mismatch runs at tt, passband bench (dB) | +-0.5 | -0.058 to -0.021 | | | | extracted | met |
-| passband deviation, worst corner (dB), stretch | 0.2 max | | 0.077 | | | extracted | met |
-| attenuation at 10 kHz re measured passband (dB) | 34 min, tt | 38.42 | | | | extracted | met |
-| phase margin, termination amplifier, DM / CM (deg) | 55 min | 77.0 / 85.4 | 72.4 / 80.2 | 71.0 / 81.5 | 79.4 / 90.1 | schematic | met |
+| gain minus reference at 60 kHz (dB) | +-0.5 | -0.020 | -0.024 | -0.018 | -0.028 | extracted | met |
+| gain minus reference at 120 kHz (dB) | +-0.5 | -0.035 | -0.051 | -0.038 | -0.040 | extracted | met |
+| gain minus reference at 240 kHz (dB) | +-0.5 | -0.046 | -0.066 | -0.056 | -0.049 | extracted | met |
+| passband deviation, 10 mismatch runs at tt, passband bench (dB) | +-0.5 | -0.050 to -0.019 | | | | extracted | met |
+| passband deviation, worst corner (dB), stretch | 0.2 max | | 0.066 | | | extracted | met |
+| attenuation at 10 kHz re measured passband (dB) | 34 min, tt | 38.43 | | | | extracted | met |
+| phase margin, termination amplifier, DM / CM (deg) | 55 min | 76.3 / 87.7 | 70.9 / 84.2 | 67.4 / 83.7 | 79.0 / 89.5 | schematic | met |
 | phase margin, sections, worst DM / CM (deg) | 55 min | 87.4 / 87.6 | 87.6 / 87.1 | 87.7 / 85.5 | 87.1 / 87.7 | sec1 extracted | met |
 | phase margin, drawn section alone, DM (deg) | 55 min | | | | 87.1 worst | extracted | met |
-| THD, 0.6 Vpp at 100 kHz (dBc) | -50 max | -83.7 | -77.5 | -58.4 | -94.9 | extracted | met |
-| output noise 1 kHz to 1 MHz, estimate (uVrms) | 300 max | 231.8 | 284.6 | 233.3 | 200.5 | extracted | met |
-| supply power (mW) | 2.5 max, tt | 2.469 | | | | extracted | met |
-| held-p1 step, 50 mV, unsettled at the sampling edge (%) | 0.5 max, own row | 0.110 | 0.332 | 0.484 | 0.043 | extracted | met |
-| held-p1 step, 0.6 V, unsettled at the sampling edge (%) | 1.5 max, own row | 0.116 | 0.345 | 0.515 | 0.046 | extracted | met |
-| model minus transistors at 60 / 120 / 240 kHz (dB) | +-0.3, tt | -0.009 / -0.020 / -0.026 | | | | model against extracted | met |
-| share of the deviation the model gives, 120 / 240 kHz | 0.8 to 1.2, own rows, tt | 1.49 / 1.48 | | | | model against extracted | open |
+| THD, 0.6 Vpp at 100 kHz (dBc) | -50 max | -83.2 | -77.5 | -58.6 | -95.2 | extracted | met |
+| output noise 1 kHz to 1 MHz, estimate (uVrms) | 300 max | 207.9 | 234.8 | 186.8 | 193.8 | extracted | met |
+| of which kT/C / OTAs (uVrms) | | 145.1 / 148.9 | 153.4 / 177.8 | 117.4 / 145.3 | 139.9 / 134.1 | extracted | |
+| output noise at 125 C and 1.62 V: ss, passives low / ff, passives low / tt (uVrms) | 300 max, own rows | 276.9 / 265.5 / 248.5 | | | | extracted | met |
+| supply power (mW) | 2.5 max, tt | 2.470 | | | | extracted | met |
+| held-p1 step, 50 mV, unsettled at the sampling edge (%) | 0.5 max, own row | 0.105 | 0.312 | 0.447 | 0.040 | extracted | met |
+| held-p1 step, 0.6 V, unsettled at the sampling edge (%) | 1.5 max, own row | 0.110 | 0.325 | 0.484 | 0.043 | extracted | met |
+| model minus transistors at 60 / 120 / 240 kHz (dB) | +-0.3, tt | -0.011 / -0.021 / -0.026 | | | | model against extracted | met |
+| share of the deviation the model gives, 120 / 240 kHz | 0.8 to 1.2, own rows, tt | 1.59 / 1.58 | | | | model against extracted | open |
 | model passband yield, 0.2% capacitor mismatch (%), stretch | 99 min | 100.0 | | | | model | met |
 | divider bench: failed checks / unknown outputs | 0 / 0 | 0 / 0 | | | | RTL and gate netlist | met |
 | divider flow: slack slow / fast, 5% derate (ns); violations | 0 min; 0 | 0.598 / 0.145; 0 | | | | routed layout | met |
 | bias reference current after 1 us and 1 ms ramps (uA) | 1 min | 9.85 | 10.31 | 6.83 | 9.46 | schematic | met |
 | smallest non-overlap gap / early lead (ns) | 3 / 2 min, own rows | 4.33 / 3.95 | 5.51 / 6.12 | 7.07 / 6.04 | 3.26 / 2.62 | schematic | met |
 
-The termination amplifier now settles within the sampling window at every corner. A held-p1 step bench
-(benches/step.py, the whole filter held in p1 with the source stepped through 1 kOhm) first read 0.72% short
-at tt and 3.74% at ss, -40 C, and 9.7% there once the undrawn blocks carried the drawn section's wiring.
-bl_term's amplifier is now k=3.5 with one unit of output load and a wider, shorter input pair, its p1
-switches are sized for their branches, and bl_ota's tail cascode runs at the PMOS cascodes' current density
-(doc/failures/term_settling.md, doc/failures/ota_tail_margin.md). The worst passband deviation fell from
-0.321 dB at ss, -40 C to 0.077 dB at ss_hot, so the 0.2 dB stretch row is met. Power rose from 1.91 to
-2.47 mW, inside the 2.5 mW limit with little to spare, and the noise estimate at ss_hot from 240.7 to
-284.6 uVrms, of which the termination amplifier's OTA, now without an output load of its own, gives 212.9
-uVrms at y.
+The termination amplifier settles within the sampling window at every corner. A held-p1 step bench
+(benches/step.py, the whole filter held in p1 with the source stepped through 1 kOhm) leaves 0.447% of a
+50 mV step at the sampling edge at ss, -40 C, its worst corner. The amplifier is k=3.5 with a 1000 um, L=0.35
+input pair, its p1 switches are sized for their branches, and bl_ota's tail cascode runs at the PMOS
+cascodes' current density (doc/failures/term_settling.md, doc/failures/ota_tail_margin.md). Its sinks run at
+1.075 times the tail instead of 1.25, which puts 16% more of the same supply current into the input pair, and
+that speed carries 55 load units on each output. Without them the network's switches leave the output bare
+above about 100 MHz, where the cascodes' noise would dominate y's (doc/failures/noise_hot_passives_low.md).
+The worst passband deviation is 0.066 dB at ss_hot, so the 0.2 dB stretch row is met, and the supply power
+at tt is 2.470 mW, inside the 2.5 mW limit with little to spare.
 
-The error model follows the transistors to 0.026 dB at tt, but it gives about 1.48 times their deviation at 120
-and 240 kHz, where the transistors deviate by only 0.04 to 0.05 dB. The project's own share rows are
+The noise estimate is each OTA's .noise in the whole filter with its switches held, sampled at the end of
+each phase and carried through the network, plus the kT/C of every switched capacitor at the corner's own
+cap_mim_m3_1 capacitance (15.02 fF for the unit with the passives low, 18.00 fF nominal, 21.36 fF high). The
+sign-off corners pair 125 C with slow transistors and high capacitance, the quietest pairing for this row,
+so signoff/noise_hot.toml holds the estimate to 300 uVrms at the three loudest corners that the ranges allow
+at 125 C. The highest is 276.9 uVrms at ss, 1.62 V with the passives low, of which kT/C gives 182.9 and the
+amplifiers 208.0 (the termination amplifier 182.9 at y). The kT/C leaves out the top-plate wiring that each
+switched capacitor samples with it (design review R43).
+
+The error model follows the transistors to 0.026 dB at tt, but it gives about 1.58 times their deviation at 120
+and 240 kHz, where the transistors deviate by only 0.035 to 0.046 dB. The project's own share rows are
 therefore open in signoff/pending, and the model's finite-gain term is the one to look at. At the other
 corners the model is in doc/datasheet.md. The planted faults are: a start-up pull-up on the wrong enable
 (bias_startup), the divider's enable without its synchroniser (logic_bench), a via at a crossing in the
@@ -242,7 +253,7 @@ every row. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 | design/ | the design script: prototype, network, capacitors, noise, MLDD check, and the error model |
 | benches/ | ngspice decks and their measurement scripts |
 | layout/ | the Magic script of bl_sec1, the extraction script, the merge of parallel devices in signoff's extraction, and the generator of its picture |
-| signoff/ | the sign-off configurations (botladder, bl_sec1, blocks), the copies of the locked limits, and the pending list |
+| signoff/ | the sign-off configurations (botladder, bl_sec1, blocks, noise_hot), the copies of the locked limits, and the pending list |
 | crossings/ | configurations run by `make crossings`, outside CI |
 | tests/ | unit tests, test cases and planted faults |
 | doc/ | design review, datasheet, notes on design failures |

@@ -35,17 +35,19 @@ keeps 46 dB of gain at ss, 1.62 V, 125 C with the passives low. The sets are siz
 
 | amplifier | input capacitors per side (fF) | feedback or integrating (fF) | output load (fF) |
 |---|---|---|---|
-| term (k=3.5) | Vin 4428, x1 2736, x2 4176, x3 2682 | 5058 in p1, hold 72 in p2 | 18 in bl_ota |
+| term (k=3.5) | Vin 4428, x1 2736, x2 4176, x3 2682 | 5058 in p1, hold 72 in p2 | 990 in bl_ota |
 | sec1 (k=1) | y 504, x2 396 | 2718 | 1980 in bl_ota, 2160 |
 | sec2 (k=1) | x3 324 | 2700 | 1980 in bl_ota, 3600 |
 | sec3 (k=1) | y 828 | 3222 | 1980 in bl_ota, 2160 |
 
 With the rounded units the ideal network follows the reference within 0.022 dB from 20 kHz to 1 MHz, its
 largest pole is at |z| = 0.9662, and the kT/C estimate at 398 K is 167.0 uVrms (design script run). The
-total is 43.7 pF per side. The termination amplifier carries one unit of output load of its own, because
-its output already sees the next stage, the sections' y capacitors and the feedback capacitor's bottom
-plate, and every picofarad there slows the settling of y in p1. Its input pair is 1000 um at L=0.35, and
-its virtual-ground switches in p1 are 6 um wide (0.12 to 0.36 kOhm at vcmi over the corners).
+total is 44.7 pF per side. The termination amplifier's settling sets the gain, so its own output load is
+only the 55 units that narrow its noise band: behind their switches the network capacitors leave the output
+bare above about 100 MHz, where its cascodes' noise would set y's. Its sinks run at 1.075 times the tail
+(bl_ota's sink_ratio, 1.25 in the sections), which puts 16% more of the same supply current into the input
+pair and pays for that load. Its input pair is 1000 um at L=0.35, and its virtual-ground switches in p1 are
+6 um wide (0.12 to 0.36 kOhm at vcmi over the corners).
 
 The schematic blocks carry wire loads written by cells/wire_loads.py from a capacitance-only extraction of
 the drawn bl_sec1 (`make wire-loads`; `make test` fails when the committed loads differ). Each net of the
@@ -92,29 +94,31 @@ ff_cold (1.98 V, -40 C, passives low).
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | source | run |
 |---|---|---|---|---|---|---|---|
-| gain minus reference at 60 kHz (dB) | +-0.5 | -0.023 | -0.027 | -0.015 | -0.031 | extracted | CI |
-| gain minus reference at 120 kHz (dB) | +-0.5 | -0.042 | -0.059 | -0.044 | -0.048 | extracted | CI |
-| gain minus reference at 240 kHz (dB) | +-0.5 | -0.054 | -0.077 | -0.065 | -0.058 | extracted | CI |
-| passband deviation, 10 mismatch runs at tt, passband bench (dB) | +-0.5 | -0.058 to -0.021 | | | | extracted | CI |
-| worst passband deviation, stretch (dB) | 0.2 max | 0.054 | 0.077 | 0.065 | 0.058 | extracted | CI |
-| 10 kHz gain (dB) | | -38.73 | -38.39 | -38.01 | -38.82 | extracted | CI |
-| attenuation at 10 kHz re measured passband (dB) | 34 min, tt | 38.42 | | | | extracted | CI |
-| output common mode at the sampling edges less VDD/2 (mV) | | -1.5 | -2.1 | -4.5 | -0.4 | extracted | CI |
-| phase margin, term DM / CM (deg), worst of p1, end of p1 and p2 | 55 min | 77.0 / 85.4 | 72.4 / 80.2 | 71.0 / 81.5 | 79.4 / 90.1 | schematic | CI |
+| gain minus reference at 60 kHz (dB) | +-0.5 | -0.020 | -0.024 | -0.018 | -0.028 | extracted | CI |
+| gain minus reference at 120 kHz (dB) | +-0.5 | -0.035 | -0.051 | -0.038 | -0.040 | extracted | CI |
+| gain minus reference at 240 kHz (dB) | +-0.5 | -0.046 | -0.066 | -0.056 | -0.049 | extracted | CI |
+| passband deviation, 10 mismatch runs at tt, passband bench (dB) | +-0.5 | -0.050 to -0.019 | | | | extracted | CI |
+| worst passband deviation, stretch (dB) | 0.2 max | 0.046 | 0.066 | 0.056 | 0.049 | extracted | CI |
+| 10 kHz gain (dB) | | -38.73 | -38.40 | -38.03 | -38.82 | extracted | CI |
+| attenuation at 10 kHz re measured passband (dB) | 34 min, tt | 38.43 | | | | extracted | CI |
+| output common mode at the sampling edges less VDD/2 (mV) | | -0.7 | -1.1 | -3.9 | +0.3 | extracted | CI |
+| phase margin, term DM / CM (deg), worst of p1, end of p1 and p2 | 55 min | 76.3 / 87.7 | 70.9 / 84.2 | 67.4 / 83.7 | 79.0 / 89.5 | schematic | CI |
 | phase margin, sec1 DM / CM (deg) | 55 min | 87.4 / 87.6 | 87.6 / 87.1 | 87.7 / 85.5 | 87.1 / 87.7 | extracted | CI |
 | phase margin, sec2 DM / CM (deg) | 55 min | 88.5 / 88.2 | 88.8 / 87.9 | 88.9 / 86.8 | 88.3 / 88.2 | schematic | CI |
 | phase margin, sec3 DM / CM (deg) | 55 min | 87.6 / 87.7 | 87.7 / 87.2 | 87.8 / 85.9 | 87.4 / 87.8 | schematic | CI |
 | phase margin, drawn section alone, DM (deg) | 55 min | | | | 87.08 worst | extracted | CI |
-| held-p1 step, 50 mV, unsettled at 238 ns (%) | 0.5 max, own row | 0.110 | 0.332 | 0.484 | 0.043 | extracted | CI |
-| held-p1 step, 0.6 V, unsettled at 238 ns (%) | 1.5 max, own row | 0.116 | 0.345 | 0.515 | 0.046 | extracted | CI |
-| THD, 0.6 Vpp at 100 kHz (dBc) | -50 max | -83.7 | -77.5 | -58.4 | -94.9 | extracted | CI |
-| output noise 1 kHz to 1 MHz, estimate (uVrms) | 300 max | 231.8 | 284.6 | 233.3 | 200.5 | extracted | CI |
-| of which kT/C / OTAs (uVrms) | | 145.1 / 180.8 | 167.1 / 230.4 | 127.8 / 195.1 | 127.8 / 154.5 | extracted | CI |
-| supply power (mW) | 2.5 max, tt | 2.469 | | | | extracted | CI |
-| model minus transistors at 60 / 120 / 240 kHz (dB) | +-0.3, tt | -0.009 / -0.020 / -0.026 | | | | model, extracted | CI |
-| share of the transistors' deviation the model gives, 120 / 240 kHz | 0.8 to 1.2, own rows, tt | 1.49 / 1.48 | | | | model, extracted | CI, open |
+| held-p1 step, 50 mV, unsettled at 238 ns (%) | 0.5 max, own row | 0.105 | 0.312 | 0.447 | 0.040 | extracted | CI |
+| held-p1 step, 0.6 V, unsettled at 238 ns (%) | 1.5 max, own row | 0.110 | 0.325 | 0.484 | 0.043 | extracted | CI |
+| THD, 0.6 Vpp at 100 kHz (dBc) | -50 max | -83.2 | -77.5 | -58.6 | -95.2 | extracted | CI |
+| output noise 1 kHz to 1 MHz, estimate (uVrms) | 300 max | 207.9 | 234.8 | 186.8 | 193.8 | extracted | CI |
+| of which kT/C / OTAs (uVrms) | | 145.1 / 148.9 | 153.4 / 177.8 | 117.4 / 145.3 | 139.9 / 134.1 | extracted | CI |
+| output noise at 125 C and 1.62 V, ss and ff with the passives low, tt (uVrms) | 300 max, own rows | 276.9 / 265.5 / 248.5 | | | | extracted | CI |
+| of which kT/C / OTAs (uVrms) | | 182.9 / 208.0, 182.9 / 192.5, 167.1 / 184.0 | | | | extracted | CI |
+| supply power (mW) | 2.5 max, tt | 2.470 | | | | extracted | CI |
+| model minus transistors at 60 / 120 / 240 kHz (dB) | +-0.3, tt | -0.011 / -0.021 / -0.026 | | | | model, extracted | CI |
+| share of the transistors' deviation the model gives, 120 / 240 kHz | 0.8 to 1.2, own rows, tt | 1.59 / 1.58 | | | | model, extracted | CI, open |
 | passband yield, 0.2% capacitor mismatch, 2,000 samples, stretch (%) | 99 min | 100.0 | | | | model | CI |
-| dynamic range, swing-limited full scale against the noise estimate (dB) | | 59.6 | | | | model | CI |
+| dynamic range, swing-limited full scale against the noise estimate (dB) | | 60.5 | | | | model | CI |
 | bias reference current, 1 us and 1 ms ramps (uA) | 1 min | 9.85 | 10.31 | 6.83 | 9.46 | schematic | CI |
 | smallest non-overlap gap (ns) | 3 to 15, own row | 4.33 | 5.51 | 7.07 | 3.26 | schematic | CI |
 | early lead of p1e and p2e (ns) | 2 min, own row | 3.95 | 6.12 | 6.04 | 2.62 | schematic | CI |
@@ -122,15 +126,17 @@ ff_cold (1.98 V, -40 C, passives low).
 | divider flow: worst slack at slow / fast corner, 5% derate (ns) | 0 min | 0.598 / 0.145 | | | | routed layout | CI |
 | divider flow: violations | 0 | 0 | | | | routed layout | CI |
 
-Every corner now stays within 0.08 dB of the reference. Before the termination amplifier was resized the
-deviation grew with frequency at ss, -40 C to 0.321 dB at 240 kHz; the held-p1 step showed why (3.7% of
-the step still missing at the sampling edge there, and 9.7% once the undrawn blocks carried the drawn
-section's wiring). The termination amplifier's lowest margin is now at the end of p1, where its feedback
-capacitor alone closes the loop (71.0 degrees at ss, -40 C).
+Every corner stays within 0.07 dB of the reference. The held-p1 step is slowest at ss, -40 C, where 0.447%
+of a 50 mV step is still missing at the sampling edge. The termination amplifier's lowest margin is at the
+end of p1, where its feedback capacitor alone closes the loop (67.4 degrees at ss, -40 C).
 The noise is an estimate: each OTA's .noise in its held phase network, with the drawn section extracted,
 sampled once a period and carried through the network's noise transfer, plus the kT/C of every switched
-capacitor (doc/noise_breakdown.png). It is highest at ss_hot (284.6 uVrms, 5% under the limit), where the
-termination amplifier's OTA gives 212.9 uVrms at y, the largest share; it has lost its own output load.
+capacitor at the corner's own cap_mim_m3_1 capacitance (doc/noise_breakdown.png). The sign-off corners pair
+125 C with slow transistors and the high capacitor corner, so the noise rows at 125 C and 1.62 V with slow
+and fast transistors and the passives low, and with typical ones, are the project's own
+(signoff/noise_hot.toml). The estimate is highest at ss, 125 C with the passives low (276.9 uVrms, 8% under
+the limit), where the termination amplifier gives 182.9 uVrms at y and kT/C 182.9 uVrms. The kT/C leaves
+out the top-plate wiring that each switched capacitor samples with it (design review R43).
 The step, gap and lead rows and the bias windows are the project's own (the blocks configuration); the
 locked rows are the specification's. THD is far below its limit everywhere but at ss, -40 C, where the third
 harmonic dominates (doc/thd_spectrum.png).
@@ -160,7 +166,7 @@ with what the transistors add:
 - The sections settle with one pole, tau = 1/(2 pi f_c) from their loop crossover.
 - Slewing is checked, not modelled: the slope each amplifier needs at the start of its phase is set
   against its tail current over its load, and at tt every amplifier needs less than a tenth of what it
-  can slew (term 3.61 V/us of 39.7, sec3 1.54 of 16.7).
+  can slew (term 3.26 V/us of 40.5, sec3 1.54 of 16.7).
 - Capacitor ratios come from the sizes in the netlists that are simulated (the extracted bl_sec1 and the
   schematic of the rest), read branch by branch from the wiring.
 - Noise is the noise bench's estimate on those capacitors: kT/C of every switched capacitor and each
@@ -175,65 +181,65 @@ figures below were made by the model bench of the CI run.
 
 | amplifier (tt) | loop gain p1 / p2 (dB) | crossover p1 / p2 (MHz) | open-loop gain (dB) | virtual-ground C (pF) | wiring in p1 / p2 only (fF) | tau p1 / p2 (ns) |
 |---|---|---|---|---|---|---|
-| term | 42.0 / 23.0 | 6.25 / 5.14 | 55.9 | 3.0 | 2935 / 81 | 25.4 / 30.9 |
+| term | 42.8 / 23.8 | 6.27 / 3.03 | 56.7 | 3.0 | 2935 / 81 | 25.4 / 52.5 |
 | sec1 | 51.4 / 53.3 | 6.34 / 5.50 | 59.2 | 2.6 | 406 / 0 | 25.1 / 29.0 |
 | sec2 | 53.7 / 52.7 | 4.19 / 6.12 | 57.2 | 1.4 | 0 / 173 | 38.0 / 26.0 |
 | sec3 | 52.0 / 53.9 | 6.54 / 5.39 | 57.0 | 1.4 | 276 / 0 | 24.3 / 29.6 |
 
 The virtual-ground capacitance is given to 0.1 pF, because it comes from the difference of two loop gains
-read to about 0.05 dB. On y, 0.67 pF per side stays from p2 into p1 and 6.85 pF joins it, so y starts
-each p1 at 0.058 of its held value less 0.088 of its target, and the amplifier settles nearly the whole of
-y in every p1. The held-p1 step is 0.11% short at 238 ns, and y keeps 0.10% of its distance from the start
-at the sampling edge, where one pole at the crossover would keep 0.01%.
+read to about 0.05 dB. On y, 2.22 pF per side stays from p2 into p1 and 6.85 pF joins it, so y starts
+each p1 at 0.170 of its held value less 0.078 of its target, and the amplifier settles most of y in every
+p1. The held-p1 step is 0.10% short at 238 ns, and y keeps 0.09% of its distance from the start at the
+sampling edge, where one pole at the crossover would keep 0.01%.
 
 Term by term at tt, in dB from the reference at 60 / 120 / 240 kHz:
 
 | term | 60 kHz | 120 kHz | 240 kHz |
 |---|---|---|---|
 | capacitor ratios as built | +0.003 | +0.001 | -0.001 |
-| finite gain and virtual-ground capacitance | -0.045 | -0.059 | -0.069 |
+| finite gain and virtual-ground capacitance | -0.043 | -0.054 | -0.063 |
 | sections' settling | -0.000 | -0.000 | -0.000 |
-| y's settling from its charge-shared start | +0.010 | -0.005 | -0.010 |
-| model | -0.032 | -0.063 | -0.080 |
-| transistors | -0.023 | -0.042 | -0.054 |
+| y's settling from its charge-shared start | +0.009 | -0.003 | -0.008 |
+| model | -0.031 | -0.056 | -0.072 |
+| transistors | -0.020 | -0.035 | -0.046 |
 
-Model minus transistors is -0.009, -0.020 and -0.026 dB, within the 0.05 dB we aim for. Because the
-transistors now deviate by only 0.02 to 0.05 dB, that difference is half their deviation: the model gives
-1.48 times it at 120 and 240 kHz (share_120k and share_240k), outside the 0.8 to 1.2 of the project's own
-rows, which are open. Nearly all of the model's deviation is its finite-gain term, so that term reads
+Model minus transistors is -0.011, -0.021 and -0.026 dB, within the 0.05 dB we aim for. Because the
+transistors deviate by only 0.02 to 0.05 dB, that difference is more than half their deviation: the model
+gives 1.59 and 1.58 times it at 120 and 240 kHz (share_120k and share_240k), outside the 0.8 to 1.2 of the
+project's own rows, which are open. Nearly all of the model's deviation is its finite-gain term, so that term reads
 about half as much again as the transistors show; we have not found why. The earlier miss at 60 kHz
-(+0.12 dB at tt before the termination amplifier was resized) is now -0.009 dB.
+(+0.12 dB at tt before the termination amplifier was resized) is now -0.011 dB.
 
 The same model with every capacitor drawn from a 0.2% Gaussian on each side (2,000 samples, fixed seed)
 keeps all three passband tones within 0.5 dB of the prototype in every sample. The largest deviation from
-the prototype over those samples and tones, systematic part included, is 0.144 dB at tt (yield_worst_db),
-against 0.081 dB for the systematic part alone at 240 kHz. The full scale is the largest input tone that
+the prototype over those samples and tones, systematic part included, is 0.136 dB at tt (yield_worst_db),
+against 0.072 dB for the systematic part alone at 240 kHz. The full scale is the largest input tone that
 keeps every amplifier output within the design's 0.60 V swing limit on top of 50 mV of input offset:
-0.623 Vpp at tt, set by x3. Against the noise estimate of 231.8 uVrms that gives a dynamic range of 59.6 dB.
+0.623 Vpp at tt, set by x3. Against the noise estimate of 207.9 uVrms that gives a dynamic range of 60.5 dB.
 
-Across the corners (`signoff sim signoff/botladder.toml model --corner CORNER` on commit f7e5f88, tt from
-that commit's CI run, one run a corner, as `make model-corners` runs them):
+Across the corners (`make model-corners` on commit 6917a81, one run of `signoff sim signoff/botladder.toml
+model --corner CORNER` a corner; its tt run gives the same figures as the CI run):
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| model minus reference at 60 / 120 / 240 kHz (dB) | -0.032 / -0.062 / -0.081 | -0.011 / -0.080 / -0.111 | -0.006 / -0.094 / -0.134 | -0.042 / -0.062 / -0.077 |
-| transistors minus reference, the bench's own transient (dB) | -0.023 / -0.042 / -0.054 | -0.025 / -0.057 / -0.075 | -0.004 / -0.039 / -0.059 | -0.030 / -0.047 / -0.058 |
-| model minus transistors (dB) | -0.009 / -0.020 / -0.026 | +0.014 / -0.023 / -0.036 | -0.002 / -0.055 / -0.074 | -0.012 / -0.015 / -0.019 |
-| share of the deviation the model gives at 120 / 240 kHz | 1.48 / 1.48 | 1.40 / 1.48 | 2.40 / 2.25 | 1.31 / 1.33 |
-| y at the start of p1, per volt of held y / of target | 0.058 / -0.088 | 0.058 / -0.090 | 0.058 / -0.090 | 0.058 / -0.087 |
-| held-p1 step short at 238 ns (%) | 0.11 | 0.33 | 0.48 | 0.04 |
-| y left at the sampling edge (%) | 0.10 | 0.33 | 0.48 | 0.04 |
-| settling window in p1 (ns) | 242.2 | 238.5 | 238.0 | 243.8 |
-| noise estimate, kT/C / OTAs (uVrms) | 145.1 / 180.8 | 167.1 / 230.4 | 127.8 / 195.1 | 127.8 / 154.5 |
-| full scale, swing-limited (Vpp) | 0.623 (x3) | 0.619 (x2) | 0.618 (x2) | 0.624 (x3) |
-| dynamic range (dB) | 59.6 | 57.7 | 59.4 | 60.8 |
+| model minus reference at 60 / 120 / 240 kHz (dB) | -0.031 / -0.056 / -0.072 | -0.012 / -0.070 / -0.098 | -0.007 / -0.080 / -0.115 | -0.041 / -0.056 / -0.069 |
+| transistors minus reference, the bench's own transient (dB) | -0.020 / -0.035 / -0.046 | -0.024 / -0.049 / -0.065 | -0.015 / -0.039 / -0.055 | -0.028 / -0.040 / -0.049 |
+| model minus transistors (dB) | -0.011 / -0.021 / -0.026 | +0.012 / -0.020 / -0.033 | +0.008 / -0.041 / -0.060 | -0.014 / -0.016 / -0.021 |
+| share of the deviation the model gives at 120 / 240 kHz | 1.59 / 1.58 | 1.41 / 1.51 | 2.06 / 2.07 | 1.39 / 1.42 |
+| y at the start of p1, per volt of held y / of target | 0.170 / -0.078 | 0.170 / -0.079 | 0.170 / -0.080 | 0.169 / -0.076 |
+| held-p1 step short at 238 ns (%) | 0.10 | 0.31 | 0.45 | 0.04 |
+| y left at the sampling edge (%) | 0.09 | 0.31 | 0.46 | 0.03 |
+| settling window in p1 (ns) | 242.9 | 238.0 | 236.4 | 243.8 |
+| noise estimate, kT/C / OTAs (uVrms) | 145.1 / 148.9 | 153.4 / 177.8 | 117.4 / 145.3 | 139.9 / 134.1 |
+| full scale, swing-limited (Vpp) | 0.623 (x3) | 0.620 (x2) | 0.620 (x2) | 0.625 (x3) |
+| dynamic range (dB) | 60.5 | 59.4 | 61.4 | 61.1 |
 | passband yield, 0.2% mismatch (%) | 100.0 | 100.0 | 100.0 | 100.0 |
-| worst deviation over the yield samples (dB) | 0.144 | 0.175 | 0.197 | 0.141 |
+| worst deviation over the yield samples (dB) | 0.136 | 0.162 | 0.179 | 0.133 |
 
-Against the aim of 0.05 dB at every corner and tone, the model misses only at ss, -40 C, by -0.055 dB at
-120 kHz and -0.074 dB at 240 kHz; everywhere else it is within 0.036 dB. At 120 and 240 kHz it reads more deviation than the
-transistors at every corner, which is why every share is above 1.2, most at ss, -40 C, where the transistors
-deviate least.
+Against the aim of 0.05 dB at every corner and tone, the model misses only at ss, -40 C and 240 kHz, by
+-0.060 dB; everywhere else it is within 0.041 dB. At 120 and 240 kHz it reads more deviation than the
+transistors at every corner, which is why every share is above 1.2, most at ss, -40 C, where the model's
+term for the settling of y is largest (-0.017 and -0.041 dB).
 
 ## Delay-free termination against a delayed one and MLDD
 
@@ -262,9 +268,9 @@ wiring capacitance. It holds 15.5 pF of network and load capacitance in 2.85 um 
 arrays with dummy rings, above its amplifier's rows.
 
 The rest is not drawn, so its area is an estimate only. Scaled by capacitance from the drawn section
-(7,146 um^2 per pF with its amplifier and wiring), the other three amplifiers and their 71.9 pF come to about
-0.51 mm^2, so about 0.63 mm^2 for the filter with the bias and clock blocks. The termination amplifier's
+(7,146 um^2 per pF with its amplifier and wiring), the other three amplifiers and their 73.9 pF come to about
+0.53 mm^2, so about 0.65 mm^2 for the filter with the bias and clock blocks. The termination amplifier's
 larger devices are not in this scaling. The drawn section's floorplan leaves space beside its narrow rows, so
-a denser floorplan would cut this. The bare MIM area of the whole network is 0.044 mm^2 (87.4 pF at
+a denser floorplan would cut this. The bare MIM area of the whole network is 0.045 mm^2 (89.4 pF at
 2 fF/um^2).
 
