@@ -42,8 +42,8 @@ half-clock delay in the loop. That amplifier is the core of the design.
 
 ## Results
 
-The figures below were made by `signoff run` in `.ci/run` on a clean clone of commit c6ca44a, with an empty
-HOME and ../shared beside it (600 s of wall time and 48.7 CPU-minutes on 8 cores). The whole-filter rows
+The figures below were made by `signoff run` in `.ci/run` on a clean clone of commit 4b5f82d, with an empty
+HOME and ../shared beside it (811 s of wall time and 63.0 CPU-minutes on 8 cores). The whole-filter rows
 (gain, passband, thd, power), the pm, noise and step benches and the error model run with bl_sec1 drawn and
 extracted (capacitance only, its parallel devices merged with m=mult); the other blocks are schematics with
 junction areas and wire loads taken from the drawn section's extraction. Noise is an estimate from .noise plus
@@ -106,16 +106,18 @@ caught by the power row. The earlier fault on the NMOS cascode bias, aimed at mo
 caught, because the model now follows its gain drop; it stays listed in signoff/pending as a miss.
 signoff/pending, which CI prints, also lists the blocks and the fifth-order filter not built yet.
 
-The sign-off now costs 48.7 CPU-minutes, against about 200 in the clean-clone run of be0a1bf that the design
+The sign-off costs 63.0 CPU-minutes, against about 200 in the clean-clone run of be0a1bf that the design
 review reports (R45). The drawn section is simulated from signoff's extraction with its parallel fingers and
 unit capacitors merged (layout/merge_extracted.py, m=mult, so that a merged device keeps its fingers'
 mismatch), the long transients take clk_ref from a source with the kit inverters' edges and delay, their
 solver runs at xtrtol=14 (thd stays at 7), and the ten mismatch samples run the passband bench, 52.5 us with
 the passband tones alone. Each change was checked at tt against a run at reltol=5e-4, and none moved the
 sampled output by more than the solver's own 1e-4 (doc/failures/gain_transient_cpu.md). In that CI run one
-gain transient took 129 CPU-s at tt and 330 at ff_cold, and a passband sample 45 to 66 s. Its CPU total over
-two cores is 24 minutes, the least that a machine of two cores would need of CI's 120. A clean-clone CI of
-afecc93, with the same circuits and benches, gave the same figures in 683 s and 56.9 CPU-minutes.
+gain transient took 148 CPU-s at tt and 388 at ff_cold, and a passband sample 59 to 75 s. The gain transient
+at tt takes as many time points and iterations as before the noise fix (47,762 and 170,085, against 47,756
+and 169,944 for the circuits of cef31a9 run the same day, which took 181 CPU-s), so the CPU figures move with
+the machine rather than the circuit. Spread over two cores, the CPU total is 32 minutes, the least that a
+machine of two cores would need of CI's 120.
 
 The crossings of the ranges that CI does not run, both ends of the input common mode, a recorded overload and
 THD at 40 kHz, where the states swing most, are in doc/crossings.md. doc/response.png, doc/thd_spectrum.png
@@ -229,9 +231,9 @@ make plots    # the datasheet's plots from the run that make test leaves in buil
 ```
 
 Both commands were tried as a new user would, each on its own fresh clone with an empty HOME and ../shared
-beside it. `make sim`, on commit 0ba6b24 (the circuits and benches of c6ca44a), builds the logic, the layout
-and the merged extraction, then runs the gain transient at tt and plots it: 127 s of wall time. `make test`
-ran inside `.ci/run`, which took 600 s in all. It exits 0 when every configuration is PASS or OPEN, and
+beside it. `make sim`, on commit 4b5f82d, builds the logic, the layout and the merged extraction, then runs
+the gain transient at tt and plots it: 156 s of wall time. `make test` ran inside `.ci/run`, which took 811 s
+in all. It exits 0 when every configuration is PASS or OPEN, and
 prints signoff/pending last.
 
 The tested load on each exported phase is the next stage's switches plus wire, about 0.1 pF.

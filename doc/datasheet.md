@@ -82,7 +82,7 @@ bottom plate, against the 10 fF, 2 fF and 59 to 106 fF estimated before.
 
 ## Performance
 
-Every figure in the table was made by `signoff run` in `.ci/run` on a clean clone of commit c6ca44a, with an
+Every figure in the table was made by `signoff run` in `.ci/run` on a clean clone of commit 4b5f82d, with an
 empty HOME and ../shared beside it, except where the run column names another. Source: "extracted" means that
 bl_sec1 was drawn and extracted (capacitance only, simulated with its parallel devices merged, m=mult) and the rest of the filter simulated as schematic with
 junction areas and the wire loads that cells/wire_loads.py takes from the drawn section; "schematic" means

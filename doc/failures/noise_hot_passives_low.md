@@ -54,7 +54,8 @@ rest of the 200 uA per k, so the supply current is unchanged. bl_term's amplifie
 units on each output. Under full steering its cascodes keep 24 uA (7.5% of the tail). The
 cascodes now give 27% of the amplifier's noise power at its output (164.2 uVrms, scratch split as above).
 
-`make test` on commit 8149e68:
+`make test` on commit 8149e68 (the clean-clone CI of 4b5f82d, with the same circuits and benches, gave the same
+figures):
 
 | figure | before | after |
 |---|---|---|
