@@ -233,8 +233,7 @@ make plots    # the datasheet's plots from the run that make test leaves in buil
 Both commands were tried as a new user would, each on its own fresh clone with an empty HOME and ../shared
 beside it. `make sim`, on commit 4b5f82d, builds the logic, the layout and the merged extraction, then runs
 the gain transient at tt and plots it: 156 s of wall time. `make test` ran inside `.ci/run`, which took 811 s
-in all. It exits 0 when every configuration is PASS or OPEN, and
-prints signoff/pending last.
+in all. It exits 0 when every configuration is PASS or OPEN, and prints signoff/pending last.
 
 The tested load on each exported phase is the next stage's switches plus wire, about 0.1 pF.
 

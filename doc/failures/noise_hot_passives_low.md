@@ -35,8 +35,8 @@ cells. The last one was run with the wire loads regenerated for the new load.
 
 1. Cascodes at L=0.5 with the same W/L, which moves the folding node's pole up: 225.6 uVrms. The band above
    100 MHz is set by the output node, not by the folding node.
-2. Sinks and CMFB sinks twice as wide over 300 Ohm of degeneration: 229.7 uVrms. Their in-band noise fell,
-   but the wider drains added noise above 100 MHz.
+2. Sinks and CMFB sinks twice as wide over 300 Ohm of degeneration (a SPICE resistor with its thermal
+   noise): 229.7 uVrms. Their in-band noise fell, but the wider drains added noise above 100 MHz.
 3. An output load alone: 55 units gave 186.8 uVrms, but 14 units already moved the step from 0.484% to
    0.512%, and 28 units to 0.543%. The loop had no speed to spare.
 4. The sinks moved from 1.25 to 1.1 and 1.075 times the tail at the same 200 uA per k (the tail gains 14% and
