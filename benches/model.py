@@ -593,9 +593,8 @@ def main():
     # kT/C at the corner's own cap_mim_m3_1 capacitance, as in the noise bench; every network capacitor is
     # made of the design's unit
     unit = result["unit"]
-    _, units = noise.corner_capacitors({row["name"]: row for row in result["capacitors"] if row["units"] > 0},
-                                       settings["SIGNOFF_HEADER"], run_folder(folder, "mim"))
-    scale = units[(unit["w_um"], unit["l_um"])] / unit["ff"]
+    size = (unit["w_um"], unit["l_um"])
+    scale = noise.unit_capacitances([size], settings["SIGNOFF_HEADER"], run_folder(folder, "mim"))[size] / unit["ff"]
     print("cap_mim_m3_1 unit %g x %g um: %.2f fF at this corner" % (unit["w_um"], unit["l_um"], scale * unit["ff"]))
     at_corner = {name: scale * value for name, value in dict(mean, term_b_f=hold).items()}
     jobs = [(run_ngspice, transient_deck(settings, library), folder, "model_tran"),

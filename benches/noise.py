@@ -271,10 +271,9 @@ def capacitance(current, frequency):
     return value
 
 
-def corner_capacitors(table, header, folder):
-    """The network's capacitors in fF at the corner, each its units times the kit's unit of its size, and each
-    unit size's capacitance in fF."""
-    sizes = sorted({(row["w_um"], row["l_um"]) for row in table.values()})
+def unit_capacitances(sizes, header, folder):
+    """The kit's capacitance in fF at the corner of one cap_mim_m3_1 of each (w, l) in um."""
+    sizes = sorted(set(sizes))
     run_ngspice(mim_deck(header, sizes), folder, "mim")
     data = read_raw(os.path.join(folder, "mim.raw"), plot="AC Analysis", points=1)
     units = {}
@@ -283,6 +282,13 @@ def corner_capacitors(table, header, folder):
         if key not in data:
             raise BenchError("mim.raw lacks %s" % key)
         units[size] = capacitance(data[key][0], float(np.real(data["frequency"][0]))) / FEMTO
+    return units
+
+
+def corner_capacitors(table, header, folder):
+    """The network's capacitors in fF at the corner, each its units times the kit's unit of its size, and each
+    unit size's capacitance in fF."""
+    units = unit_capacitances([(row["w_um"], row["l_um"]) for row in table.values()], header, folder)
     caps = {name: row["units"] * units[(row["w_um"], row["l_um"])] for name, row in table.items()}
     return caps, units
 

@@ -7,7 +7,7 @@
 * supply power leaves. The sinks run at 1.075 times the tail instead of 1.25, which moves 16% more of the same
 * current into the input pair. The speed that buys pays for 55 load units on each output: behind their
 * switches the network capacitors leave the output bare above about 100 MHz, and there the cascodes' noise,
-* integrated to the GHz range, was 45% of y's noise from this amplifier. The input pair is short and wide
+* integrated to the GHz range, was 46% of this amplifier's noise power at its output. The input pair is short and wide
 * (L=0.35, 1000 um, the widest single device the kit's models take): it faces 4.7 pF of wiring at each
 * virtual ground, so its gm counts for more than its gate capacitance.
 xota VDD VSS vgp vgn oap oan vcmo vbp vbpc vbnc vbn p1 p1b p2 p2b cms cmc bl_ota k=3.5 load=55 wpair=1000 lpair=0.35 sink_ratio=1.075

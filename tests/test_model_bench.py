@@ -272,7 +272,7 @@ def test_a_failing_simulation_stops_the_bench_with_its_message(tmp_path, monkeyp
     monkeypatch.setattr(model, "loop_measurements", fail)
     monkeypatch.setattr(model, "held_step", lambda *arguments: {})
     monkeypatch.setattr(model.noise, "estimate", lambda *arguments: (0.0, 0.0, {}))
-    monkeypatch.setattr(model.noise, "corner_capacitors",
-                        lambda table, header, folder: ({}, collections.defaultdict(lambda: 18.0)))
+    monkeypatch.setattr(model.noise, "unit_capacitances",
+                        lambda sizes, header, folder: collections.defaultdict(lambda: 18.0))
     assert model.run() == 1
     assert capsys.readouterr().err == "model: ngspice seed_p2 failed (exit 1)\n"
